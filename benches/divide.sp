@@ -1,0 +1,61 @@
+* divide: whole macro, wake once at 0.64 GHz, then Vctrl steps to 0.80 and 0.96 GHz
+.include ../circuit/outpace_clock.sp
+.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1.75u ts3=2.6u
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Rctl vsrc vctrl 10k
+Cctl vctrl 0 2p
+Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
+Rpd pdsrc pd 200
+XDUT vdda vddd 0 vctrl pd clk_out ready outpace_clock
+Cload clk_out 0 2p
+
+.save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready)
+
+.control
+tran 1p 2p
+let vdd_now = v(vdda)[0]
+setplot const
+let vddv = tran1.vdd_now
+destroy tran1
+set vco_p = xdut.xcore.p0
+set vco_n = xdut.xcore.n0
+.include vctrl_map.inc
+
+if (map_vt[0] = 0) | (map_vt[1] = 0) | (map_vt[2] = 0)
+  echo "divide: no live map point brackets a target frequency, so nothing is measured"
+  quit
+end
+let vctrl_064 = map_vt[0]
+let vctrl_080 = map_vt[1]
+let vctrl_096 = map_vt[2]
+print vctrl_064 vctrl_080 vctrl_096
+alterparam vc1 = $&vctrl_064
+alterparam vc2 = $&vctrl_080
+alterparam vc3 = $&vctrl_096
+reset
+tran 50p 3.3u
+
+* VCO frequency over the last 100 ns before each step
+let vco = v(xdut.xcore.p0) - v(xdut.xcore.n0)
+meas tran period_064 trig vco val=0 rise=1 td=1.65u targ vco val=0 rise=41 td=1.65u
+meas tran period_080 trig vco val=0 rise=1 td=2.5u targ vco val=0 rise=41 td=2.5u
+meas tran period_096 trig vco val=0 rise=1 td=3.2u targ vco val=0 rise=41 td=3.2u
+let f_vco_064_ghz = 40/period_064/1e9
+let f_vco_080_ghz = 40/period_080/1e9
+let f_vco_096_ghz = 40/period_096/1e9
+print f_vco_064_ghz f_vco_080_ghz f_vco_096_ghz
+
+let clk_out = v(clk_out)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata divide.data vco clk_out ready
+echo "vdd = $&vddv" > divide.marks
+echo "t_step_080 = 1.75e-6" >> divide.marks
+echo "t_step_096 = 2.6e-6" >> divide.marks
+echo "t_settle = 150e-9" >> divide.marks
+.endc
+.end

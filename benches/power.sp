@@ -1,0 +1,47 @@
+* power: total supply power over 8 CLK_OUT cycles after CLK_READY at 0.96 GHz, 2 pF load
+.include ../circuit/outpace_clock.sp
+.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=10u ts3=10u
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Rctl vsrc vctrl 10k
+Cctl vctrl 0 2p
+Vpd pdsrc 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
+Rpd pdsrc pd 200
+XDUT vdda vddd 0 vctrl pd clk_out ready outpace_clock
+Cload clk_out 0 2p
+
+.save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready) i(VDDA) i(VDDD)
+
+.control
+tran 1p 2p
+let vdd_now = v(vdda)[0]
+setplot const
+let vddv = tran1.vdd_now
+destroy tran1
+set vco_p = xdut.xcore.p0
+set vco_n = xdut.xcore.n0
+.include vctrl_map.inc
+
+if map_vt[2] = 0
+  echo "power: no live map point brackets 0.96 GHz, so nothing is measured"
+  quit
+end
+let vctrl_096 = map_vt[2]
+print vctrl_096
+alterparam vc1 = $&vctrl_096
+alterparam vc2 = $&vctrl_096
+alterparam vc3 = $&vctrl_096
+reset
+tran 50p 1.2u
+
+let idd = -i(VDDA) - i(VDDD)
+let clk_out = v(clk_out)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata power.data idd clk_out ready
+echo "vdd = $&vddv" > power.marks
+.endc
+.end

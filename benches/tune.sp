@@ -1,0 +1,78 @@
+* tune: VCO frequency range inside the Vctrl window, with the bias and the first divider as load
+.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1
+
+VDDA vdda 0 {vdd}
+Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Rctl vsrc vctrl 10k
+Cctl vctrl 0 2p
+Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
+Rpd pdsrc pd 200
+XBIAS vdda 0 pd nb_cml nb_buf vcm_ck bias
+XCORE vdda 0 pd vctrl vctrl il_p il_n ring_core
+XDIV1 vdda 0 pd il_p il_n q1p q1n nb_cml vcm_ck cml_div2
+XDIV2 vdda 0 pd q1p q1n q2p q2n nb_cml vcm_ck cml_div2
+CW1 il_p 0 8f
+CW2 il_n 0 8f
+CW3 q1p 0 8f
+CW4 q1n 0 8f
+
+.save v(vdda) v(xcore.p0) v(xcore.n0)
+
+.control
+tran 1p 2p
+let vdd_now = v(vdda)[0]
+setplot const
+let vddv = tran1.vdd_now
+destroy tran1
+set vco_p = xcore.p0
+set vco_n = xcore.n0
+.include vctrl_map.inc
+
+* highest live frequency, and the dead edge found by bisection
+let f_high = 0
+let f_low = 0
+let v_live = 0
+let v_dead = 0
+let k = 0
+while k < map_n
+  if map_f[k] > f_high
+    let f_high = map_f[k]
+  end
+  if (map_f[k] > 0) & ((f_low = 0) | (map_f[k] < f_low))
+    let f_low = map_f[k]
+    let v_live = map_v[k]
+    let next = k + 1
+    if next < map_n
+      let v_dead = map_v[next]
+    end
+  end
+  let k = k + 1
+end
+let step = 0
+while (v_dead > v_live) & (step < 3) & (f_low > 0)
+  let point_v = (v_live + v_dead)/2
+  alterparam vc1 = $&point_v
+  alterparam vc2 = $&point_v
+  alterparam vc3 = $&point_v
+  reset
+  .include map_point.inc
+  if point_f > 0
+    let v_live = point_v
+    let f_low = point_f
+  else
+    let v_dead = point_v
+  end
+  let step = step + 1
+end
+let f_low_ghz = f_low/1e9
+let f_high_ghz = f_high/1e9
+let vctrl_low = v_live
+print map_v map_f
+print vctrl_low
+if f_high > 0
+  print f_low_ghz f_high_ghz
+else
+  echo "tune: no live point in the window"
+end
+.endc
+.end

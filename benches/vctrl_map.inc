@@ -1,0 +1,58 @@
+* Vctrl map, shared by the benches that need a VCO frequency
+* Needs the Vctrl source on params vc1, vc2 and vc3, the variables vco_p and vco_n naming the VCO's stage 0
+* outputs, and the vector vddv. Leaves map_v and map_f (0 where the ring is dead), and map_vt and map_ft,
+* the Vctrl and f_VCO found for 0.64, 0.80 and 0.96 GHz (map_vt is 0 where the live map misses a target).
+
+setplot const
+let map_n = floor((vddv - 0.4)/0.1 + 1.5)
+let map_v = vector(map_n)*0
+let map_f = vector(map_n)*0
+let map_goal = vector(3)
+let map_goal[0] = 0.64e9
+let map_goal[1] = 0.80e9
+let map_goal[2] = 0.96e9
+let map_vt = vector(3)*0
+let map_ft = vector(3)*0
+let point_v = 0
+let point_f = 0
+
+* grid over the window
+let k = 0
+while k < map_n
+  let point_v = 0.2 + k*(vddv - 0.4)/(map_n - 1)
+  let map_v[k] = point_v
+  alterparam vc1 = $&point_v
+  alterparam vc2 = $&point_v
+  alterparam vc3 = $&point_v
+  reset
+  .include map_point.inc
+  let map_f[k] = point_f
+  let k = k + 1
+end
+
+* interpolate between live neighbours, then correct once from a run at the estimate
+let j = 0
+while j < 3
+  let goal = map_goal[j]
+  let i = 0
+  while i < map_n - 1
+    let next = i + 1
+    let f_a = map_f[i]
+    let f_b = map_f[next]
+    if (f_a > 0) & (f_b > 0) & ((f_a - goal)*(f_b - goal) <= 0) & (map_vt[j] = 0)
+      let slope = (f_b - f_a)/(map_v[next] - map_v[i])
+      let point_v = map_v[i] + (goal - f_a)/slope
+      alterparam vc1 = $&point_v
+      alterparam vc2 = $&point_v
+      alterparam vc3 = $&point_v
+      reset
+      .include map_point.inc
+      if point_f > 0
+        let point_v = point_v + (goal - point_f)/slope
+      end
+      let map_vt[j] = point_v
+    end
+    let i = i + 1
+  end
+  let j = j + 1
+end

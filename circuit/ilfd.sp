@@ -1,0 +1,60 @@
+* ilfd: the VCO's ring again at twice the node load, divided by two through tail injection
+
+.subckt ilfd VDDA VSS VGL PD PD_B INJ0 INJ1 INJ2 DUM0 DUM1 DUM2 P0 N0
+XREP VDDA VSS VGL NT PD replica
+
+* ring, inverted once at stage 0
+X0 VDDA VSS N2 P2 P0 N0 TG0 VGL ring_stage
+X1 VDDA VSS P0 N0 P1 N1 TG1 VGL ring_stage
+X2 VDDA VSS P1 N1 P2 N2 TG2 VGL ring_stage
+
+* tail bias and injection
+XR0 NT TG0 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm, corner near 80 MHz with the tail gate, far below the injected 2f
+XR1 NT TG1 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
+XR2 NT TG2 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
+XCI0 INJ0 TG0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5       $ couples about a third of the VCO swing onto the tail gate
+XCI1 INJ1 TG1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5       $ as XCI0
+XCI2 INJ2 TG2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5       $ as XCI0
+
+* dummy injection inputs
+* The three VCO phases that inject nothing see the same cap, resistor and biased gate as the three that do.
+XRD0 NT TD0 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
+XRD1 NT TD1 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
+XRD2 NT TD2 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
+XCD0 DUM0 TD0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5        $ as XCI0
+XCD1 DUM1 TD1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5        $ as XCI0
+XCD2 DUM2 TD2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5        $ as XCI0
+XMD0 VSS TD0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ a ring tail's gate, drain at VSS so it draws nothing
+XMD1 VSS TD1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ as XMD0
+XMD2 VSS TD2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ as XMD0
+
+* node loads
+* Each node carries twice the VCO node's whole capacitance. P0 and N0 drive the first divider's clock
+* input, the other four phases drive a dummy of it, and a MIM on every node makes up the rest.
+XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ 9.6 um2, puts the free-running ILFD at half the VCO with the divider input
+XC0N N0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
+XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
+XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
+XC2P P2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
+XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
+XDUM1 VDDA VSS P1 N1 cml_input_dummy
+XDUM2 VDDA VSS P2 N2 cml_input_dummy
+
+* power-down preset of stage 0
+XM1 P0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, the loads are off in power-down
+XP1 N0 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XM2 N0 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ dummy, balances XM1
+XP2 P0 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy, balances XP1
+.ends ilfd
+
+* dummy clock input: a divider's coupling cap into its two clock-pair gates
+.subckt cml_input_dummy VDDA VSS P N
+XCP P GP sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                      $ as the divider's coupling cap
+XCN N GN sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                      $ as the divider's coupling cap
+XRP VDDA GP VSS sky130_fd_pr__res_high_po w=0.35 l=300                                             $ holds the gates in inversion, as the divider's bias does
+XRN VDDA GN VSS sky130_fd_pr__res_high_po w=0.35 l=300                                             $ as XRP
+XMP1 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ as a clock-pair device
+XMP2 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ as the other latch's clock-pair device
+XMN1 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ as XMP1
+XMN2 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ as XMP2
+.ends cml_input_dummy

@@ -1,0 +1,25 @@
+* vco: three-stage differential ring with its own replica tail bias
+
+.subckt vco VDDA VSS VGL PD PD_B P0 N0 P1 N1 P2 N2
+XREP VDDA VSS VGL NT PD replica
+
+* ring, inverted once at stage 0
+X0 VDDA VSS N2 P2 P0 N0 NT VGL ring_stage
+X1 VDDA VSS P0 N0 P1 N1 NT VGL ring_stage
+X2 VDDA VSS P1 N1 P2 N2 NT VGL ring_stage
+
+* unit loads
+XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ one unit, with the devices sets the window at every corner
+XC0N N0 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ one unit
+XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ one unit
+XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ one unit
+XC2P P2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ one unit
+XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ one unit
+
+* power-down preset of stage 0
+* The ring starts from P0 low and N0 high, since a noiseless transient never leaves the balanced point.
+XM1 P0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, the loads are off in power-down
+XP1 N0 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XM2 N0 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ dummy, balances XM1
+XP2 P0 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy, balances XP1
+.ends vco

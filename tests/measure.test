@@ -1,0 +1,452 @@
+# Tests of benches/measure.tcl on synthetic bench tables with known answers
+package require tcltest 2
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set measure_script [file join $here .. benches measure.tcl]
+source $measure_script
+
+set scratch [file join /tmp measure_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# Synthetic waveforms
+
+# Samples every 0.1 ns. Edges start on the sample grid and ramp over 0.2 ns, so their vdd/2
+# crossings fall 0.1 ns after the toggle time and interpolate exactly.
+set step 0.1e-9
+set ramp 0.2e-9
+set vdd 1.8
+
+proc ns {value} {
+    return [expr {$value * 1e-9}]
+}
+
+proc grid {end} {
+    global step
+    set count [expr {round($end / $step)}]
+    set times {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$index * $step}]
+    }
+    return $times
+}
+
+# A CMOS signal that toggles at the given times, starting low or high
+proc wave {times toggles {start 0}} {
+    global ramp vdd
+    set values {}
+    set next 0
+    set count [llength $toggles]
+    foreach time $times {
+        while {$next < $count && $time >= [lindex $toggles $next] + $ramp} {
+            incr next
+        }
+        set level [expr {($start + $next) % 2}]
+        if {$next < $count && $time > [lindex $toggles $next]} {
+            set fraction [expr {($time - [lindex $toggles $next]) / $ramp}]
+            set level [expr {$level ? 1.0 - $fraction : $fraction}]
+        }
+        lappend values [expr {$level * $vdd}]
+    }
+    return $values
+}
+
+# Toggles of a clock with a fixed period and one duty cycle (in percent) per period
+proc clock_toggles {first period duties} {
+    set toggles {}
+    set rise $first
+    foreach duty $duties {
+        lappend toggles $rise [expr {$rise + $period * $duty / 100.0}]
+        set rise [expr {$rise + $period}]
+    }
+    return $toggles
+}
+
+# A differential VCO of +-0.4 V whose period changes at the given times
+proc vco {times periods} {
+    set values {}
+    set phase 0.0
+    set previous 0.0
+    foreach time $times {
+        foreach {from period} $periods {
+            if {$time >= $from} {
+                set current $period
+            }
+        }
+        set phase [expr {$phase + ($time - $previous) / $current}]
+        set previous $time
+        lappend values [expr {0.4 * sin(2 * acos(-1) * ($phase - 0.3))}]
+    }
+    return $values
+}
+
+proc write_table {path columns} {
+    set channel [open $path w]
+    puts $channel [join [lmap name [dict keys $columns] {format %-16s $name}] ""]
+    set lists [dict values $columns]
+    set count [llength [lindex $lists 0]]
+    for {set row 0} {$row < $count} {incr row} {
+        puts $channel [join [lmap list $lists {format " %.8e " [lindex $list $row]}] ""]
+    }
+    close $channel
+}
+
+proc write_marks {path marks} {
+    set channel [open $path w]
+    dict for {name value} $marks {
+        puts $channel "$name = [format %e $value]"
+    }
+    close $channel
+}
+
+# A bench folder holding BENCH.data and BENCH.marks
+proc bench_dir {name bench columns marks} {
+    global scratch
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    write_table [file join $dir $bench.data] $columns
+    write_marks [file join $dir $bench.marks] $marks
+    return $dir
+}
+
+proc copy_dir {from name} {
+    global scratch
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    file copy $from $dir
+    return $dir
+}
+
+proc edit_file {path map} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+}
+
+# Figures against expected values, to a relative 1e-6
+proc figures_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach {name value} $expected {actual_name actual_value} $actual {
+        if {$name ne $actual_name} {
+            return 0
+        }
+        if {abs($actual_value - $value) > 1e-6 * max(abs($value), 1e-12)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch figures figures_match
+
+# Runs the command and returns its exit code, stdout and stderr
+proc run_command {args} {
+    global measure_script
+    set code [catch {exec [info nameofexecutable] $measure_script {*}$args 2>@1} output options]
+    regsub {\n?child process exited abnormally$} $output {} output
+    set status 0
+    if {$code} {
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind ne "CHILDSTATUS"} {
+            set status -1
+        }
+    }
+    return [list $status $output]
+}
+
+# Bench divide
+# VCO at 16, then 8, then 32 times clk_out, whose period is 16 ns
+
+set times [grid [ns 2100]]
+set divide_columns [dict create \
+    time $times \
+    vco [vco $times [list 0 [ns 1] [ns 700] [ns 2] [ns 1400] [ns 0.5]]] \
+    clk_out [wave $times [clock_toggles [ns 20] [ns 16] [lrepeat 130 50]]] \
+    ready [wave $times [list [ns 100]]]]
+set divide_marks [dict create vdd $vdd t_step_080 [ns 700] t_step_096 [ns 1400] t_settle [ns 100]]
+set divide_dir [bench_dir divide divide $divide_columns $divide_marks]
+
+test divide-1 {ratios of 16, 8 and 32 in their own windows} -body {
+    measure::run divide $divide_dir
+} -match figures -result {ratio_064 16 ratio_080 8 ratio_096 32}
+
+test divide-2 {window running past the next step fails} -setup {
+    set dir [bench_dir divide_early divide $divide_columns [dict replace $divide_marks t_step_080 [ns 600]]]
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*past its limit*}
+
+test divide-3 {too few clk_out edges for the last window fails} -setup {
+    set short [dict create]
+    dict for {name values} $divide_columns {
+        dict set short $name [lrange $values 0 19000]
+    }
+    set dir [bench_dir divide_short divide $short $divide_marks]
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*periods of clk_out found*}
+
+test divide-4 {missing column fails} -setup {
+    set dir [bench_dir divide_column divide [dict remove $divide_columns ready] $divide_marks]
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*no column ready}
+
+test divide-5 {missing mark fails} -setup {
+    set dir [bench_dir divide_mark divide $divide_columns [dict remove $divide_marks t_settle]]
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*no mark t_settle}
+
+test divide-6 {missing data file fails} -setup {
+    set dir [copy_dir $divide_dir divide_nodata]
+    file delete [file join $dir divide.data]
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {cannot read*divide.data}
+
+test divide-7 {missing marks file fails} -setup {
+    set dir [copy_dir $divide_dir divide_nomarks]
+    file delete [file join $dir divide.marks]
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {cannot read*divide.marks}
+
+test divide-8 {non-numeric field fails} -setup {
+    set dir [copy_dir $divide_dir divide_text]
+    edit_file [file join $dir divide.data] {" 1.00000000e-08 " " 1.0000garbled "}
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*line * is garbled*}
+
+test divide-9 {row with a missing field fails} -setup {
+    set dir [copy_dir $divide_dir divide_field]
+    set channel [open [file join $dir divide.data] a]
+    puts $channel " 2.10010000e-06  0.00000000e+00  1.80000000e+00 "
+    close $channel
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*line 21003 is garbled*}
+
+test divide-10 {garbled mark line fails} -setup {
+    set dir [copy_dir $divide_dir divide_markline]
+    set channel [open [file join $dir divide.marks] a]
+    puts $channel "t_extra = 1.0e-9 volts"
+    close $channel
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*divide.marks line 5 is garbled*}
+
+test divide-11 {NaN in the table fails} -setup {
+    set dir [copy_dir $divide_dir divide_nan]
+    edit_file [file join $dir divide.data] {" 1.00000000e-08 " " nan "}
+} -body {
+    measure::run divide $dir
+} -returnCodes error -match glob -result {*garbled*'nan'*}
+
+# Bench wake
+# Releases at 100, 640, 1200 (cut at 1350), 1400 and 2000 ns, reaching ready after 300, 250,
+# 320 and 210 ns. The VCO runs at 8 times clk_out after 2100 ns.
+
+proc wake_columns {times ready_toggles} {
+    set pd_toggles [list 0 [ns 100] [ns 600] [ns 640] [ns 1100] [ns 1200] [ns 1350] [ns 1400] [ns 1950] [ns 2000]]
+    set clock [concat \
+        [clock_toggles [ns 405] [ns 16] {50 50 30 50 50 50 60 50 50 50}] \
+        [clock_toggles [ns 895] [ns 16] {50 56.25 50 50 43.75 50 50 50 50 50}] \
+        [clock_toggles [ns 1725] [ns 16] {50 55 50 50 50 45 50 50 50 50}] \
+        [clock_toggles [ns 2215] [ns 16] [concat {50 50 40 50 50 50 50 60} [lrepeat 26 50]]]]
+    return [dict create \
+        time $times \
+        pd [wave $times [lrange $pd_toggles 1 end] 1] \
+        ready [wave $times $ready_toggles] \
+        clk_out [wave $times $clock] \
+        vco [vco $times [list 0 [ns 1] [ns 2100] [ns 2]]]]
+}
+
+set times [grid [ns 2800]]
+set wake_ready [list [ns 400] [ns 600] [ns 890] [ns 1100] [ns 1720] [ns 1950] [ns 2210]]
+set wake_marks [dict create vdd $vdd t_settled [ns 100] t_short [ns 640] t_cut [ns 1200] \
+    t_after_cut [ns 1400] t_fast [ns 2000]]
+set wake_dir [bench_dir wake wake [wake_columns $times $wake_ready] $wake_marks]
+
+test wake-1 {wake time, duty extremes in both orders and fast ratio} -body {
+    measure::run wake $wake_dir
+} -match figures -result {
+    t_ready_ns 300 duty_min_pct 30 duty_max_pct 60
+    t_ready_ns 250 duty_min_pct 43.75 duty_max_pct 56.25
+    t_ready_ns 320 duty_min_pct 45 duty_max_pct 55
+    t_ready_ns 210 duty_min_pct 40 duty_max_pct 60
+    ratio_096 8
+}
+
+test wake-2 {ready rising in the cut release fails} -setup {
+    set ready [linsert $wake_ready 4 [ns 1300] [ns 1340]]
+    set dir [bench_dir wake_cut wake [wake_columns $times $ready] $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {wake cut: ready rises*}
+
+test wake-3 {a required release without ready fails} -setup {
+    set ready [lreplace $wake_ready 4 5]
+    set dir [bench_dir wake_noready wake [wake_columns $times $ready] $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {wake after_cut: ready does not rise*}
+
+test wake-4 {ready too late for 8 clk_out periods before pd rises fails} -setup {
+    set ready [lreplace $wake_ready 2 2 [ns 1000]]
+    set dir [bench_dir wake_late wake [wake_columns $times $ready] $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {wake short:*}
+
+# Bench power
+# 10 mA before ready, then 2 mA with a 1 mA ripple at the clk_out frequency: 3.6 mW at 1.8 V
+
+set times [grid [ns 300]]
+set idd [lmap time $times {
+    expr {$time < [ns 100] ? 10e-3 : 2e-3 + 1e-3 * sin(2 * acos(-1) * $time / [ns 16])}
+}]
+set power_columns [dict create time $times idd $idd \
+    clk_out [wave $times [clock_toggles [ns 105] [ns 16] [lrepeat 11 50]]] \
+    ready [wave $times [list [ns 100]]]]
+set power_dir [bench_dir power power $power_columns [dict create vdd $vdd]]
+
+test power-1 {power over 8 periods after ready} -body {
+    measure::run power $power_dir
+} -match figures -result {p_total_mw 3.6}
+
+test power-2 {negative supply current fails} -setup {
+    set dir [bench_dir power_negative power \
+        [dict replace $power_columns idd [lmap value $idd {expr {-$value}}]] [dict create vdd $vdd]]
+} -body {
+    measure::run power $dir
+} -returnCodes error -match glob -result {*not a drawn current}
+
+test power-3 {too few periods after ready fails} -setup {
+    set dir [bench_dir power_short power $power_columns [dict create vdd $vdd]]
+    set short [dict create]
+    dict for {name values} $power_columns {
+        dict set short $name [lrange $values 0 2000]
+    }
+    write_table [file join $dir power.data] $short
+} -body {
+    measure::run power $dir
+} -returnCodes error -match glob -result {*of 8 periods*}
+
+# Bench bias_start
+# After the settled release ibias ramps to 60 uA over 200 ns, entering 10% at 180 ns. After the
+# short one it ramps in 100 ns and then overshoots to 70 uA at 305 ns, leaving 10% until 307 ns.
+
+proc bias_current {times falls rises} {
+    set values {}
+    foreach time $times {
+        set value 0.0
+        foreach fall $falls rise $rises shape {ramp overshoot} {
+            set since [expr {($time - $fall - [ns 0.1]) * 1e9}]
+            if {$since <= 0 || $time >= $rise} {
+                continue
+            }
+            if {$shape eq "ramp"} {
+                set value [expr {60e-6 * min($since / 200.0, 1.0)}]
+            } else {
+                set value [expr {60e-6 * min($since / 100.0, 1.0)}]
+                if {$since > 300 && $since < 310} {
+                    set value [expr {60e-6 + 10e-6 * (1.0 - abs($since - 305) / 5.0)}]
+                }
+            }
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+set times [grid [ns 1500]]
+set bias_columns [dict create time $times \
+    pd [wave $times [list [ns 100] [ns 720] [ns 760]] 1] \
+    ibias [bias_current $times [list [ns 100] [ns 760]] [list [ns 720] [ns 2000]]]]
+set bias_marks [dict create vdd $vdd t_settled [ns 100] t_short [ns 760] \
+    t_end_settled [ns 700] t_end_short [ns 1460]]
+set bias_dir [bench_dir bias_start bias_start $bias_columns $bias_marks]
+
+test bias-1 {settling times of both releases} -body {
+    measure::run bias_start $bias_dir
+} -match figures -result {t_settle_ns 180 t_settle_ns 307}
+
+test bias-2 {current outside 10% at the window end fails} -setup {
+    set ibias [bias_current $times [list [ns 100] [ns 760]] [list [ns 690] [ns 2000]]]
+    set dir [bench_dir bias_open bias_start [dict replace $bias_columns ibias $ibias] $bias_marks]
+} -body {
+    measure::run bias_start $dir
+} -returnCodes error -match glob -result {bias_start settled: ibias is still outside*}
+
+test bias-4 {a current that never leaves 10% shows no start and fails} -setup {
+    set flat [lmap time $times {expr {1e-10}}]
+    set dir [bench_dir bias_flat bias_start [dict replace $bias_columns ibias $flat] $bias_marks]
+} -body {
+    measure::run bias_start $dir
+} -returnCodes error -match glob -result {*no start was seen}
+
+test bias-3 {window past the data end fails} -setup {
+    set dir [bench_dir bias_end bias_start $bias_columns [dict replace $bias_marks t_end_short [ns 1600]]]
+} -body {
+    measure::run bias_start $dir
+} -returnCodes error -match glob -result {*past the data end}
+
+# Command line
+
+test command-1 {figures on stdout, exit 0} -body {
+    run_command divide $divide_dir
+} -result [list 0 "ratio_064 = 16\nratio_080 = 8\nratio_096 = 32"]
+
+test command-2 {SIGNOFF_DIR is the default folder} -setup {
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $power_dir
+} -body {
+    lindex [run_command power] 0
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+} -result 0
+
+test command-3 {a failing bench prints only its reason and exits 1} -body {
+    run_command divide [file join $scratch divide_mark]
+} -match glob -result {1 {measure divide: *no mark t_settle}}
+
+test command-4 {unknown bench exits 1} -body {
+    lindex [run_command nosuchbench $divide_dir] 0
+} -result 1
+
+test command-5 {missing folder exits 1} -body {
+    lindex [run_command wake [file join $scratch absent]] 0
+} -result 1
+
+# Reading speed
+
+test speed-1 {500,000 rows read within a few seconds} -setup {
+    set channel [open [file join $scratch big.data] w]
+    puts $channel " time            a               b              "
+    for {set row 0} {$row < 500000} {incr row} {
+        puts $channel [format " %.8e  %.8e  %.8e " [expr {$row * 1e-12}] [expr {sin($row * 0.01)}] 1.8]
+    }
+    close $channel
+} -body {
+    set start [clock milliseconds]
+    set columns [measure::read_table [file join $scratch big.data] {a b}]
+    lassign [measure::crossings [dict get $columns time] [dict get $columns a] 0.0] rises
+    list [llength [dict get $columns b]] [llength $rises] [expr {[clock milliseconds] - $start < 8000}]
+} -result {500000 795 1}
+
+# Summary
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+cleanupTests
+exit [expr {$failed > 0}]
