@@ -40,18 +40,20 @@ end
 let centre = map_vt[1]
 alterparam vci = $&centre
 
-* VCO Vctrl from 0.12 V below to 0.12 V above, locked where f_VCO is exactly twice f_IL over 20 VCO periods
-let sweep_n = 13
+* VCO Vctrl from 0.3 V below to 0.3 V above, locked where f_VCO is exactly twice f_IL over 20 VCO periods
+let sweep_n = 21
 let sweep_f = vector(sweep_n)*0
 let sweep_locked = vector(sweep_n)*0
+let f_point = 0
+let locked_point = 0
 let k = 0
 while k < sweep_n
-  let point_v = centre - 0.12 + 0.02*k
+  let point_v = centre - 0.3 + 0.03*k
   alterparam vc1 = $&point_v
   alterparam vc2 = $&point_v
   alterparam vc3 = $&point_v
   reset
-  tran 50p 100n
+  tran 50p 140n
   let vd = v(xcore.p0) - v(xcore.n0)
   let id = v(il_p) - v(il_n)
   let lock_vco = 0
@@ -73,7 +75,7 @@ while k < sweep_n
 end
 
 * the locked span through the centre point
-let middle = 6
+let middle = 10
 let lo = middle
 let hi = middle
 let going = 1
@@ -100,9 +102,12 @@ while going = 1
 end
 print sweep_f sweep_locked
 if sweep_locked[middle] = 1
-  let f_lo = sweep_f[lo]
-  let f_hi = sweep_f[hi]
-  let range_pct = 100*(f_hi - f_lo)/(f_hi + f_lo)
+  let f_a = sweep_f[lo]
+  let f_b = sweep_f[hi]
+  let range_pct = 100*abs(f_a - f_b)/(f_a + f_b)
+  if (lo = 0) | (hi = sweep_n - 1)
+    echo "ilfd_lock: the sweep ends while still locked, so range_pct is a lower bound"
+  end
   print range_pct
 else
   echo "ilfd_lock: the ILFD is not locked at its own centre"

@@ -40,11 +40,25 @@ XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
 XDUM1 VDDA VSS P1 N1 cml_input_dummy
 XDUM2 VDDA VSS P2 N2 cml_input_dummy
 
-* power-down preset of stage 0
-XM1 P0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, the loads are off in power-down
-XP1 N0 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-XM2 N0 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ dummy, balances XM1
-XP2 P0 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy, balances XP1
+* power-down preset
+* The ring starts from P0 low and N0 high, since a noiseless transient never leaves the balanced point.
+* N2 is pulled low too: it turns off the stage-0 device between N0 and P0, which would otherwise carry
+* the two presets' current through the pair, and it is the state that P0 low and N0 high follow from.
+XM1 P0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum width, long for low leakage at ff, 125 C
+XP1 N0 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XM1
+XM2 N2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as XM1
+
+* preset dummies
+* Every node carries one preset-sized nfet and pfet, so all six stay equally loaded.
+XDP0 P0 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDN0 N0 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDM1 P1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP1 P1 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDM2 N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP2 N1 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDM3 P2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP3 P2 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP4 N2 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ilfd
 
 * dummy clock input: a divider's coupling cap into its two clock-pair gates
