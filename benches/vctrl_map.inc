@@ -15,6 +15,8 @@ let map_vt = vector(3)*0
 let map_ft = vector(3)*0
 let point_v = 0
 let point_f = 0
+let map_from = 15n
+let map_to = 30n
 
 * grid over the window
 let k = 0
@@ -30,7 +32,11 @@ while k < map_n
   let k = k + 1
 end
 
-* interpolate between live neighbours, then correct once from a run at the estimate
+* interpolate between live neighbours, then correct once from a longer run at the estimate
+* Releasing PD moves the load gates' charge onto the Vctrl pin, which then settles through 10 kOhm
+* and 2 pF. A grid point is timed before that has settled, so the correcting run waits 100 ns.
+let map_from = 100n
+let map_to = 115n
 let j = 0
 while j < 3
   let goal = map_goal[j]

@@ -31,12 +31,12 @@ XMD2 VSS TD2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 
 * node loads
 * Each node carries twice the VCO node's whole capacitance. P0 and N0 drive the first divider's clock
 * input, the other four phases drive a dummy of it, and a MIM on every node makes up the rest.
-XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ 9.6 um2, puts the free-running ILFD at half the VCO with the divider input
-XC0N N0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
-XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
-XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
-XC2P P2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
-XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ as XC0P
+XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ with the divider input, twice the VCO node's 12.5 fF of MIM and its devices
+XC0N N0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
+XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
+XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
+XC2P P2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
+XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
 XDUM1 VDDA VSS P1 N1 cml_input_dummy
 XDUM2 VDDA VSS P2 N2 cml_input_dummy
 

@@ -53,6 +53,28 @@ low and N0 high follow from, and every ring node carries one preset-sized nfet a
 nodes stay equally loaded. The presets are l=0.5 um to keep leakage down. pd_current then read
 4 nA at tt and 2.9 uA at ff_hot (``signoff sim signoff/outpace_clock.toml pd_current``).
 
+Ring swing below 0.3 V at ss_cold
+---------------------------------
+
+The first whole ``signoff run`` found no live map point above 0.64 GHz at ss_cold, so divide had no
+Vctrl to run at. Stage 0 swung 0.28 to 0.30 V there (1.54 V high, 1.25 V low at 1.07 to 0.76 GHz),
+nearly independent of frequency, because the tails carried only 1.1 times the load's saturation
+current and the outputs never left the pair's linear region. We raised the tail-to-replica ratio
+from 2.2 to 2.44 (replica diode 1.8 um instead of 2 um), which alone gave 0.36 V but moved ss_cold's
+top frequency down to 1.0 GHz, and cut each VCO node's MIM from 3 x 3 um to 2.5 x 2.5 um to win the
+frequency back. ss_cold then gave 1.17 GHz at Vctrl = 0.2 V with 0.35 V of swing, and ff_hot still
+reached 0.36 GHz inside the window. The ILFD's node MIM went from 3.1 x 3.1 um to 2 x 2 um, which
+takes twice the VCO's MIM change off each ILFD node.
+
+Map points ran slow by 2 to 3%
+------------------------------
+
+With the first map, each divide sample ran at 0.650 to 0.661 GHz where it aimed at 0.64 GHz, and
+about as far above 0.80 and 0.96 GHz. When PD falls, the pass gates move the charge of the load gate
+lines onto the Vctrl pin, which then settles through 10 kOhm and 2 pF (20 ns). A 30 ns map point is
+timed while Vctrl is still a few millivolts high, so it reads low. The grid stays short, and the
+one correcting run per target now waits 100 ns before it times the ring.
+
 CML divider held still only with a strong offset
 ------------------------------------------------
 

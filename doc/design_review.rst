@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was built, by reading it against the
+specification and working concrete cases by hand. Each finding below came with a failing case. The
+table gives the fix that stands in the design and the run or test that covers it now. Rows marked
+"not built yet" cover parts that stand in the pending list (``signoff/pending``).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a fixed ring tail the swing goes as I/(C f). The bias current spreads from 0.56 to 1.9 of
+       typical over the corners, so the swing spreads about fivefold over corners and the window.
+     - serious
+     - Each ring's tails mirror its own open-loop replica (a PMOS like the load, gate on that ring's
+       Vctrl, into a diode). The two rings have their own Vctrl pins.
+     - tune_high at ss_cold, tune_low and divide_064 at ff_hot
+   * - R2
+     - PD clamps the bias lines, which is exactly what triggers the start-up leg, so the leg would
+       conduct through power-down.
+     - serious
+     - PD opens the start-up leg (XPK) and clamps its node (XMKD). XPC holds the PMOS gate line at
+       VDDA.
+     - pd_current at ff_hot, bias_startup at every corner
+   * - R3
+     - Three wake-ups per divide run and 45 divide runs would take one ``signoff run`` past 30
+       minutes.
+     - serious
+     - divide wakes once and steps Vctrl through the three targets. The circuit fault aims at
+       divide_tt. Every bench has a time cap a little above its measured run.
+     - the measured run times in the README
+   * - R4
+     - The wake budget used typical figures and reaches about 945 ns at ss_cold.
+     - serious
+     - Budget stated at ss_cold and 40 MHz (663 ns).
+     - bias_startup and wake_time at ss_cold
+   * - R5
+     - PD driven at a fixed 1.8 V leaves every PD-gated PMOS 0.18 V on at 1.98 V.
+     - serious
+     - Every bench drives PD from {vdd} through 200 Ohm with 0.5 ns edges.
+     - pd_current at ff_hot
+   * - R6
+     - A DC-coupled buffer input sits at CML levels, so the mirror output low lands near the next
+       gate's trip point and sets the duty.
+     - serious
+     - The buffer's inputs are AC-coupled through MIM capacitors and biased at VCM_CK, and its
+       bias comes from NB_BUF.
+     - wake duty rows, divide
+   * - R7
+     - Eight counts last 133 ns at 60 MHz, shorter than the lock allowance, and an undriven CML
+       stage with balanced clock inputs can oscillate and count early.
+     - serious
+     - N_WAKE is 12. Each AC-coupled clock input has its two sides biased 6.7% of VCM_CK apart
+       (65 to 90 mV) by unequal res_high_po.
+     - divide_096, wake_time, wake_lock_096
+   * - R8
+     - Wake was judged only from a settled power-down, although AC-coupled nodes keep their charge
+       through a short PD and PD can cut a count.
+     - serious
+     - wake releases from a settled PD, after a 40 ns PD, after a PD that cuts the count 150 ns in,
+       and at 0.96 GHz. bias_start releases from a settled and a 40 ns PD.
+     - wake rows, bias_startup
+   * - R9
+     - A noiseless transient keeps a symmetric ring or latch at its balanced point.
+     - serious
+     - PD presets stage 0 of each ring (P0 low, N0 high, N2 low). Each master latch gets its state
+       from a minimum sink on one side, gated by NB, as the bias rises after release, because a PD
+       pull-down would decay through the load before the tail current arrives.
+     - wake and divide at every corner
+   * - R10
+     - A READY set on the rising clock edge still gives a duty inside 45 to 55%, so the planted
+       logic fault would fail no row.
+     - serious
+     - logic_bench is to check on every READY rise that CLK_INT is low. Not built yet.
+     - logic_bench (pending)
+   * - R11
+     - tune and ilfd_lock on ring_core alone would need ideal bias and an unloaded IL output.
+     - minor
+     - Both benches hold the bias, ring_core and two cml_div2 stages.
+     - tune rows, ilfd_lock
+   * - R12
+     - At the top of the window the ring stops, and a failed measure keeps its old value, so a
+       search could bracket a dead point.
+     - minor
+     - A map point is live only if stage 0 swings 0.3 V and still crosses after 27 ns. Its measures
+       are in may_fail, and targets are interpolated between live neighbours only.
+     - tune, divide, wake, power, ilfd_lock
+   * - R13
+     - A VCO tail fault on the ILFD bias moves no row, because every bench finds its own Vctrl.
+     - minor
+     - The second circuit fault is the injection order reversed. Not built yet.
+     - divide_tt under that fault (pending)
+   * - R14
+     - PD entry cuts the last CLK_OUT pulse, and a supply ramp with PD low leaves the sequencer
+       without a reset.
+     - minor
+     - PD must be high while the supply ramps. The datasheet is to state both. Not built yet.
+     - logic_reset, logic_bench (pending)
+
+Findings from a second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - After a wake at 0.96 GHz, where the count is shortest, nothing checks that the divider is
+       locked when CLK_READY rises. The wake rows judge only time and duty, and divide wakes at
+       0.64 GHz.
+     - serious
+     - wake counts VCO cycles over the first 32 CLK_OUT cycles after CLK_READY in the 0.96 GHz
+       release and prints ratio_096, held to exactly 16 by the project's row wake_lock_096.
+     - wake_lock_096 at every corner
+   * - R16
+     - A release that never reaches CLK_READY printed nothing, so a hang after a short PD could
+       leave every wake row met.
+     - serious
+     - The measurement fails the bench unless the settled, short, after-cut and 0.96 GHz releases
+       each reach CLK_READY and give 8 CLK_OUT periods. Only the cut release is exempt, and it must
+       not raise CLK_READY.
+     - wake rows, tests/measure.test (wake-2, wake-3, wake-4)
