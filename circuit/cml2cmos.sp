@@ -21,7 +21,7 @@ XRIN VCMO GIN VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ 70k from the tap
 * pair with mirror load
 XM1 D GIP TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate load as a divider clock input, a lighter load let the last divider self-oscillate
 XM2 M GIN TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
-XMT TB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the reference, 40 uA slews M in about 0.5 ns
+XMT TB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8x the reference, 80 uA; at 40 uA M's slow edges cost 2.5% of duty at ss_cold
 XMP1 D D VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long enough to keep the mirror leakage low
 XMP2 M D VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMP1
 
@@ -34,12 +34,12 @@ XMPU M PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 
 
 * internal clock
 XI1N CLK_INT M VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 30 fF of sequencer inputs and the NAND
-XI1P CLK_INT M VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the NMOS for a mid-rail trip
+XI1P CLK_INT M VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ trip a little above mid-rail, where M's edges cross with equal delay
 
 * enable gate
 XNAN1 N1 CLK_INT NS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, each as an inverter NMOS
 XNAN2 NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNAN1
-XNAP1 N1 CLK_INT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XI1P, balances the weak series NMOS
+XNAP1 N1 CLK_INT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balances the weak series NMOS
 XNAP2 N1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNAP1
 
 * output taper
@@ -47,6 +47,6 @@ XI2N N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XI2P N2 N1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the NMOS
 XI3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the stage before
 XI3P N3 N2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3.3x the NMOS
-XI4N CLK_OUT N3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 pF edges near 1 ns at ss_cold
-XI4P CLK_OUT N3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 3.3x the NMOS, rise matched to fall
+XI4N CLK_OUT N3 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fall matched to XI4P's rise into 2 pF, duty 47.5% at ss_cold to 50.3% at ff_hot at 60 MHz
+XI4P CLK_OUT N3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ drives the 2 pF rise, wide because of l=0.25
 .ends cml2cmos
