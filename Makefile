@@ -17,7 +17,7 @@ build/wake_seq.spice: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 	TMPDIR=/tmp $(YOSYS) -q -c scripts/synth_wake_seq.tcl
 
 sim: build
-	$(SIGNOFF) sim $(CONFIG) divide --corner tt
+	$(SIGNOFF) sim $(CONFIG) divide --corner tt --samples 0
 
 test-measure:
 	$(TCLSH) tests/measure.test

@@ -198,10 +198,26 @@ proc measure::window {rises start periods limit what} {
     return $edges
 }
 
-# Rising vco crossings per clk_out period over a window
-proc measure::ratio {vco_rises edges} {
-    set count [expr {[count_below $vco_rises [lindex $edges end]] - [count_below $vco_rises [lindex $edges 0]]}]
-    return [expr {double($count) / ([llength $edges] - 1)}]
+# VCO cycles per clk_out period over a window. The count runs between the vco edges nearest to
+# the window's first and last clk_out edges. While the biases settle, the divider chain's delay
+# drifts by tens of picoseconds, and a vco edge that sits on a window edge would otherwise be
+# counted at one end and not at the other, with no cycle gained or lost.
+proc measure::ratio {vco_rises edges what} {
+    set first [nearest $vco_rises [lindex $edges 0] $what]
+    set last [nearest $vco_rises [lindex $edges end] $what]
+    return [expr {double($last - $first) / ([llength $edges] - 1)}]
+}
+
+# Index of the sorted time nearest to t, which must have a time on each side
+proc measure::nearest {times t what} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "$what: no vco edge on each side of [format %.4g $t] s"
+    }
+    if {$t - [lindex $times $index] <= [lindex $times $index+1] - $t} {
+        return $index
+    }
+    return [expr {$index + 1}]
 }
 
 # Least and greatest duty cycle in percent over the periods of a window
@@ -305,7 +321,7 @@ proc measure::divide {dir} {
             start [list [lindex $ready 0] [expr {$step_080 + $settle}] [expr {$step_096 + $settle}]] \
             limit [list $step_080 $step_096 $data_end] {
         set edges [window $clock $start 32 $limit "divide $name"]
-        lappend figures $name [ratio $vco $edges]
+        lappend figures $name [ratio $vco $edges "divide $name"]
     }
     return $figures
 }
@@ -339,7 +355,7 @@ proc measure::wake {dir} {
             duty_min_pct $duty_min duty_max_pct $duty_max
         if {$release eq "fast"} {
             set vco [lindex [edges $columns $marks vco] 0]
-            set ratio [ratio $vco [window $clock_rises $rise 32 $limit $what]]
+            set ratio [ratio $vco [window $clock_rises $rise 32 $limit $what] $what]
         }
     }
     lappend figures ratio_096 $ratio

@@ -89,6 +89,31 @@ Buffer output stage leaked in power-down
 At l=0.15 um the buffer's PMOS devices leak about 200 nA per micron at ff, 125 C, and the output
 stage alone drew 5 uA in power-down. Every PMOS of the buffer is now l=0.25 um.
 
+CLK_OUT duty below 45% at ss_cold
+---------------------------------
+
+wake at ss_cold gave 43.4% duty at 60 MHz, and every corner ran below 50% (46% at tt, 48% at
+ff_hot). Following one 60 MHz run at ss_cold node by node, the CML outputs and the buffer's
+AC-coupled inputs stayed within 0.4% of 50%. The first inverter lost 2.5% on the mirror output's
+slow edges (40 uA into M), and the 2 pF driver lost 2.9% because its rise was slower than its fall.
+The buffer tail now carries 80 uA, the first inverter's PMOS is 4.5 um instead of 3 um, and the
+driver's NMOS is 7 um instead of 12 um. The same run then gave 47.5% at ss_cold, 49.2% at tt and
+50.3% at ff_hot.
+
+Edge count flipped by a settling delay
+--------------------------------------
+
+wake at ss_cold gave ratio_096 = 15.96875 (511 VCO cycles in 32 CLK_OUT cycles), and the first
+``signoff run`` gave the same at ss_hot for ratio_064. A rerun of that release with the ILFD and
+divider outputs saved showed no slip anywhere in the chain, and the bench's own edge times showed
+why. While the CML bias and VCM_CK settle, the delay
+from the VCO to CLK_OUT drifts by 10 to 30 ps per output period, and a VCO edge that sat 2 ps before
+the window's first CLK_OUT edge sat 14 ps after the next one. Counting the VCO edges between the two
+window edges then dropped a cycle that was never lost. measure.tcl now counts between the VCO edges
+nearest to the window's first and last CLK_OUT edges, which a drift of under half a VCO period
+cannot change, and a lost or gained cycle still moves the count (tests ratio-1 to ratio-6). Both
+runs then read exactly 16.
+
 Latch preset by PD decays before the tail starts
 ------------------------------------------------
 
@@ -102,7 +127,11 @@ ILFD load fault not caught
 --------------------------
 
 The planted fault that leaves the ILFD's node load equal to the VCO's still divides by exactly 16
-at tt (0.66, 0.82 and 0.98 GHz, ``signoff sim`` of divide on a patched copy). The injection through
-the tail gates is strong: with the ILFD's Vctrl held at the 0.80 GHz value, the ILFD locks from
-0.32 to 1.58 GHz of VCO input (ilfd_lock at tt). The load error moves the free-running ILFD far less
-than that, so divide_tt cannot see it. The fault stays in as a listed miss.
+at tt (0.641, 0.800 and 0.961 GHz, ``signoff sim`` of divide on a patched copy). The injection
+through the tail gates is strong: with the ILFD's Vctrl held at the 0.80 GHz value, the ILFD stays
+locked from 0.40 GHz up to 1.79 GHz of VCO input, where the sweep ends (ilfd_lock at tt). Without
+injection the ILFD runs within 5% of half the VCO's locked frequency at tt, ss_cold and ff_hot
+(-0.9%, +3.9% and -4.4%). Under the fault, and without injection, it runs at 0.77 GHz at tt, 1.9
+times its correct 0.41 GHz, and the injection still pulls it down to exactly half the VCO. The ILFD
+behaves as a forced divider over this span, so divide_tt cannot see the load error. The fault stays
+in as a listed miss.

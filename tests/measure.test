@@ -159,6 +159,56 @@ proc run_command {args} {
     return [list $status $output]
 }
 
+# Counting between nearest vco edges
+# VCO edges every 1 ns. Clock edges every 16 ns, 2 ps before a vco edge at first and drifting
+# 1 ps later each period, so that the vco edge at each window edge changes sides.
+
+proc edges {first period count} {
+    set times {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend times [expr {$first + $index * $period}]
+    }
+    return $times
+}
+
+set vco_edges [edges [ns 1] [ns 1] 1200]
+proc drifting_clock {start count drift} {
+    set times {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$start + $index * [ns 16] + $index * $drift}]
+    }
+    return $times
+}
+
+test ratio-1 {a drift of picoseconds across a vco edge is no lost cycle} -body {
+    measure::ratio $vco_edges [drifting_clock [expr {[ns 20] - 2e-12}] 32 1e-12] drift
+} -result 16.0
+
+test ratio-2 {one vco cycle lost in the window gives 511/32} -body {
+    set clock [drifting_clock [ns 20.3] 32 0]
+    set clock [concat [lrange $clock 0 9] [lmap time [lrange $clock 10 end] {expr {$time - [ns 1]}}]]
+    measure::ratio $vco_edges $clock slip
+} -result 15.96875
+
+test ratio-3 {one vco cycle gained in the window gives 513/32} -body {
+    set clock [drifting_clock [ns 20.3] 32 0]
+    set clock [concat [lrange $clock 0 19] [lmap time [lrange $clock 20 end] {expr {$time + [ns 1]}}]]
+    measure::ratio $vco_edges $clock gain
+} -result 16.03125
+
+test ratio-4 {a clock running at half the rate gives 32} -body {
+    set clock [edges [ns 20.3] [ns 32] 33]
+    measure::ratio $vco_edges $clock half
+} -result 32.0
+
+test ratio-5 {a window edge with no vco edge after it fails} -body {
+    measure::ratio $vco_edges [edges [ns 700.3] [ns 16] 33] late
+} -returnCodes error -result {late: no vco edge on each side of 1.212e-06 s}
+
+test ratio-6 {a window edge before the first vco edge fails} -body {
+    measure::ratio $vco_edges [edges [ns 0.5] [ns 16] 33] early
+} -returnCodes error -result {early: no vco edge on each side of 5e-10 s}
+
 # Bench divide
 # VCO at 16, then 8, then 32 times clk_out, whose period is 16 ns
 
