@@ -75,6 +75,29 @@ lines onto the Vctrl pin, which then settles through 10 kOhm and 2 pF (20 ns). A
 timed while Vctrl is still a few millivolts high, so it reads low. The grid stays short, and the
 one correcting run per target now waits 100 ns before it times the ring.
 
+Replica mismatch left no live map point at ss_cold
+--------------------------------------------------
+
+In the first whole ``signoff run`` after the swing fix, 4 of the 40 divide mismatch samples at
+ss_cold found no live map point for 0.80 and 0.96 GHz, so they printed no ratio. In one of them
+stage 0 swung 0.26 V at 1.22 GHz with Vctrl at 0.2 V, against 0.35 V at 1.17 GHz without mismatch.
+The replica PMOS was half a load device (w=0.75 um, l=0.15 um), the smallest device in the ring
+bias, and it sets every tail of its ring at once. The replica is now a w=3 um PMOS, four times the
+area, on a 5.8 um diode, so a tail carries 0.76 of the replica current. A first try with a 7.2 um
+diode kept the nominal ratio on paper but gave only 0.24 V at ss_cold, because the narrow replica
+had not matched the load's current density. With 5.8 um tune at ss_cold reads 1.09 GHz at the top of
+the live window, and the PD current at ff_hot rose from 2.9 to 3.8 uA.
+
+The last divider ran by itself at ss_cold
+-----------------------------------------
+
+bias_start at ss_cold failed to settle because its figure was the whole VDDA current, and the third
+divider, undriven, oscillated at about 100 MHz with the buffer behind it. It kept running with the
+buffer disconnected and with dummy gates on the buffer's inputs, while the first two dividers held.
+The clock-input offset of every divider is now 10% of VCM_CK instead of 6.7%, and all three hold
+still. The bench now takes the bias block's own supply current, which is the beta multiplier's
+current that the specification names, on a source of its own, and reads 99 ns at ss_cold.
+
 CML divider held still only with a strong offset
 ------------------------------------------------
 

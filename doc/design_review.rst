@@ -60,9 +60,9 @@ Findings on the plan
      - Eight counts last 133 ns at 60 MHz, shorter than the lock allowance, and an undriven CML
        stage with balanced clock inputs can oscillate and count early.
      - serious
-     - N_WAKE is 12. Each AC-coupled clock input has its two sides biased 6.7% of VCM_CK apart
-       (65 to 90 mV) by unequal res_high_po.
-     - divide_096, wake_time, wake_lock_096
+     - N_WAKE is 12. Each divider's AC-coupled clock input has its two sides biased 10% of VCM_CK
+       apart (95 to 130 mV) by unequal res_high_po, and the buffer's inputs 6.7%.
+     - divide_096, wake_time, wake_lock_096, bias_start (no divider runs by itself)
    * - R8
      - Wake was judged only from a settled power-down, although AC-coupled nodes keep their charge
        through a short PD and PD can cut a count.
