@@ -36,7 +36,9 @@ alterparam vc1 = $&vctrl_064
 alterparam vc2 = $&vctrl_080
 alterparam vc3 = $&vctrl_096
 reset
-tran 50p 3.3u
+* The run goes on 30 ns past the latest close of the 0.96 GHz window, so that the count has a
+* VCO edge beyond the window's last CLK_OUT edge.
+tran 50p 3.33u
 
 * VCO frequency over the last 100 ns before each step
 let vco = v(xdut.xcore.p0) - v(xdut.xcore.n0)

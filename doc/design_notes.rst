@@ -137,6 +137,14 @@ nearest to the window's first and last CLK_OUT edges, which a drift of under hal
 cannot change, and a lost or gained cycle still moves the count (tests ratio-1 to ratio-6). Both
 runs then read exactly 16.
 
+Divide run ended inside the last window
+---------------------------------------
+
+Counting between nearest VCO edges needs a VCO edge after the window's last CLK_OUT edge. In two
+ss_cold mismatch samples the 0.96 GHz window closed within a nanosecond of the run's end at 3.3 us,
+and in one ss_hot sample it would have closed after it. The measurement stopped with no figure in
+all three, as it must. The divide run now ends at 3.33 us.
+
 Latch preset by PD decays before the tail starts
 ------------------------------------------------
 

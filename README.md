@@ -22,6 +22,11 @@ VCTRL ─┬──────────────────────�
 
 ## Results
 
+The table below is spec/table.md of RESULTS_RUN. Every figure comes from ngspice on the schematic,
+with the estimated wire loads of the top level. The core is not drawn yet, so nothing here is
+extracted. Rows with no figure have no testbench yet and stand in signoff/pending, as does the
+planted ILFD load fault, which the divide testbench does not catch (doc/design_notes.rst).
+
 RESULTS_TABLE
 
 ## Use
