@@ -198,26 +198,26 @@ proc measure::window {rises start periods limit what} {
     return $edges
 }
 
-# VCO cycles per clk_out period over a window. The count runs between the vco edges nearest to
-# the window's first and last clk_out edges. While the biases settle, the divider chain's delay
-# drifts by tens of picoseconds, and a vco edge that sits on a window edge would otherwise be
-# counted at one end and not at the other, with no cycle gained or lost.
+# VCO cycles per clk_out period over a window. Both window edges are moved by the same amount, so
+# that the first lands midway between two vco edges, and the vco edges between them are counted.
+# While the biases settle, the divider chain's delay drifts by tens of picoseconds per period, and
+# a vco edge close to a window edge would otherwise fall inside at one end and outside at the other
+# with no cycle gained or lost. A drift of up to half a vco period over the window leaves the count
+# alone, and a lost or gained cycle still moves it.
 proc measure::ratio {vco_rises edges what} {
-    set first [nearest $vco_rises [lindex $edges 0] $what]
-    set last [nearest $vco_rises [lindex $edges end] $what]
-    return [expr {double($last - $first) / ([llength $edges] - 1)}]
-}
-
-# Index of the sorted time nearest to t, which must have a time on each side
-proc measure::nearest {times t what} {
-    set index [lsearch -sorted -real -bisect $times $t]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "$what: no vco edge on each side of [format %.4g $t] s"
+    set start [lindex $edges 0]
+    set stop [lindex $edges end]
+    set index [count_below $vco_rises $start]
+    if {$index < 1 || $index >= [llength $vco_rises]} {
+        error "$what: no vco edge on each side of [format %.4g $start] s"
     }
-    if {$t - [lindex $times $index] <= [lindex $times $index+1] - $t} {
-        return $index
+    set shift [expr {([lindex $vco_rises $index-1] + [lindex $vco_rises $index]) / 2.0 - $start}]
+    set last [count_below $vco_rises [expr {$stop + $shift}]]
+    if {$last < 1 || $last >= [llength $vco_rises]} {
+        error "$what: no vco edge on each side of [format %.4g $stop] s"
     }
-    return [expr {$index + 1}]
+    set count [expr {$last - $index}]
+    return [expr {double($count) / ([llength $edges] - 1)}]
 }
 
 # Least and greatest duty cycle in percent over the periods of a window

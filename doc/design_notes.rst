@@ -129,13 +129,19 @@ Edge count flipped by a settling delay
 wake at ss_cold gave ratio_096 = 15.96875 (511 VCO cycles in 32 CLK_OUT cycles), and the first
 ``signoff run`` gave the same at ss_hot for ratio_064. A rerun of that release with the ILFD and
 divider outputs saved showed no slip anywhere in the chain, and the bench's own edge times showed
-why. While the CML bias and VCM_CK settle, the delay
-from the VCO to CLK_OUT drifts by 10 to 30 ps per output period, and a VCO edge that sat 2 ps before
-the window's first CLK_OUT edge sat 14 ps after the next one. Counting the VCO edges between the two
-window edges then dropped a cycle that was never lost. measure.tcl now counts between the VCO edges
-nearest to the window's first and last CLK_OUT edges, which a drift of under half a VCO period
-cannot change, and a lost or gained cycle still moves the count (tests ratio-1 to ratio-6). Both
-runs then read exactly 16.
+why. While the CML bias and VCM_CK settle, the delay from the VCO to CLK_OUT drifts by 10 to 30 ps
+per output period, and a VCO edge that sat 2 ps before the window's first CLK_OUT edge sat 14 ps
+after the next one. Counting the VCO edges between the two window edges then dropped a cycle that
+was never lost.
+
+We first counted between the VCO edges nearest to the window's first and last CLK_OUT edges. That
+moved the ambiguity to half a VCO period, and the next ``signoff run`` read 15.96875 for
+wake_lock_096 at ss_hot, where the CLK_OUT edges sat 354 ps before a VCO edge and drifted to
+516 ps, across the midpoint of a 1.04 ns period. measure.tcl now moves both window edges by the
+amount that puts the first one midway between two VCO edges, and counts the VCO edges between them.
+A drift of under half a period over the window cannot change that count, and a lost or gained cycle
+still moves it (tests ratio-1 to ratio-7). Every divide and wake run of that ``signoff run`` that
+printed a ratio then read exactly 16, measured again from its saved tables.
 
 Divide run ended inside the last window
 ---------------------------------------

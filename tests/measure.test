@@ -184,6 +184,10 @@ test ratio-1 {a drift of picoseconds across a vco edge is no lost cycle} -body {
     measure::ratio $vco_edges [drifting_clock [expr {[ns 20] - 2e-12}] 32 1e-12] drift
 } -result 16.0
 
+test ratio-7 {a drift of picoseconds across the midpoint between vco edges is no lost cycle} -body {
+    measure::ratio $vco_edges [drifting_clock [ns 20.4] 32 5e-12] midpoint
+} -result 16.0
+
 test ratio-2 {one vco cycle lost in the window gives 511/32} -body {
     set clock [drifting_clock [ns 20.3] 32 0]
     set clock [concat [lrange $clock 0 9] [lmap time [lrange $clock 10 end] {expr {$time - [ns 1]}}]]
