@@ -86,7 +86,8 @@ bias, and it sets every tail of its ring at once. The replica is now a w=3 um PM
 area, on a 5.8 um diode, so a tail carries 0.76 of the replica current. A first try with a 7.2 um
 diode kept the nominal ratio on paper but gave only 0.24 V at ss_cold, because the narrow replica
 had not matched the load's current density. With 5.8 um tune at ss_cold reads 1.09 GHz at the top of
-the live window, and the PD current at ff_hot rose from 2.9 to 3.8 uA.
+the live window, and the PD current at ff_hot rose from 2.9 to 3.8 uA. In the last whole ``signoff run`` all
+40 mismatch samples found their three targets and divided by exactly 16.
 
 The last divider ran by itself at ss_cold
 -----------------------------------------
@@ -164,11 +165,11 @@ ILFD load fault not caught
 --------------------------
 
 The planted fault that leaves the ILFD's node load equal to the VCO's still divides by exactly 16
-at tt (0.641, 0.800 and 0.961 GHz, ``signoff sim`` of divide on a patched copy). The injection
-through the tail gates is strong: with the ILFD's Vctrl held at the 0.80 GHz value, the ILFD stays
-locked from 0.40 GHz up to 1.79 GHz of VCO input, where the sweep ends (ilfd_lock at tt). Without
-injection the ILFD runs within 5% of half the VCO's locked frequency at tt, ss_cold and ff_hot
-(-0.9%, +3.9% and -4.4%). Under the fault, and without injection, it runs at 0.77 GHz at tt, 1.9
-times its correct 0.41 GHz, and the injection still pulls it down to exactly half the VCO. The ILFD
+at tt. The injection through the tail gates is strong: with the ILFD's Vctrl held at the 0.80 GHz
+value, the ILFD stays locked from 0.35 to 1.64 GHz of VCO input (ilfd_lock at tt in the last whole
+``signoff run``). Before the replica was enlarged, we also ran the ILFD without injection, with its
+injection capacitors grounded. It then ran within 5% of half the VCO's locked frequency at tt,
+ss_cold and ff_hot (-0.9%, +3.9% and -4.4%), and under the fault at 0.77 GHz at tt, 1.9 times its
+correct 0.41 GHz, while the injected ILFD under the fault still divided by exactly 2. The ILFD
 behaves as a forced divider over this span, so divide_tt cannot see the load error. The fault stays
-in as a listed miss.
+in as a listed miss, and the faults check of every ``signoff run`` confirms that it is not caught.

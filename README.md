@@ -22,22 +22,54 @@ VCTRL ─┬──────────────────────�
 
 ## Results
 
-The table below is spec/table.md of RESULTS_RUN. Every figure comes from ngspice on the schematic,
+The table below is spec/table.md of the `signoff run` that `.ci/run` made on a clean clone of
+commit 7e63a1a (signoff 1.6c, 8 cores). Every figure comes from ngspice on the schematic,
 with the estimated wire loads of the top level. The core is not drawn yet, so nothing here is
 extracted. Rows with no figure have no testbench yet and stand in signoff/pending, as does the
 planted ILFD load fault, which the divide testbench does not catch (doc/design_notes.rst).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Divide ratio at 0.80 GHz, typical | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Divide ratio over 32 output cycles at 0.64 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Divide ratio over 32 output cycles at 0.80 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Divide ratio over 32 output cycles at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met on the schematic |
+| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met on the schematic |
+| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met on the schematic |
+| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.41228 | GHz | tt | 0.34025 | 0.41228 | met on the schematic |
+| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.0882 | GHz | ss_cold | 1.0882 | 2.8397 | met on the schematic |
+| Power-down release to CLK_READY | at most 1000 | 479.6 | ns | ss_cold | 227.08 | 479.6 | met on the schematic |
+| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.172 | % | ss_cold | 47.172 | 50.371 | met on the schematic |
+| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.401 | % | ff_hot | 47.372 | 50.401 | met on the schematic |
+| Power-down supply current of the analog blocks | at most 5 | 3.7838 | uA | ff_hot | 3.7838 | 3.7838 | met on the schematic |
+| Total power at 0.96 GHz, 2 pF load | at most 6 | 3.4092 | mW | tt | 3.4092 | 3.4092 | met on the schematic |
+| Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met on the schematic |
+| Model output frequency against transistors, mid-range Vctrl | at most 3 |  | % |  |  |  | not measured |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer bench checks made | at least 10 |  |  |  |  |  | not measured |
+| Unknown sequencer outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Cycles checked after reset | at least 20 |  |  |  |  |  | not measured |
+| Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
+| ILFD locking range about its centre, typical, extracted | at least 15 | 64.999 | % | tt | 64.999 | 64.999 | met on the schematic (stretch) |
+| Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (about MINUTES_DIVIDE minutes on one core). |
-| `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/ (about MINUTES_RUN minutes on 8 cores). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (one divide run took 4.9 minutes at tt in that run, beside seven others). |
+| `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/ (38.5 minutes on 8 cores in that run, over the 30 minute aim; see below). |
 
 `.ci/run` installs the Debian packages the project uses (tcl, tcllib, make and patch) and calls
 `make test`. It needs ngspice, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the machine.
+
+One whole `signoff run` took 38.5 minutes: 34.4 for the testbenches and 4.1 for the planted fault.
+Of its 246 core-minutes of testbench simulation, the 45 divide runs (5 corners and 2 x 20 mismatch
+samples) took 206, at 4.6 minutes each on average and 5.6 at most. The 5 wake runs took 33 (7.6 at
+most), power 2.1, and tune, bias_start, pd_current and ilfd_lock 4 together.
 
 ## Sign-off
 
