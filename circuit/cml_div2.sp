@@ -8,8 +8,9 @@ XCCN CKN GN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCCP
 
 * clock bias
 * GP sits 10% of VCM_CK below GN (95 to 130 mV over corners), so an undriven stage holds
-* with the master latched. At 6.7% the last stage still ran by itself at ss_cold. The offset is a resistor ratio because a mirrored sink would
-* spread 3x with the bias current and did not hold still at ss_cold.
+* with the master latched. At 6.7% the last stage still ran by itself at ss_cold. The offset
+* is a resistor ratio because a mirrored sink would spread 3x with the bias current and did
+* not hold still at ss_cold.
 XRBN VCM_CK GN VSS sky130_fd_pr__res_high_po w=0.35 l=280 $ equals the tap's 180k plus XRBP, so both gates settle together
 XRO0 VCM_CK VCMO VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ top of the offset divider, 10% of VCM_CK
 XRO1 VCMO VO1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ XRO1 to XRO6 give 1.8M, 0.6 uA from VCM_CK at tt

@@ -10,5 +10,5 @@ XP1 OUTN VGL VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 XP2 OUTP VGL VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XP1
 
 * tail
-XM3 TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ 0.76 of the replica diode, a little over the load's saturation current, so the swing follows its overdrive
+XM3 TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ 0.76 of the replica diode's current, which follows the load on Vctrl, so the swing follows its overdrive
 .ends ring_stage

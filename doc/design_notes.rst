@@ -53,6 +53,16 @@ low and N0 high follow from, and every ring node carries one preset-sized nfet a
 nodes stay equally loaded. The presets are l=0.5 um to keep leakage down. pd_current then read
 4 nA at tt and 2.9 uA at ff_hot (``signoff sim signoff/outpace_clock.toml pd_current``).
 
+ilfd_lock printed no range, then a negative one
+-----------------------------------------------
+
+The first ilfd_lock run at tt stopped with ngspice errors: each sweep point's figures were made in
+the transient's plot, which the next ``destroy all`` removed. They are now created once in the
+constant plot before the sweep. The next run printed -39%, because a lower Vctrl gives a higher
+frequency and the span was taken as the upper point less the lower one. The span now takes the
+magnitude, and the sweep was widened from 0.12 V to 0.3 V on each side, since the ILFD was still
+locked at both ends of the narrower one. The bench says so when the sweep ends while still locked.
+
 Ring swing below 0.3 V at ss_cold
 ---------------------------------
 
