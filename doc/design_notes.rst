@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut at transistor level, with its cause and
-the fix that stands in the circuit or bench now. Figures come from ngspice runs of the schematic.
+the fix that stands in the circuit or bench now. Every figure comes from ngspice on the schematic,
+never from an extracted layout or the model. An entry names its run where it was a whole
+``signoff run`` or a ``signoff sim`` of one bench. The others come from short decks of the same
+blocks, at the corner given, run outside CI while looking for the cause.
 
 Bias start-up device stopped the slow corner
 --------------------------------------------

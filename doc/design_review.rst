@@ -3,7 +3,8 @@ Design review
 
 The plan of the macro was reviewed before any circuit was built, by reading it against the
 specification and working concrete cases by hand. Each finding below came with a failing case. The
-table gives the fix that stands in the design and the run or test that covers it now. Rows marked
+table gives the fix that stands in the design and the run or test that covers it now. The numbers
+in the failing cases are hand estimates from the review, not simulation results. Rows marked
 "not built yet" cover parts that stand in the pending list (``signoff/pending``).
 
 Findings on the plan
