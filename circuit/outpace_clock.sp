@@ -3,7 +3,7 @@
 
 .subckt outpace_clock VDDA VDDD VSS VCTRL PD CLK_OUT CLK_READY
 XBIAS VDDA VSS PD NB_CML NB_BUF VCM_CK bias
-XCORE VDDA VSS PD VCTRL VCTRL IL_P IL_N ring_core
+XCORE VDDA VDDA VSS PD VCTRL VCTRL IL_P IL_N ring_core
 XDIV1 VDDA VSS PD IL_P IL_N Q1P Q1N NB_CML VCM_CK cml_div2
 XDIV2 VDDA VSS PD Q1P Q1N Q2P Q2N NB_CML VCM_CK cml_div2
 XDIV3 VDDA VSS PD Q2P Q2N Q3P Q3N NB_CML VCM_CK cml_div2
