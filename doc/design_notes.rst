@@ -186,3 +186,97 @@ ss_cold and ff_hot (-0.9%, +3.9% and -4.4%), and under the fault at 0.77 GHz at 
 correct 0.41 GHz, while the injected ILFD under the fault still divided by exactly 2. The ILFD
 behaves as a forced divider over this span, so divide_tt cannot see the load error. The fault stays
 in as a listed miss, and the faults check of every ``signoff run`` confirms that it is not caught.
+
+ILFD free-running frequency does not track half the VCO over corners
+--------------------------------------------------------------------
+
+ilfd_track stops the VCO (VCTRL_V at vdd) and times the ILFD on VCTRL_I alone at the Vctrl that the
+map gives for 0.64, 0.80 and 0.96 GHz. On the schematic (``signoff sim`` of ilfd_track at the five
+corners, with the ILFD as built) the free-running ILFD lies this far from half the VCO:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - track_pct (%)
+     - Free-running swing at IL_P (V)
+   * - tt
+     - -8.0 to -6.1
+     - 0.71 to 0.76
+   * - ss_cold
+     - -5.3 to -0.9
+     - 0.53 to 0.55
+   * - ss_hot
+     - -1.2 to +4.6
+     - 0.55 to 0.58
+   * - ff_cold
+     - -16.8 to -14.9
+     - 0.88 to 0.95
+   * - ff_hot
+     - -11.1 to -9.1
+     - 0.85 to 0.92
+
+The error follows the swing. Where the tails carry the most current against the load (ff), the
+ILFD swings about 0.9 V and runs up to 17% slow. At ss it swings 0.55 V and sits within 5%. Scaling
+all node capacitance by two would scale time exactly, so the spread comes from the parts of the
+node load that are not doubled in kind: each ILFD node carries the divider's clock input (a 0.24 pF
+MIM into two 16 um gates) where a VCO node carries a MIM unit and the injection capacitor, and the
+ILFD tail gates hang on 20 kOhm where the VCO's sit on the replica diode. A MIM change moves every
+corner together, so no unit count brings a 21% spread inside +-5%. ilfd_track_max is met (4.6% at
+ss_hot) and ilfd_track_min is missed (-16.8% at ff_cold).
+
+Three variants were simulated with ilfd_track at all five corners, each in a copy of the circuit
+with only the ILFD changed:
+
+1. ILFD replica halved (pfet 1.5 um, diode 2.9 um). The kit's models are binned in width, so the
+   halved pair did not keep the diode voltage, the tails carried more current, and the ILFD swung
+   0.67 to 1.13 V and ran 7 to 26% slow at every corner.
+2. ILFD tails at half width (2.2 um) with the halved replica. The swing fell to 0.06 to 0.44 V,
+   below 0.3 V at every corner, and the ILFD ran 23 to 42% fast (-31 to +18% at ff_cold).
+3. The ILFD's node MIM replaced by a dummy 8 um gate on each node, the same kind of capacitance as
+   the VCO's next-stage gate. The spread grew to -24% (ff_cold) against +2.4% (ss_hot).
+
+None narrowed the spread, so the ILFD stays as it was, and ilfd_track_min stays on the pending
+list with its best figure. The load fault (ILFD load equal to the VCO's) now reads +82% to +84% at
+tt in ilfd_track and is aimed at ilfd_track_max.
+
+ILFD costs twice the first divider
+----------------------------------
+
+power_split at 0.96 GHz after CLK_READY, tt, schematic: the ILFD draws 442 uA (its replica
+135 uA of it) against 217 uA for the first divider, so ilfd_over_div1 is 2.04. With twice the
+capacitance at half the frequency, a current-mode ring at the VCO's swing draws what the VCO draws
+(426 uA), so only the replica branch and the ILFD's extra swing can give. The variants above set
+the current as well. Their ILFD current at the 0.96 GHz point of ilfd_track (locked, tt) against the
+first divider's 217 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ILFD current (uA)
+     - Ratio
+     - What failed
+   * - As built
+     - 440
+     - 2.03
+     - nothing else
+   * - 1. replica halved
+     - 403
+     - 1.86
+     - tracking, 7 to 26% slow
+   * - 2. tails at half width, replica halved
+     - 209
+     - 0.96
+     - swing below 0.3 V, tracking +23 to +42%
+   * - 3. tails at 0.4 of the replica, replica quartered
+     - 152
+     - 0.70
+     - swing 0.05 to 0.09 V at tt, no oscillation at ss_cold and ss_hot
+
+Only variant 2 reaches 1.0, and it does so by running the ILFD at a swing that neither holds the
+ring's own gain nor clocks the first divider. The ring's swing is its tail current times the load,
+and the load is set by Vctrl for the frequency, so at ss_cold a 0.3 V swing needs at least 0.57 of
+the present tail current. That alone puts the ratio near 1.2 there, since the rings' current grows
+by 2.5 against the dividers' from ff_hot to ss_cold. The ILFD stays as built, and ilfd_cost stays
+on the pending list with its best figure.

@@ -136,3 +136,87 @@ Findings from a second review
        each reach CLK_READY and give 8 CLK_OUT periods. Only the cut release is exempt, and it must
        not raise CLK_READY.
      - wake rows, tests/measure.test (wake-2, wake-3, wake-4)
+
+Findings from the review of the first cut
+-----------------------------------------
+
+This review read every netlist and bench of the first cut, ran ``make sim`` on a clean clone and
+measured the blocks one by one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Nothing measured the ILFD's free-running frequency against half the VCO's, so the planted
+       load fault went uncaught. With the VCO stopped the ILFD ran 7% slow at tt and 11% slow at
+       ff_hot.
+     - serious
+     - Bench ilfd_track with the project's rows ilfd_track_min and ilfd_track_max (within 5% at
+       every corner) and ilfd_swing (0.3 V). The load fault is aimed at ilfd_track_max. Three
+       variants did not narrow the spread over corners (design notes), so ilfd_track_min is pending
+       with its best figure.
+     - ilfd_track at every corner, the load fault
+   * - R18
+     - The ILFD drew 442 uA against 214 uA for a CML stage clocked straight from the VCO, so the
+       macro took more power than an all-CML chain.
+     - serious
+     - ring_core has one supply pin a ring. Bench power_split gives each block's current and the
+       project's row ilfd_cost. Three variants are recorded in the design notes, and none held the
+       other rows below a ratio of 1.86, so the ILFD stays as built and ilfd_cost is pending.
+     - power_split at every corner
+   * - R19
+     - One ``signoff run`` took 38.5 minutes before the extracted core was added.
+     - serious
+     - The divide run's map and transient were cut where the waveforms show they had settled, and
+       the circuit faults aim at short benches. The README gives the measured minutes.
+     - the README's run times
+   * - R20
+     - The specification asks for two planted circuit faults, and only one existed.
+     - serious
+     - A second slip in a block that stays schematic, aimed at a short bench (tests/faults/).
+     - the faults check of every ``signoff run``
+   * - R21
+     - The power-down preset block was written twice, in vco.sp and ilfd.sp.
+     - minor
+     - One subcircuit, ring_preset, used by both rings.
+     - every bench
+   * - R22
+     - vctrl_map.inc promised map_ft and never set it, and ilfd_lock held VCTRL_I at 0.5 V while
+       its comment said that both rings shared the map's Vctrl.
+     - minor
+     - Both made to do what they say.
+     - ilfd_lock, and every bench that includes the map
+   * - R26
+     - Once the core is drawn every bench simulates its extraction, so a fault patched into
+       circuit/ilfd.sp alone changes nothing that is simulated.
+     - serious
+     - Every planted slip inside ring_core patches its SPICE file and the layout script together,
+       with build = "make layout".
+     - the faults check
+   * - R27
+     - A configuration of kind analog fails a row whose bench holds a listed cell with no layout.
+     - serious
+     - signoff/ring_core.toml lists ring_core alone, and the core bench includes bias.sp and
+       cml_div2.sp itself as the core's real neighbours.
+     - core_divide
+   * - R28
+     - An extracted core has one node per pin, so with one VDDA pin the two rings' currents could
+       not be told apart.
+     - serious
+     - ring_core has VDDA_V for the VCO with its replica and presets, and VDDA_I for the ILFD with
+       its own. The top level ties both to VDDA.
+     - power_split
+   * - R29
+     - With twice the capacitance at half the frequency only the replica overhead and the ILFD's
+       extra swing can give, so an ILFD current at most the first divider's may be out of reach at
+       ss_cold.
+     - serious
+     - Confirmed by the variants in the design notes. The pending row gives the analysis with the
+       measured figures.
+     - power_split, ilfd_track
