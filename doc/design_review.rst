@@ -196,9 +196,11 @@ measured the blocks one by one.
      - Once the core is drawn every bench simulates its extraction, so a fault patched into
        circuit/ilfd.sp alone changes nothing that is simulated.
      - serious
-     - Every planted slip inside ring_core patches its SPICE file and the layout script together,
-       with build = "make layout".
-     - the faults check
+     - Every planted slip inside ring_core is to patch its SPICE file and the layout script
+       together, with build = "make layout". Not needed yet: the extracted core misses core_divide,
+       so the macro's rows still simulate the schematic core, where the load fault's SPICE patch
+       is what runs.
+     - the faults check (pending with the layout key)
    * - R27
      - A configuration of kind analog fails a row whose bench holds a listed cell with no layout.
      - serious
