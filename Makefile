@@ -2,11 +2,11 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/outpace_clock.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 YOSYS ?= yosys
 TCLSH ?= tclsh
 
-.PHONY: all build sim test test-measure signoff clean
+.PHONY: all build sim test test-measure signoff crossings clean
 
 all: build
 
@@ -27,6 +27,24 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: build test-measure signoff
+
+# Outside CI: each block's shortest bench at the crossings of signoff/crossings.toml
+crossings: build
+	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/crossings.tcl
+
+# Core layout, drawn by the Magic script from the kit's device generators
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	mkdir -p build/layout
+	$(MAGIC) -rcfile $(MAGICRC) -noconsole -dnull layout/ring_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build: layout
 
 clean:
 	rm -rf build spec
