@@ -280,3 +280,25 @@ and the load is set by Vctrl for the frequency, so at ss_cold a 0.3 V swing need
 the present tail current. That alone puts the ratio near 1.2 there, since the rings' current grows
 by 2.5 against the dividers' from ff_hot to ss_cold. The ILFD stays as built, and ilfd_cost stays
 on the pending list with its best figure.
+
+Extracted core three times slower than its schematic
+----------------------------------------------------
+
+The first drawing of ring_core stacks each ring in horizontal bands, with the ring nodes on shared
+metal3 channels and metal2 trunks. It is DRC clean in both decks and matches LVS (``signoff run
+signoff/ring_core.toml``, 20,001 um2), but each VCO node is 264 to 270 um of wire, and the
+extraction gives 60 to 63 fF of wiring on it, 28 to 43 fF of that coupling to the other ring nodes.
+The designed MIM load is 12.5 fF and the schematic node about 40 fF. The ILFD nodes carry 56 to
+90 fF and the ILFD tail gates about 60 fF. The extracted VCO reaches only 0.66 GHz at Vctrl = 0.2 V
+at tt, so the core bench finds no Vctrl for 0.96 GHz and core_divide is not measured at tt or
+ff_hot.
+
+Two changes to the routing were tried in a copy of the script. A metal3 track pitch of 1.4 um
+instead of 0.7 um cut the VCO nodes to 50 to 53 fF at 23% more area, and 2.0 um still left 49 to
+53 fF, because every node still crosses three channels and a trunk. Dropping the equal spans within
+each group saved about 5 fF more and breaks the rule that matched wires are equal, so it was not
+kept. Frequency times node capacitance stayed near 66 fF GHz in both, which puts the limit for
+0.96 GHz at Vctrl = 0.2 V at about 29 fF of wire per VCO node. The fix is a new floor plan with
+each ring's stages in a compact row, the node wires beside them and the MIM units next to the nodes
+they load. Until then the macro's rows simulate the schematic core, and core_divide stays on the
+pending list.
