@@ -1,11 +1,12 @@
 * ilfd_lock: ILFD Vctrl held at the 0.80 GHz value while the VCO's Vctrl is swept
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1 vci=0.5
+.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1 vci=0.5 hold=0
 
 VDDA vdda 0 {vdd}
 Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
-Vcti isrc 0 {vci}
+* VCTRL_I follows the VCO's Vctrl until hold is 1, then stays at vci.
+Vcti isrc 0 {vci*hold + vc1*(1 - hold)}
 Rcti isrc vctrl_i 10k
 Ccti vctrl_i 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
@@ -29,7 +30,7 @@ let vddv = tran1.vdd_now
 destroy tran1
 
 * both rings on one Vctrl for the map
-alterparam vci = 0.5
+alterparam hold = 0
 set vco_p = xcore.p0
 set vco_n = xcore.n0
 .include vctrl_map.inc
@@ -39,6 +40,7 @@ if map_vt[1] = 0
 end
 let centre = map_vt[1]
 alterparam vci = $&centre
+alterparam hold = 1
 
 * VCO Vctrl from 0.3 V below to 0.3 V above, locked where f_VCO is exactly twice f_IL over 20 VCO periods
 let sweep_n = 21

@@ -1,7 +1,8 @@
 * Vctrl map, shared by the benches that need a VCO frequency
 * Needs the Vctrl source on params vc1, vc2 and vc3, the variables vco_p and vco_n naming the VCO's stage 0
-* outputs, and the vector vddv. Leaves map_v and map_f (0 where the ring is dead), and map_vt and map_ft,
-* the Vctrl and f_VCO found for 0.64, 0.80 and 0.96 GHz (map_vt is 0 where the live map misses a target).
+* outputs, and the vector vddv. Leaves map_v and map_f (0 where the ring is dead), map_vt, the Vctrl found
+* for 0.64, 0.80 and 0.96 GHz (0 where the live map misses a target), and map_ft, the f_VCO that the
+* correcting run measured at the interpolated Vctrl (0 where that run found the ring dead).
 
 setplot const
 let map_n = floor((vddv - 0.4)/0.1 + 1.5)
@@ -53,6 +54,7 @@ while j < 3
       alterparam vc3 = $&point_v
       reset
       .include map_point.inc
+      let map_ft[j] = point_f
       if point_f > 0
         let point_v = point_v + (goal - point_f)/slope
       end

@@ -173,14 +173,16 @@ measured the blocks one by one.
    * - R19
      - One ``signoff run`` took 38.5 minutes before the extracted core was added.
      - serious
-     - The divide run's map and transient were cut where the waveforms show they had settled, and
-       the circuit faults aim at short benches. The README gives the measured minutes.
-     - the README's run times
+     - The circuit faults aim at short benches (ilfd_track and pd_current). The divide run is not
+       cut yet, and the run-time row stays on the pending list with the measured minutes.
+     - the README's run times (pending)
    * - R20
      - The specification asks for two planted circuit faults, and only one existed.
      - serious
-     - A second slip in a block that stays schematic, aimed at a short bench (tests/faults/).
-     - the faults check of every ``signoff run``
+     - A second slip in a block that stays schematic: the buffer's 40 um output PMOS drawn at
+       0.15 um instead of 0.25 um. pd_current at ff_hot then read 10.7 uA against 5 uA on the
+       schematic.
+     - pd_current under tests/faults/buffer_pmos_short.patch, in the faults check
    * - R21
      - The power-down preset block was written twice, in vco.sp and ilfd.sp.
      - minor

@@ -74,10 +74,32 @@ most), power 2.1, and tune, bias_start, pd_current and ilfd_lock 4 together.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on its machines, and is judged by it.
-signoff/outpace_clock.toml includes the specification's locked limits (signoff/outpace_clock.limits.toml)
-and lists the cells, testbenches and planted faults. Only a run whose last line is SIGNOFF PASS is
-signed off. Until then, signoff/pending lists every row that is not met and every part that is not
-built yet, with its best figure and reason, and CI prints that list.
+Only a run whose last line is SIGNOFF PASS is signed off. Until then, signoff/pending lists every
+row that is not met and every part that is not built yet, with its best figure and reason, and CI
+prints that list. CI runs two configurations:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/outpace_clock.toml | models | The whole macro at five corners and in 2 x 20 mismatch samples, with the locked limits of signoff/outpace_clock.limits.toml, the project's own rows (wake_lock_096, ilfd_track_min, ilfd_track_max, ilfd_swing, ilfd_cost) and the two circuit faults |
+| signoff/ring_core.toml | analog | The drawn core alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction, the row core_divide at tt, ss_cold and ff_hot, and the layout fault |
+
+ring_core is the only listed cell of signoff/ring_core.toml, so its testbench (benches/core.sp)
+includes circuit/bias.sp and circuit/cml_div2.sp itself, as the core's real neighbours.
+signoff/crossings.toml adds the four crossings of the specification's ranges to the macro's
+configuration. It is run by `make crossings`, outside CI, and its results are in doc/crossings.rst.
+
+## Core layout
+
+layout/ring_core.tcl draws ring_core in Magic from the kit's device generators, and `make layout`
+builds it into build/layout/. The VCO and the ILFD sit side by side and mirrored, stage k facing
+stage k, with one array of MIM units ringed by dummies and a guard ring for each ring. It measures
+116.5 x 171.55 um (20,001 um2), is DRC clean in both decks and matches LVS. Its extracted wiring
+is too heavy for the rings, though: each VCO node carries 60 to 63 fF of wire against a designed
+MIM load of 12.5 fF, and the extracted VCO reaches only 0.66 GHz at tt. core_divide is therefore
+pending, and the macro's rows still simulate the schematic core (doc/design_notes.rst).
+doc/ring_core_layout.png was rendered from the GDS of `make layout` by scripts/layout_png.py.
+
+![ring_core layout](doc/ring_core_layout.png)
 
 ## Layout of the repository
 
@@ -85,8 +107,9 @@ built yet, with its best figure and reason, and CI prints that list.
 |---|---|
 | circuit/ | One hand-written SPICE subcircuit per block, and the top level `outpace_clock` with estimated wire loads |
 | rtl/ | The wake-up sequencer in SystemVerilog |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, which writes build/wake_seq.spice |
+| layout/ | The Magic script that draws ring_core |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd (writes build/wake_seq.spice), the crossings run and the layout picture |
 | benches/ | ngspice testbenches and the measurement script (measure.tcl) |
 | tests/ | tcltest cases of the measurement, and planted faults under tests/faults/ |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| doc/ | Design review, design notes, the crossings and the layout picture |
