@@ -24,7 +24,7 @@ VCTRL ─┬──────────────────────�
 
 The table below is spec/table.md of the `signoff run` that `.ci/run` made on a clean clone of
 commit 7e63a1a (signoff 1.6c, 8 cores). Every figure comes from ngspice on the schematic,
-with the estimated wire loads of the top level. The core is not drawn yet, so nothing here is
+with the estimated wire loads of the top level. The core was not drawn then, so nothing here is
 extracted. Rows with no figure have no testbench yet and stand in signoff/pending, as does the
 planted ILFD load fault, which the divide testbench does not catch (doc/design_notes.rst).
 
@@ -56,15 +56,32 @@ planted ILFD load fault, which the divide testbench does not catch (doc/design_n
 | ILFD locking range about its centre, typical, extracted | at least 15 | 64.999 | % | tt | 64.999 | 64.999 | met on the schematic (stretch) |
 | Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 
+The rows added since then were run one bench at a time with `signoff sim signoff/outpace_clock.toml
+BENCH` at all five corners, on the schematic, on the macro as now committed:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ilfd_track_min: free-running ILFD over half the VCO, lowest | at least -5 | -16.77 | % | ff_cold | -16.77 | 4.59 | missed on the schematic (pending) |
+| ilfd_track_max: free-running ILFD over half the VCO, highest | at most 5 | 4.59 | % | ss_hot | -16.77 | 4.59 | met on the schematic |
+| ilfd_swing: free-running ILFD swing at IL_P | at least 0.3 | 0.530 | V | ss_cold | 0.530 | 0.947 | met on the schematic |
+| ilfd_cost: ILFD current over the first divider's, 0.96 GHz | at most 1.0 | 2.32 | | ss_cold | 1.48 | 2.32 | missed on the schematic (pending) |
+| core_divide (signoff/ring_core.toml): VCO cycles per ILFD cycle, extracted core | exactly 2 | | | tt | | | not measured: the extracted VCO reaches only 0.66 GHz (pending) |
+
+Supply current of each block at 0.96 GHz after CLK_READY (power_split at tt, schematic): VCO
+426 uA, ILFD 442 uA, first, second and third dividers 217, 216 and 216 uA, buffer with its 2 pF
+310 uA, bias 63 uA and sequencer 2.8 uA.
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (one divide run took 4.9 minutes at tt in that run, beside seven others). |
+| `make layout` | Draws ring_core with Magic into build/layout/ (about 3 s). |
+| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst (45 minutes in its first run). |
 | `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/ (38.5 minutes on 8 cores in that run, over the 30 minute aim; see below). |
 
 `.ci/run` installs the Debian packages the project uses (tcl, tcllib, make and patch) and calls
-`make test`. It needs ngspice, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the machine.
+`make test`. It needs ngspice, Yosys, Magic, netgen, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the machine.
 
 One whole `signoff run` took 38.5 minutes: 34.4 for the testbenches and 4.1 for the planted fault.
 Of its 246 core-minutes of testbench simulation, the 45 divide runs (5 corners and 2 x 20 mismatch
