@@ -1,6 +1,9 @@
 * divide: whole macro, wake once at 0.64 GHz, then Vctrl steps to 0.80 and 0.96 GHz
 .include ../circuit/outpace_clock.sp
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1.75u ts3=2.6u
+.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1.4u ts3=2.22u
+
+* Vctrl steps at ts2 and ts3. The 0.64 GHz window closed by 1.301 us at ss_cold and its first two
+* mismatch samples, 100 ns before the first step (signoff sim divide --corner ss_cold --samples 2).
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -22,6 +25,11 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xdut.xcore.p0
 set vco_n = xdut.xcore.n0
+
+* The main run and the map's correcting runs step at 60 ps. At a fixed Vctrl this reads f_VCO 0.14%
+* below a 50 ps run (900 ns of the macro at tt), and the correcting runs take that up. At 70 ps the
+* targets came out up to 0.29% off at ff_cold, against 0.21% at 50 ps and 0.25% at 60 ps.
+set tran_step = 60p
 .include vctrl_map.inc
 
 if (map_vt[0] = 0) | (map_vt[1] = 0) | (map_vt[2] = 0)
@@ -38,13 +46,13 @@ alterparam vc3 = $&vctrl_096
 reset
 * The run goes on 30 ns past the latest close of the 0.96 GHz window, so that the count has a
 * VCO edge beyond the window's last CLK_OUT edge.
-tran 50p 3.33u
+tran $tran_step 2.92u
 
 * VCO frequency over the last 100 ns before each step
 let vco = v(xdut.xcore.p0) - v(xdut.xcore.n0)
-meas tran period_064 trig vco val=0 rise=1 td=1.65u targ vco val=0 rise=41 td=1.65u
-meas tran period_080 trig vco val=0 rise=1 td=2.5u targ vco val=0 rise=41 td=2.5u
-meas tran period_096 trig vco val=0 rise=1 td=3.2u targ vco val=0 rise=41 td=3.2u
+meas tran period_064 trig vco val=0 rise=1 td=1.3u targ vco val=0 rise=41 td=1.3u
+meas tran period_080 trig vco val=0 rise=1 td=2.12u targ vco val=0 rise=41 td=2.12u
+meas tran period_096 trig vco val=0 rise=1 td=2.79u targ vco val=0 rise=41 td=2.79u
 let f_vco_064_ghz = 40/period_064/1e9
 let f_vco_080_ghz = 40/period_080/1e9
 let f_vco_096_ghz = 40/period_096/1e9
@@ -56,8 +64,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata divide.data vco clk_out ready
 echo "vdd = $&vddv" > divide.marks
-echo "t_step_080 = 1.75e-6" >> divide.marks
-echo "t_step_096 = 2.6e-6" >> divide.marks
-echo "t_settle = 150e-9" >> divide.marks
+echo "t_step_080 = 1.4e-6" >> divide.marks
+echo "t_step_096 = 2.22e-6" >> divide.marks
+* A window starts 120 ns after its step. By then f_VCO was within 0.06% of its final value in the
+* divide runs at tt and ss_cold (samples 1 and 2 too).
+echo "t_settle = 120e-9" >> divide.marks
 .endc
 .end

@@ -1,7 +1,7 @@
-* one map point: PD released at 2 ns, five periods timed from map_from until map_to
+* one map point: PD released at 2 ns, five periods timed from map_from until map_to, at step map_step
 * The point is live when stage 0 swings 0.3 V or more and still crosses in the last 3 ns.
 let map_late_from = map_to - 3n
-tran 50p $&map_to
+tran $map_step $&map_to
 let map_vd = v($vco_p) - v($vco_n)
 let map_per = 0
 let map_late = 0

@@ -2,7 +2,9 @@
 * Needs the Vctrl source on params vc1, vc2 and vc3, the variables vco_p and vco_n naming the VCO's stage 0
 * outputs, and the vector vddv. Leaves map_v and map_f (0 where the ring is dead), map_vt, the Vctrl found
 * for 0.64, 0.80 and 0.96 GHz (0 where the live map misses a target), and map_ft, the f_VCO that the
-* correcting run measured at the interpolated Vctrl (0 where that run found the ring dead).
+* correcting run measured at the interpolated Vctrl (the goal itself where that run found the ring dead,
+* as the interpolation gives it there). A bench whose main run steps at other than 50 ps sets that step
+* in the variable tran_step, and the correcting runs use it too, so that they read f_VCO as that run will.
 
 setplot const
 let map_n = floor((vddv - 0.4)/0.1 + 1.5)
@@ -18,18 +20,32 @@ let point_v = 0
 let point_f = 0
 let map_from = 15n
 let map_to = 30n
+set map_step = 50p
 
 * grid over the window
+* The grid stops at the first dead point above a live one and leaves map_f at 0 above it. In tune's
+* full map the ring stayed dead above that point at every corner (signoff sim tune, schematic).
+* The grid keeps 50 ps, because at 60 and 70 ps the ring's period locks to a whole number of steps
+* above about 2 GHz (tune at ff_cold read 2.78 GHz at 0.2 V with 60 ps, against 2.62 GHz with 50 ps).
+let map_live = 0
+let map_edge = 0
 let k = 0
 while k < map_n
   let point_v = 0.2 + k*(vddv - 0.4)/(map_n - 1)
   let map_v[k] = point_v
-  alterparam vc1 = $&point_v
-  alterparam vc2 = $&point_v
-  alterparam vc3 = $&point_v
-  reset
-  .include map_point.inc
-  let map_f[k] = point_f
+  if map_edge = 0
+    alterparam vc1 = $&point_v
+    alterparam vc2 = $&point_v
+    alterparam vc3 = $&point_v
+    reset
+    .include map_point.inc
+    let map_f[k] = point_f
+    if point_f > 0
+      let map_live = 1
+    else
+      let map_edge = map_live
+    end
+  end
   let k = k + 1
 end
 
@@ -38,6 +54,9 @@ end
 * and 2 pF. A grid point is timed before that has settled, so the correcting run waits 100 ns.
 let map_from = 100n
 let map_to = 115n
+if $?tran_step
+  set map_step = $tran_step
+end
 let j = 0
 while j < 3
   let goal = map_goal[j]
@@ -54,8 +73,9 @@ while j < 3
       alterparam vc3 = $&point_v
       reset
       .include map_point.inc
-      let map_ft[j] = point_f
+      let map_ft[j] = goal
       if point_f > 0
+        let map_ft[j] = point_f
         let point_v = point_v + (goal - point_f)/slope
       end
       let map_vt[j] = point_v
