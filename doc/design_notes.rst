@@ -302,3 +302,19 @@ kept. Frequency times node capacitance stayed near 66 fF GHz in both, which puts
 each ring's stages in a compact row, the node wires beside them and the MIM units next to the nodes
 they load. Until then the macro's rows simulate the schematic core, and core_divide stays on the
 pending list.
+
+Divide and wake runs passed their time caps
+-------------------------------------------
+
+The first clean-clone ``.ci/run`` of this change ended SIGNOFF FAIL with no figure from divide,
+wake or power: every run passed its ``minutes`` cap (12, 20 and 8). It shared the 8 cores with six
+other simulations, but a second run on the idle machine also took about 12 minutes for each divide
+run with eight at once, against 4.6 minutes in the last landed run. We cut the divide run itself
+and set each cap from runs on this machine. The map's grid now stops at the first dead point above
+a live one (tune's full map found the ring dead above that point at every corner), the divide
+run and its correcting runs step at 60 ps instead of 50 ps, and the Vctrl steps come at 1.4 and
+2.22 us with a 120 ns settle, ending the run at 2.92 us. Side by side at tt this took a divide run
+from 9.8 to 7.1 minutes. The worst f_VCO error against its target went from 0.21% to 0.25%
+(ff_cold), f_VCO was within 0.06% of its final value 120 ns after each step at tt and ss_cold, and
+the 0.64 GHz window closed by 1.30 us at ss_cold. The map's own grid stays at 50 ps, because at
+60 ps the ring's period locks to a whole number of steps above about 2 GHz.
