@@ -303,6 +303,52 @@ each ring's stages in a compact row, the node wires beside them and the MIM unit
 they load. Until then the macro's rows simulate the schematic core, and core_divide stays on the
 pending list.
 
+Dense floor plan meets core_divide at tt and ff_hot but not at ss_cold
+----------------------------------------------------------------------
+
+The core was drawn again around one MIM array in the centre, with row k of the array level with
+stage k of both rings. Each stage is one row of cells (presets, load, input device, tail, input
+device, load, presets), its two nodes leave on metal3 straight into the array's row, and a metal4
+column over the rows takes each node to the next stage's input. The ILFD's tail gates run down a
+metal2 channel between the array and the ILFD, and the bias resistors and input dummies sit below.
+It measures 155.52 x 133.15 um, is DRC clean in both decks and matches LVS
+(``signoff run signoff/ring_core.toml``). Every VCO node is 107.9 um of wire and carries 16.6 to
+17.3 fF of extracted wiring (8.7 to 9.2 fF to ground), about a quarter of the banded drawing's.
+The ILFD's outputs IL_P and IL_N carry 15.4 and 15.6 fF and its other nodes 31 to 33 fF, 11.5 fF
+of which is the fringe of their dummies' coupling capacitors.
+
+core_divide now gives 2 at both points at tt (Vctrl 0.557 and 0.405 V) and at ff_hot (0.940 and
+0.768 V). At ss_cold the extracted VCO reaches only 0.63 GHz at Vctrl 0.2 V, where the schematic
+reaches 1.09 GHz, so no map point brackets 0.96 GHz. Removing pieces of the wiring from an
+ss_cold extraction of an earlier version of this drawing (19 to 21 fF a VCO node) gave 0.77 GHz
+with half of it and 0.59 GHz with all of it, so 0.96 GHz needs under 3 to 5 fF a node. The 29 fF
+figure of the banded drawing's note was worked out at tt only. The schematic itself has just 13%
+in hand at ss_cold, which no drawing can keep.
+
+The fix is a stage with more drive, with the wiring taking the place of the VCO's MIM load. On the
+same extraction, with the ring stage and replica devices at twice their width (so twice the
+current at the same swing) and no VCO MIM units, the core bench at ss_cold found 1.12 GHz at
+Vctrl 0.2 V and ratio_il = 2 at both points (Vctrl 0.375 and 0.287 V); with the MIM units kept it
+reached 0.85 GHz. Both rings would draw about twice their present 0.87 mA, which puts the macro
+near 5.0 mW at tt against the 6 mW limit (an estimate from power_split at tt, not a run). The ILFD's load then needs setting again against its extracted
+wiring. This change touches every row, so it waits for its own run over all corners and mismatch,
+and core_divide stays on the pending list at ss_cold.
+
+Drawing slips on the way, each found by DRC or LVS in ``signoff run signoff/ring_core.toml``:
+
+- A device cell generated after the top cell was loaded left Magic editing the device cell, so
+  wiring went into it. The top cell is loaded again after each generator call.
+- The via pad onto a pfet guard ring's supply rail left a 0.1 um metal1 notch beside the source
+  tie-down. The guard's metal1 is filled up to the pad.
+- In the 1.6 um gaps beside the resistor snakes the two exit lanes were 0.4 um apart, below the
+  metal2 and metal3 spacing. Those gaps are 2.0 um.
+- Via2 and via3 stacks had too small a metal3 landing for the minimum area rule. They get a 0.5 um
+  metal3 pad.
+- The stage 2 to stage 0 column 2.0 um from its node's via stack left a 0.145 um metal3 notch of
+  the same net. It sits 2.5 um away.
+- Padding one input-dummy feed to equal length ran its metal4 turn across a neighbouring riser and
+  merged two nets (LVS). Feeds are padded only into free stretches, turning columns first.
+
 Divide and wake runs passed their time caps
 -------------------------------------------
 

@@ -199,9 +199,9 @@ measured the blocks one by one.
        circuit/ilfd.sp alone changes nothing that is simulated.
      - serious
      - Every planted slip inside ring_core is to patch its SPICE file and the layout script
-       together, with build = "make layout". Not needed yet: the extracted core misses core_divide,
-       so the macro's rows still simulate the schematic core, where the load fault's SPICE patch
-       is what runs.
+       together, with build = "make layout". Not needed yet: the extracted core misses core_divide
+       at ss_cold, so the macro's rows still simulate the schematic core, where the load fault's
+       SPICE patch is what runs.
      - the faults check (pending with the layout key)
    * - R27
      - A configuration of kind analog fails a row whose bench holds a listed cell with no layout.

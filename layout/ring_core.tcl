@@ -40,11 +40,32 @@ array set size {
     cml_input_dummy.XMP1    {w 16 l 0.15}
 }
 
-# Pitches in um
-set lane_pitch 0.6
-set track_pitch 0.7
-set mim_lane_pitch 0.8
-set mim_row_gap 1.6
+# Floor plan in um. Outward distances (d) count from the centre line of the MIM array, leftwards
+# for the VCO and rightwards for the ILFD; heights (y) count from the bottom of stage 0.
+set stage_pitch 15.0
+set row_start [dict create -1 25.5 1 31.5]
+set frame_inner [dict create -1 24.8 1 30.8]
+set feedback_offset 2.5
+set injection_channel 24.5
+set injection_pitch 1.0
+set array_edge 23.5
+set unit_pitch 5.6
+
+# Heights inside a stage row, from the bottom of its cells. Node A (the M1 side) and node B
+# (the M2 side) leave on metal3 at y_a and y_b, which are also the array's tracks below and
+# above the stage's row of MIM units.
+set y_a 0.95
+set y_b [expr {$y_a + 4.9}]
+set y_tail 3.0
+set y_vgl 4.2
+set y_nt 7.0
+set y_tg [expr {$y_b + 2.0}]
+set y_pd 8.6
+set y_pdb 9.3
+set y_in_a 10.2
+set y_in_b 12.2
+set y_vss -0.55
+set y_vdd -1.25
 
 # Magic extracts a snake about 0.33 um short for every bend, so each finger is drawn that much longer.
 set snake_bend 0.332
@@ -75,12 +96,17 @@ proc pad {layer x y half} {
     paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc hwire {layer x0 x1 y half} {
+# Wires are counted per net, for the equal-length groups
+proc hwire {net layer x0 x1 y half} {
+    global wire_length
     paint_rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+    dict incr wire_length $net [expr {abs($x1 - $x0)}]
 }
 
-proc vwire {layer x y0 y1 half} {
+proc vwire {net layer x y0 y1 half} {
+    global wire_length
     paint_rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+    dict incr wire_length $net [expr {abs($y1 - $y0)}]
 }
 
 proc via1_at {x y} {
@@ -101,6 +127,8 @@ proc via3_at {x y} {
     pad via3 $x $y 32
 }
 
+proc stack12 {x y} {via1_at $x $y; via2_at $x $y}
+
 proc bbox {rects} {
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     foreach r $rects {
@@ -114,6 +142,11 @@ proc bbox {rects} {
 proc center {r} {
     lassign $r x0 y0 x1 y1
     return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
+proc grow {r dx dy} {
+    lassign $r x0 y0 x1 y1
+    return [list [expr {$x0 - $dx}] [expr {$y0 - $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
 # Rectangles of each layer in a saved cell
@@ -145,7 +178,7 @@ proc layer_rects {layers args} {
 proc tag {value} {return [string map {. p} [format %g $value]]}
 
 proc device_cell {kind dims} {
-    global cell_info snake_bend
+    global cell_info snake_bend top_cell
     set w [dict get $dims w]
     set l [dict get $dims l]
     set fingers 1
@@ -181,7 +214,8 @@ proc device_cell {kind dims} {
 
     # Snake ends come without metal, so every resistor end gets its contact and first metal here.
     if {$kind eq "res"} {
-        set layers [mag_layers_now $name]
+        save $name
+        set layers [mag_layers $name.mag]
         foreach end [layer_rects $layers xpolycontact] {
             lassign $end x0 y0 x1 y1
             paint_rect viali [expr {$x0 + 16}] [expr {$y0 + 16}] [expr {$x1 - 16}] [expr {$y1 - 16}]
@@ -190,19 +224,17 @@ proc device_cell {kind dims} {
     }
     save $name
     set cell_info($name) [terminals $kind [mag_layers $name.mag]]
+    if {[info exists top_cell]} {load $top_cell -silent}
     return $name
 }
 
-proc mag_layers_now {name} {
-    save $name
-    return [mag_layers $name.mag]
-}
-
-# Terminals of a device cell: guard ring box, and for each terminal its metal box and exit.
-# Exits: "up" leaves above the guard ring, {side lane} leaves by a first-metal jog to a lane
-# beside the guard ring (side L or R, lane 0 nearest).
+# Terminals of a device cell in its own coordinates: the outline, the guard ring's bottom metal,
+# the two source/drain strips (metal1), the gate pad (metal1) and the resistor ends.
 proc terminals {kind layers} {
     set info [dict create kind $kind]
+    set outline {}
+    dict for {name rects} $layers {if {$name ne "checkpaint"} {lappend outline {*}$rects}}
+    dict set info box [bbox $outline]
     if {$kind eq "cap"} {
         dict set info plate [bbox [layer_rects $layers metal3]]
         dict set info capm [bbox [layer_rects $layers mimcap mimcapcontact]]
@@ -212,399 +244,373 @@ proc terminals {kind layers} {
     }
     set guard [bbox [layer_rects $layers psubdiff psubdiffcont nsubdiff nsubdiffcont]]
     dict set info guard $guard
-    if {$kind eq "pfet"} {dict set info well [bbox [layer_rects $layers nwell]]}
-    lassign $guard gx0 gy0 gx1 gy1
-
     set bottom {}
     foreach r [layer_rects $layers viali] {
-        if {[lindex $r 3] <= $gy0 + 80} {lappend bottom $r}
+        if {[lindex $r 3] <= [lindex $guard 1] + 80} {lappend bottom $r}
     }
-    set terms [dict create b [list [bbox $bottom] L 1]]
-
+    dict set info guard_m1 [grow [bbox $bottom] 12 6]
+    if {$kind eq "pfet"} {dict set info well [bbox [layer_rects $layers nwell]]}
     if {$kind eq "res"} {
-        set ends [lsort -real -index 1 [layer_rects $layers xpolycontact]]
-        lassign $ends low high
-        if {[lindex $high 1] > [lindex $low 3]} {
-            dict set terms r1 [list $high up]
-            dict set terms r2 [list $low R 0]
-            dict set terms b [list [bbox $bottom] L 0]
-        } else {
-            set ends [lsort -real -index 0 $ends]
-            dict set terms r1 [list [lindex $ends 0] L 0]
-            dict set terms r2 [list [lindex $ends 1] R 0]
-        }
+        set ends {}
+        foreach r [layer_rects $layers xpolycontact] {lappend ends [grow $r -10 -4]}
+        dict set info ends $ends
     } else {
-        set strips [lsort -real -index 0 [layer_rects $layers ndiffc pdiffc]]
-        dict set terms s [list [lindex $strips 0] L 0]
-        dict set terms d [list [lindex $strips end] R 0]
-        dict set terms g [list [lindex [lsort -real -index 3 [layer_rects $layers polycont]] end] up]
+        set strips [lsort -integer -index 0 [layer_rects $layers ndiffc pdiffc]]
+        dict set info left [grow [lindex $strips 0] 6 12]
+        dict set info right [grow [lindex $strips end] 6 12]
+        set gate [lindex [lsort -integer -index 3 [layer_rects $layers polycont]] end]
+        dict set info gate [grow $gate 12 6]
     }
-    dict set info terms $terms
     return $info
 }
 
 # ---------------------------------------------------------------------------------------------
-# MIM blocks: units on a grid, each leaving northwards through the gap on its right, on metal4
-# for the top plate and on metal3 for the bottom plate. VSS bottom plates drop to a metal2 sheet.
+# Placed devices: a cell centred on x with the bottom of its outline at y. Terminal boxes come
+# back in the parent's coordinates.
 
-proc mim_grid {rows with_dummies} {
-    global size cell_info mim_lane_pitch mim_row_gap
-    set grid [dict create width 0 height 0 largest ""]
-    foreach row $rows {
-        foreach entry $row {
-            set cell [device_cell cap $size([lindex $entry 0])]
-            lassign [dict get $cell_info($cell) plate] x0 y0 x1 y1
-            if {$x1 - $x0 > [dict get $grid width]} {
-                dict set grid width [expr {$x1 - $x0}]
-                dict set grid largest $cell
-            }
-            dict set grid height [expr {max([dict get $grid height], $y1 - $y0)}]
-        }
-    }
-    set ring [expr {$with_dummies ? 1 : 0}]
-    dict set grid ring $ring
-    dict set grid rows [expr {[llength $rows] + 2 * $ring}]
-    dict set grid columns [expr {[llength [lindex $rows 0]] + 2 * $ring}]
-    dict set grid lane [u $mim_lane_pitch]
-    # Magic keeps unrelated metal3 1.34 um from a MIM cap (capm.11), hence the wide margin
-    # between the last lane of a gap and the next column.
-    dict set grid margin [u 0.7]
-    dict set grid gap_x [expr {[u 0.7] + (2 * [llength $rows] - 1) * [u $mim_lane_pitch] + [u 1.5]}]
-    dict set grid gap_y [u $mim_row_gap]
-    dict set grid pitch_x [expr {[dict get $grid width] + [dict get $grid gap_x]}]
-    dict set grid pitch_y [expr {[dict get $grid height] + [dict get $grid gap_y]}]
-    # Without a dummy ring the last column's lanes lie beyond it.
-    dict set grid span_x [expr {[dict get $grid columns] * [dict get $grid pitch_x] - [dict get $grid gap_x] \
-        + (1 - $ring) * ([dict get $grid gap_x] - [u 1.2])}]
-    dict set grid span_y [expr {[dict get $grid rows] * [dict get $grid pitch_y] - [dict get $grid gap_y]}]
-    dict set grid sheet [expr {$with_dummies ? [u 1.0] : 0}]
-    return $grid
-}
-
-proc mim_block {entries x_left y_bottom with_dummies} {
-    global size cell_info
-    set grid [mim_grid $entries $with_dummies]
-    dict with grid {}
-    set x_left [expr {$x_left + $sheet}]
-    set top [expr {$y_bottom + $span_y}]
-    set exit_y [expr {$top + [u 0.5]}]
-    set pin_y [expr {$exit_y + [u 0.6]}]
-    set pins {}
-    set sheet_vias {}
-    for {set j 0} {$j < $rows} {incr j} {
-        for {set i 0} {$i < $columns} {incr i} {
-            set cell_x0 [expr {$x_left + $i * $pitch_x}]
-            set cell_y1 [expr {$top - $j * $pitch_y}]
-            set r [expr {$j - $ring}]
-            set c [expr {$i - $ring}]
-            set top_net ""; set bottom_net VSS; set cell $largest
-            if {$r >= 0 && $r < $rows - 2 * $ring && $c >= 0 && $c < $columns - 2 * $ring} {
-                lassign [lindex $entries $r $c] key top_net bottom_net
-                set cell [device_cell cap $size($key)]
-            }
-            set info $cell_info($cell)
-            lassign [dict get $info plate] px0 py0 px1 py1
-            lassign [dict get $info top] t0 t1 t2 t3
-            lassign [dict get $info strip] s0 s1 s2 s3
-            lassign [dict get $info capm] c0 c1 c2 c3
-            set x [expr {$cell_x0 + $width / 2 - ($px0 + $px1) / 2}]
-            set y [expr {$cell_y1 - $height / 2 - ($py0 + $py1) / 2}]
-            box $x $y $x $y
-            getcell $cell child 0 0 parent $x $y
-            set tx [expr {$x + ($t0 + $t2) / 2}]
-            set ty [expr {$y + ($t1 + $t3) / 2}]
-            set mid [expr {$y + ($py0 + $py1) / 2}]
-            set top_lane [expr {$cell_x0 + $width + $margin + 2 * $r * $lane}]
-            set bottom_lane [expr {$top_lane + $lane}]
-            if {$top_net eq ""} {
-                paint_rect metal4 [expr {$x + $t2 - 10}] [expr {$y + max($t1, $s1)}] \
-                    [expr {$x + $s0 + 10}] [expr {$y + min($t3, $s3)}]
-            } else {
-                set jog_y [expr {$cell_y1 + $gap_y / 2}]
-                vwire metal4 $tx $ty $jog_y 30
-                hwire metal4 $tx $top_lane $jog_y 30
-                vwire metal4 $top_lane $jog_y $exit_y 30
-                via3_at $top_lane $exit_y
-                vwire metal3 $top_lane $exit_y $pin_y 42
-                via2_at $top_lane $pin_y
-                lappend pins [list $top_net $top_lane $pin_y]
-            }
-            if {$bottom_net eq "VSS"} {
-                lappend sheet_vias [list [expr {$x + ($c2 + $s0) / 2}] $mid]
-            } else {
-                hwire metal3 [expr {$x + $px1 - 30}] $bottom_lane $mid 30
-                vwire metal3 $bottom_lane $mid $pin_y 30
-                via2_at $bottom_lane $pin_y
-                lappend pins [list $bottom_net $bottom_lane $pin_y]
-            }
-        }
-    }
-    set x_right [expr {$x_left + $span_x}]
-    if {$sheet > 0} {
-        set sheet_x0 [expr {$x_left - $sheet}]
-        set sheet_x1 [expr {$x_right + $sheet}]
-        paint_rect metal2 $sheet_x0 [expr {$y_bottom - [u 0.5]}] $sheet_x1 [expr {$top + [u 0.2]}]
-        foreach via $sheet_vias {via2_at {*}$via}
-        lappend pins [list VSS [expr {$sheet_x0 + 40}] [expr {$top + [u 0.2]}]]
-        lappend pins [list VSS [expr {$sheet_x1 - 40}] [expr {$top + [u 0.2]}]]
-    } elseif {[llength $sheet_vias] > 0} {
-        error "VSS bottom plates need the metal2 sheet"
-    }
-    return [list $pins [expr {$pin_y + 38}]]
-}
-
-# A block of MIM units as a cell of its own, placed in a band like a device
-proc block_cell {name rows with_dummies} {
+proc place {cell x bottom} {
     global cell_info
-    set grid [mim_grid $rows $with_dummies]
-    load $name -silent
-    box 0 0 0 0
-    lassign [mim_block $rows 0 0 $with_dummies] pins top
-    save $name
-    set width [expr {[dict get $grid span_x] + 2 * [dict get $grid sheet]}]
-    # The outline reaches 1 um below the plates to keep the channel underneath clear of them.
-    set cell_info($name) [dict create kind block guard [list 0 [u -1.0] $width $top] pins $pins terms {}]
-    return $name
+    lassign [dict get $cell_info($cell) box] bx0 by0 bx1 by1
+    set y [expr {$bottom - $by0}]
+    box $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    return [dict create cell $cell x $x y $y]
 }
 
-# ---------------------------------------------------------------------------------------------
-# Device pins: {net x y kind from_x from_y}, with y above the band's guard-ring baseline. A pin
-# of kind "jog" leaves the terminal on metal1 to a lane, "up" rises above the guard ring.
-
-proc device_pins {cell x flip nets} {
-    global cell_info lane
-    set info $cell_info($cell)
-    lassign [dict get $info guard] gx0 gy0 gx1 gy1
-    if {[dict get $info kind] eq "block"} {
-        set pins {}
-        foreach pin [dict get $info pins] {
-            lassign $pin net px py
-            lappend pins [list $net [expr {$x + $px}] [expr {$py - $gy0}] none 0 0]
-        }
-        return $pins
-    }
-    set names [expr {[dict get $info kind] eq "res" ? {r1 r2 b} : {d g s b}}]
-    set pins {}
-    foreach name $names net $nets {
-        lassign [dict get $info terms $name] rect side lane_index
-        lassign [center $rect] cx cy
-        set cy [expr {$cy - $gy0}]
-        # Device cells are symmetric about x = 0, so a mirrored device only mirrors its terminals.
-        if {$flip} {set cx [expr {-$cx}]}
-        if {$side eq "up"} {
-            set top [expr {$gy1 - $gy0 + [u 0.3]}]
-            lappend pins [list $net [expr {$x + $cx}] $top up [expr {$x + $cx}] $cy]
-            continue
-        }
-        if {$flip} {set side [expr {$side eq "L" ? "R" : "L"}]}
-        if {$side eq "L"} {
-            set lane_x [expr {$gx0 - ($lane_index + 1) * $lane}]
-        } else {
-            set lane_x [expr {$gx1 + ($lane_index + 1) * $lane}]
-        }
-        lappend pins [list $net [expr {$x + $lane_x}] $cy jog [expr {$x + $cx}] $cy]
-    }
-    return $pins
+proc shifted {dev r} {
+    lassign $r x0 y0 x1 y1
+    set x [dict get $dev x]; set y [dict get $dev y]
+    return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
-# ---------------------------------------------------------------------------------------------
-# Channels: pins reach up from the band below as metal2 stubs; each net gets one metal3 track,
-# shared along the channel by nets whose spans do not meet.
+proc at {dev key} {
+    global cell_info
+    return [shifted $dev [dict get $cell_info([dict get $dev cell]) $key]]
+}
 
-proc assign_tracks {spans} {
+proc ends_of {dev} {
+    global cell_info
     set ends {}
-    set tracks [dict create]
-    foreach span [lsort -integer -index 1 $spans] {
-        lassign $span net x0 x1
-        set chosen -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + [u 1.0] < $x0} {set chosen $t; break}
-        }
-        if {$chosen < 0} {set chosen [llength $ends]; lappend ends 0}
-        lset ends $chosen $x1
-        dict set tracks $net $chosen
-    }
-    return [list $tracks [llength $ends]]
+    foreach r [dict get $cell_info([dict get $dev cell]) ends] {lappend ends [shifted $dev $r]}
+    return $ends
 }
+
+proc kind_of {dev} {
+    global cell_info
+    return [dict get $cell_info([dict get $dev cell]) kind]
+}
+
+proc width_of {cell} {
+    global cell_info
+    lassign [dict get $cell_info($cell) box] x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
+}
+
+# The strip on the inner (towards the array) or outer side; side is -1 for the VCO, 1 for the ILFD
+proc strip {dev which side} {
+    if {($which eq "in") == ($side > 0)} {return [at $dev left]}
+    return [at $dev right]
+}
+
+# Source strip down to the guard ring, which carries the same supply
+proc tie_down {dev strip} {
+    lassign $strip x0 y0 x1 y1
+    lassign [at $dev guard_m1] g0 g1 g2 g3
+    paint_rect metal1 $x0 $g3 $x1 [expr {$y0 + 10}]
+}
+
+# Gate of a dummy onto its source strip
+proc tie_gate {dev strip} {
+    lassign $strip x0 y0 x1 y1
+    lassign [at $dev gate] g0 g1 g2 g3
+    set gx [expr {($g0 + $g2) / 2}]
+    paint_rect metal1 $x0 [expr {$y1 - 10}] $x1 $g3
+    paint_rect metal1 [expr {min($x0, $gx)}] $g1 [expr {max($x1, $gx)}] $g3
+}
+
+# Gate pad up to height y on metal1, ending in a via to metal2
+proc gate_riser {net dev y} {
+    lassign [center [at $dev gate]] gx gy
+    vwire $net metal1 $gx $gy $y 23
+    via1_at $gx $y
+    return $gx
+}
+
+proc strip_x {strip} {return [lindex [center $strip] 0]}
+proc strip_y {strip} {return [lindex [center $strip] 1]}
 
 # ---------------------------------------------------------------------------------------------
-# Netlist, placed in bands from top to bottom. Each band has a left half (VCO, placed from the
-# centre leftwards) and a right half (ILFD, mirrored), and may have a block in the centre. A device
-# is {kind size-key nets}; MOS nets are d g s b, resistors r1 r2 b.
+# Rows of devices. A row runs outwards from d0 with its cells bottom-aligned; side is -1 for the
+# VCO's half and 1 for the ILFD's. Straps and rails reaching a trunk are drawn once the trunks
+# are placed, from requests {net layer y x}.
 
-proc stage {ring k} {
-    set ins {{N2 P2} {P0 N0} {P1 N1}}
-    set outs {{P0 N0} {P1 N1} {P2 N2}}
-    lassign [lindex $ins $k] inp inn
-    lassign [lindex $outs $k] outp outn
-    if {$ring eq "vco"} {
-        set supply VDDA_V; set vgl VGL_V; set nt VCO_NT; set prefix ""
-    } else {
-        set supply VDDA_I; set vgl VGL_I; set nt TG$k; set prefix IL_
-    }
-    foreach net {inp inn outp outn} {set $net [ring_net $prefix [set $net]]}
-    set tail ${ring}_TAIL$k
-    set devices [list \
-        [list nfet $ring.ring_stage.XM3 [list $tail $nt VSS VSS]] \
-        [list nfet $ring.ring_stage.XM1 [list $outn $inp $tail VSS]] \
-        [list nfet $ring.ring_stage.XM1 [list $outp $inn $tail VSS]] \
-        [list pfet $ring.ring_stage.XP1 [list $outn $vgl $supply $supply]] \
-        [list pfet $ring.ring_stage.XP1 [list $outp $vgl $supply $supply]]]
+set strap_requests {}
 
-    # The presets and preset dummies of this stage's outputs sit beside it.
-    set key $ring.ring_preset
-    set pfets {}; set nfets {}
-    foreach node [list $outp $outn] name [lindex $outs $k] {
-        switch $name {
-            N0 {lappend pfets [list pfet $key [list $node PD_B $supply $supply]]}
-            default {lappend pfets [list pfet $key [list $node $supply $supply $supply]]}
-        }
-        switch $name {
-            P0 - N2 {lappend nfets [list nfet $key [list $node PD VSS VSS]]}
-            default {lappend nfets [list nfet $key [list $node VSS VSS VSS]]}
-        }
-    }
-    return [concat $devices $pfets $nfets]
+proc request {net layer y x side} {
+    global strap_requests
+    lappend strap_requests [list $net $layer $y $x $side]
 }
 
-# ILFD nodes P0 and N0 are the ports IL_P and IL_N
-proc ring_net {prefix net} {
-    if {$prefix eq ""} {return $net}
+proc place_row {side d0 bottom cells gap} {
+    set devices {}
+    set d $d0
+    foreach cell $cells {
+        set w [width_of $cell]
+        lappend devices [place $cell [expr {$side * ($d + $w / 2)}] $bottom]
+        set d [expr {$d + $w + $gap}]
+    }
+    return [list $devices [expr {$d - $gap}]]
+}
+
+proc gap_x {a b} {
+    lassign [at $a box] a0 a1 a2 a3
+    lassign [at $b box] b0 b1 b2 b3
+    return [expr {(max($a0, $b0) + min($a2, $b2)) / 2}]
+}
+
+# Guard rings down to the rails: nfets and resistors onto the VSS rail (metal1), pfets onto the
+# supply rail (metal2).
+proc rails {devices bottom supply side x_inner x_outer} {
+    global y_vss y_vdd row_start
+    set vss_y [expr {$bottom + [u $y_vss]}]
+    set vdd_y [expr {$bottom + [u $y_vdd]}]
+    set pfets 0
+    foreach dev $devices {
+        set x [dict get $dev x]
+        lassign [at $dev guard_m1] g0 g1 g2 g3
+        if {[kind_of $dev] eq "pfet"} {
+            set gy [expr {($g1 + $g3) / 2}]
+            via1_at $x $gy
+            paint_rect metal1 $g0 $g1 $g2 [expr {$gy + 36}]
+            vwire $supply metal2 $x $gy $vdd_y 30
+            incr pfets
+        } else {
+            paint_rect metal1 [expr {$x - 50}] [expr {$vss_y - 40}] [expr {$x + 50}] $g3
+        }
+    }
+    hwire VSS metal1 $x_inner $x_outer $vss_y 40
+    if {$pfets > 0} {request $supply metal2 $vdd_y [expr {$side * [u [dict get $row_start $side]]}] $side}
+}
+
+# Neighbouring pfets share one well, to keep clear of the well spacing rule.
+proc merge_wells {a b} {
+    set wells [list [at $a well] [at $b well]]
+    paint_rect nwell {*}[bbox $wells]
+}
+
+proc ring_net {ring net} {
+    if {$ring eq "vco"} {return $net}
     if {$net eq "P0"} {return IL_P}
     if {$net eq "N0"} {return IL_N}
-    return $prefix$net
+    return IL_$net
 }
-
-proc replica {ring} {
-    if {$ring eq "vco"} {
-        set supply VDDA_V; set vgl VGL_V; set nt VCO_NT
-    } else {
-        set supply VDDA_I; set vgl VGL_I; set nt IL_NT
-    }
-    return [list \
-        [list pfet $ring.replica.XP1 [list $nt $vgl $supply $supply]] \
-        [list nfet $ring.replica.XM1 [list $nt $nt VSS VSS]] \
-        [list nfet $ring.replica.XM2 [list $nt PD VSS VSS]]]
-}
-
-set bands {}
-lappend bands [list control \
-    [concat [list {nfet XMV1 {VCTRL_V PD_B VGL_V VSS}} {pfet XPV1 {VCTRL_V PD VGL_V VDDA_V}} \
-                  {pfet XPV2 {VGL_V PD_B VDDA_V VDDA_V}} {pfet XP0 {PD_B PD VDDA_V VDDA_V}}] \
-            [replica vco] [list {nfet XM0 {PD_B PD VSS VSS}}]] \
-    [concat [list {nfet XMI1 {VCTRL_I PD_B VGL_I VSS}} {pfet XPI1 {VCTRL_I PD VGL_I VDDA_I}} \
-                  {pfet XPI2 {VGL_I PD_B VDDA_I VDDA_I}}] \
-            [replica ilfd]]]
-foreach k {0 1 2} {
-    lappend bands [list stage$k [stage vco $k] [stage ilfd $k]]
-}
-
-# MIM array under the rings, rows from the top: VCO loads, injection and dummy injection, ILFD
-# loads mirrored. An entry is {size-key top bottom}; the ring of dummy units is added around it.
-set mim_rows [list \
-    [list {vco.XC P0 VSS} {vco.XC P1 VSS} {vco.XC P2 VSS} \
-          {ilfd.XCI P0 TG0} {ilfd.XCI P2 TG1} {ilfd.XCI N1 TG2} \
-          {ilfd.XC IL_P2 VSS} {ilfd.XC IL_P1 VSS} {ilfd.XC IL_P VSS}] \
-    [list {vco.XC N0 VSS} {vco.XC N1 VSS} {vco.XC N2 VSS} \
-          {ilfd.XCD N0 TD0} {ilfd.XCD P1 TD1} {ilfd.XCD N2 TD2} \
-          {ilfd.XC IL_N2 VSS} {ilfd.XC IL_N1 VSS} {ilfd.XC IL_N VSS}]]
-lappend bands [list capacitors {} {} mim_array]
-
-# The ILFD's tail bias, with the input dummies' coupling capacitors as a block on the left
-set coupling_rows [list \
-    [list {cml_input_dummy.XCP IL_P1 GP1} {cml_input_dummy.XCP IL_N1 GN1}] \
-    [list {cml_input_dummy.XCP IL_P2 GP2} {cml_input_dummy.XCP IL_N2 GN2}]]
-set bias {}
-foreach k {0 1 2} {
-    lappend bias [list res ilfd.XR [list IL_NT TG$k VSS]] [list res ilfd.XRD [list IL_NT TD$k VSS]]
-}
-foreach k {0 1 2} {
-    lappend bias [list nfet ilfd.XMD [list VSS TD$k VSS VSS]]
-}
-lappend bands [list bias {{block coupling_caps {}}} $bias]
-
-# Input dummies, XDUM1 on the left and XDUM2 on the right
-set dummies {}
-foreach k {1 2} {
-    set devices {}
-    foreach side {P N} {
-        lappend devices [list res cml_input_dummy.XRP [list VDDA_I G$side$k VSS]]
-    }
-    foreach side {P P N N} {
-        lappend devices [list nfet cml_input_dummy.XMP1 [list VSS G$side$k VSS VSS]]
-    }
-    lappend dummies $devices
-}
-lappend bands [list input_dummy {*}$dummies]
-
-# Trunks: a net met in more than one channel runs vertically on metal2, beside the bands it passes,
-# on the left for the VCO's nets and on the right for the ILFD's.
-set trunk_side [dict create VSS {left right}]
-foreach net {P0 N0 P1 N1 P2 N2 VDDA_V VGL_V VCO_NT PD GP1 GN1} {dict set trunk_side $net left}
-foreach net {IL_P IL_N IL_P1 IL_N1 IL_P2 IL_N2 TG0 TG1 TG2 TD0 TD1 TD2 VDDA_I VGL_I IL_NT PD_B GP2 GN2} {
-    dict set trunk_side $net right
-}
-set trunk_half [dict create VSS 100 VDDA_V 80 VDDA_I 80]
-
-# Nets whose wires are kept equal: every member gets the union of the group's spans.
-set groups [list {P0 N0 P1 N1 P2 N2} {IL_P IL_N IL_P1 IL_N1 IL_P2 IL_N2} {TG0 TG1 TG2} {TD0 TD1 TD2}]
-
-set ports {VDDA_V VDDA_I VSS PD VCTRL_V VCTRL_I IL_P IL_N P0 N0}
 
 # ---------------------------------------------------------------------------------------------
-# Horizontal placement of the device bands
+# One ring stage, from the array outwards: the two presets of node A, the load and input device
+# of node A, the tail, then node B's input device, load and presets. Node A is the M1 drain
+# (OUTN), node B the M2 drain (OUTP). Returns where the node, input and tail-gate wires end.
 
-set lane [u $lane_pitch]
-set half_start [u 3.0]
+proc stage {ring k side base} {
+    global size row_start y_a y_b y_tail y_vgl y_nt y_tg y_pd y_pdb y_in_a y_in_b frame_inner
+    lassign [lindex {{N2 P2} {P0 N0} {P1 N1}} $k] inp inn
+    lassign [lindex {{P0 N0} {P1 N1} {P2 N2}} $k] outp outn
+    if {$ring eq "vco"} {set supply VDDA_V; set vgl VGL_V} else {set supply VDDA_I; set vgl VGL_I}
 
-# Places one device; returns {cell x slot-left slot-right}, with x the cell origin
-proc place_slot {cell cursor direction flip} {
-    global cell_info lane
-    set info $cell_info($cell)
-    lassign [dict get $info guard] gx0 gy0 gx1 gy1
-    set left_lanes 0; set right_lanes 0
-    dict for {name term} [dict get $info terms] {
-        if {[lindex $term 1] eq "up"} {continue}
-        set side [lindex $term 1]
-        if {$flip} {set side [expr {$side eq "L" ? "R" : "L"}]}
-        set count [expr {[lindex $term 2] + 1}]
-        if {$side eq "L"} {set left_lanes [expr {max($left_lanes, $count)}]} \
-        else {set right_lanes [expr {max($right_lanes, $count)}]}
+    set preset_n [device_cell nfet $size($ring.ring_preset)]
+    set preset_p [device_cell pfet $size($ring.ring_preset)]
+    set input [device_cell nfet $size($ring.ring_stage.XM1)]
+    set load [device_cell pfet $size($ring.ring_stage.XP1)]
+    set tail [device_cell nfet $size($ring.ring_stage.XM3)]
+    lassign [place_row $side [u [dict get $row_start $side]] $base \
+        [list $preset_n $preset_p $load $input $tail $input $load $preset_p $preset_n] [u 0.8]] devices row_end
+    lassign $devices an ap la ma mt mb lb bp bn
+    merge_wells $ap $la
+    merge_wells $lb $bp
+
+    set node_a [ring_net $ring $outn]
+    set node_b [ring_net $ring $outp]
+    set ya [expr {$base + [u $y_a]}]
+    set yb [expr {$base + [u $y_b]}]
+
+    # node A: drains joined in pairs on metal1, both pairs on the metal3 line at ya
+    hwire $node_a metal1 [strip_x [strip $an out $side]] [strip_x [strip $ap in $side]] $ya 23
+    hwire $node_a metal1 [strip_x [strip $la out $side]] [strip_x [strip $ma in $side]] $ya 23
+    stack12 [gap_x $an $ap] $ya
+    set a_end [gap_x $la $ma]
+    stack12 $a_end $ya
+
+    # node B: the same pairs, raised in the gaps to the line at yb
+    foreach {inner outer} [list $mb $lb $bp $bn] {
+        set x [gap_x $inner $outer]
+        hwire $node_b metal1 [strip_x [strip $inner out $side]] [strip_x [strip $outer in $side]] $ya 23
+        vwire $node_b metal1 $x $ya $yb 23
+        stack12 $x $yb
     }
-    set left [expr {$gx0 - $left_lanes * $lane - $lane / 2}]
-    set right [expr {$gx1 + $right_lanes * $lane + $lane / 2}]
-    if {$direction > 0} {set x [expr {$cursor - $left}]} else {set x [expr {$cursor - $right}]}
-    return [list $x [expr {$x + $left}] [expr {$x + $right}]]
+    set b_end [gap_x $bp $bn]
+
+    # sources on the guard rings
+    tie_down $an [strip $an in $side]
+    tie_down $ap [strip $ap out $side]
+    tie_down $la [strip $la in $side]
+    tie_down $mt [strip $mt out $side]
+    tie_down $lb [strip $lb out $side]
+    tie_down $bp [strip $bp in $side]
+    tie_down $bn [strip $bn out $side]
+
+    # tail
+    set yt [expr {$base + [u $y_tail]}]
+    set tail_net ${ring}_tail$k
+    set xs {}
+    foreach s [list [strip $ma out $side] [strip $mt in $side] [strip $mb in $side]] {
+        lappend xs [strip_x $s]
+        via1_at [strip_x $s] $yt
+    }
+    hwire $tail_net metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yt 30
+
+    # loads on VGL
+    set yv [expr {$base + [u $y_vgl]}]
+    set x0 [gate_riser $vgl $la $yv]
+    gate_riser $vgl $lb $yv
+    request $vgl metal2 $yv $x0 $side
+
+    # tail gate: the replica's NT in the VCO, the tail bias and injection node TGk in the ILFD
+    set tg {}
+    if {$ring eq "vco"} {
+        set x [gate_riser VCO_NT $mt [expr {$base + [u $y_nt]}]]
+        request VCO_NT metal2 [expr {$base + [u $y_nt]}] $x $side
+    } else {
+        set y [expr {$base + [u $y_tg]}]
+        set x [gate_riser TG$k $mt $y]
+        via2_at $x $y
+        set tg [list $x $y]
+    }
+
+    # presets: N0 has the pfet on PD_B, P0 and N2 the nfet on PD, the rest are dummies
+    foreach node [list $outn $outp] pfet [list $ap $bp] nfet [list $an $bn] \
+            pfet_source [list out in] nfet_source [list in out] {
+        if {$node eq "N0"} {
+            set y [expr {$base + [u $y_pdb]}]
+            request PD_B metal2 $y [gate_riser PD_B $pfet $y] $side
+        } else {
+            tie_gate $pfet [strip $pfet $pfet_source $side]
+        }
+        if {$node eq "P0" || $node eq "N2"} {
+            set y [expr {$base + [u $y_pd]}]
+            request PD metal2 $y [gate_riser PD $nfet $y] $side
+        } else {
+            tie_gate $nfet [strip $nfet $nfet_source $side]
+        }
+    }
+
+    # inputs, raised to metal3
+    set y_ia [expr {$base + [u $y_in_a]}]
+    set y_ib [expr {$base + [u $y_in_b]}]
+    set xa [gate_riser [ring_net $ring $inp] $ma $y_ia]
+    via2_at $xa $y_ia
+    set xb [gate_riser [ring_net $ring $inn] $mb $y_ib]
+    via2_at $xb $y_ib
+
+    rails $devices $base $supply $side [expr {$side * [u [dict get $frame_inner $side]]}] \
+        [expr {[dict get $bn x] + $side * [u 1.5]}]
+
+    return [dict create \
+        drain [dict create $node_a [list $a_end $ya] $node_b [list $b_end $yb]] \
+        gate [dict create [ring_net $ring $inp] [list $xa $y_ia] [ring_net $ring $inn] [list $xb $y_ib]] \
+        tg $tg row_end $row_end columns [list [dict get $ma x] [dict get $mb x]]]
 }
 
-block_cell coupling_caps $coupling_rows 0
-block_cell mim_array $mim_rows 1
+# ---------------------------------------------------------------------------------------------
+# Rows on straps: every terminal rises to a horizontal strap of its net above the row. Gates rise
+# on metal1; source, drain and resistor ends leave sideways on metal1 to a lane in the gap beside
+# the cell and climb on the other layer from the strap's. An item is {kind size-key nets}: MOS
+# nets d g s, resistor nets top bottom (straight) or left right (snake).
 
-set placed {}
-set band_extent [dict create]
-foreach band $bands {
-    lassign $band name left right centre
-    set row {}
-    foreach {devices direction} [list $left -1 $right 1] {
-        set cursor [expr {$direction * $half_start}]
-        set flip [expr {$direction > 0}]
-        foreach device $devices {
-            lassign $device kind key nets
-            if {$kind eq "block"} {set cell $key} else {set cell [device_cell $kind $size($key)]}
-            lassign [place_slot $cell $cursor $direction $flip] x slot_left slot_right
-            lappend row [list $cell $x $flip $nets]
-            set cursor [expr {$direction > 0 ? $slot_right : $slot_left}]
+proc lane_exit {net dev strip lane y_strap strap_layer} {
+    set y [strip_y $strip]
+    hwire $net metal1 [strip_x $strip] $lane $y 23
+    via1_at $lane $y
+    if {$strap_layer eq "metal2"} {
+        via2_at $lane $y
+        vwire $net metal3 $lane $y $y_strap 30
+        via2_at $lane $y_strap
+    } else {
+        vwire $net metal2 $lane $y $y_strap 30
+        via2_at $lane $y_strap
+    }
+    return $lane
+}
+
+proc strap_row {side d0 bottom gap items straps supply} {
+    global size
+    set cells {}
+    foreach item $items {
+        lassign $item kind key
+        lappend cells [device_cell [expr {$kind eq "snake" ? "res" : $kind}] $size($key)]
+    }
+    lassign [place_row $side $d0 $bottom $cells $gap] devices row_end
+    set points [dict create]
+    set lane [u 0.6]
+    foreach item $items dev $devices {
+        lassign $item kind key nets
+        lassign [at $dev box] b0 b1 b2 b3
+        set lane_in [expr {$side > 0 ? $b0 - $lane : $b2 + $lane}]
+        set lane_out [expr {$side > 0 ? $b2 + $lane : $b0 - $lane}]
+        switch $kind {
+            nfet - pfet {
+                lassign $nets d g s
+                set rail [expr {$kind eq "nfet" ? "VSS" : $supply}]
+                set s_strip [strip $dev in $side]
+                set d_strip [strip $dev out $side]
+                if {$s eq $rail} {tie_down $dev $s_strip} else {
+                    lassign [dict get $straps $s] y layer
+                    dict lappend points $s [lane_exit $s $dev $s_strip $lane_in $y $layer]
+                }
+                if {$d eq $rail} {tie_down $dev $d_strip} else {
+                    lassign [dict get $straps $d] y layer
+                    dict lappend points $d [lane_exit $d $dev $d_strip $lane_out $y $layer]
+                }
+                if {$g eq $s} {tie_gate $dev $s_strip} else {
+                    lassign [dict get $straps $g] y layer
+                    set x [gate_riser $g $dev $y]
+                    if {$layer eq "metal3"} {via2_at $x $y}
+                    dict lappend points $g $x
+                }
+            }
+            res {
+                lassign $nets top bottom_net
+                lassign [lsort -integer -index 1 [ends_of $dev]] low high
+                lassign [center $high] x y
+                lassign [dict get $straps $top] ys layer
+                vwire $top metal1 $x $y $ys 23
+                via1_at $x $ys
+                if {$layer eq "metal3"} {via2_at $x $ys}
+                dict lappend points $top $x
+                lassign [dict get $straps $bottom_net] ys layer
+                dict lappend points $bottom_net [lane_exit $bottom_net $dev $low $lane_out $ys $layer]
+            }
+            snake {
+                lassign [lsort -integer -index 0 [ends_of $dev]] left right
+                if {$side < 0} {lassign [list $right $left] left right}
+                foreach net $nets end [list $left $right] lane_x [list $lane_in $lane_out] {
+                    lassign [dict get $straps $net] ys layer
+                    dict lappend points $net [lane_exit $net $dev $end $lane_x $ys $layer]
+                }
+            }
         }
-        dict set band_extent $name $direction $cursor
     }
-    if {$centre ne ""} {
-        lassign [dict get $cell_info($centre) guard] gx0 gy0 gx1 gy1
-        set x [expr {-($gx0 + $gx1) / 2}]
-        lappend row [list $centre $x 0 {}]
-        dict set band_extent $name -1 [expr {min([dict get $band_extent $name -1], $x + $gx0)}]
-        dict set band_extent $name 1 [expr {max([dict get $band_extent $name 1], $x + $gx1)}]
+    return [list $devices $row_end $points]
+}
+
+# Straps along the row's points and any outside ends
+proc draw_straps {straps points extra} {
+    dict for {net spec} $straps {
+        lassign $spec y layer
+        set xs {}
+        if {[dict exists $points $net]} {lappend xs {*}[dict get $points $net]}
+        if {[dict exists $extra $net]} {lappend xs {*}[dict get $extra $net]}
+        if {[llength $xs] == 0} {continue}
+        hwire $net $layer [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 30
     }
-    lappend placed [list $name $row]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -612,220 +618,443 @@ foreach band $bands {
 
 load ring_core -silent
 box 0 0 0 0
+set top_cell ring_core
 
-# Band pins and heights
-set stack {}
-foreach entry $placed {
-    lassign $entry name row
-    set pins {}
-    set height 0
-    foreach device $row {
-        lassign $device cell x flip nets
-        lassign [dict get $cell_info($cell) guard] gx0 gy0 gx1 gy1
-        lappend pins {*}[device_pins $cell $x $flip $nets]
-        set height [expr {max($height, $gy1 - $gy0 + [u 0.3] + 36)}]
+# Rings: stage k of the VCO on the left faces stage k of the ILFD on the right
+set stages [dict create]
+foreach k {0 1 2} {
+    set base [u [expr {-$k * $stage_pitch}]]
+    dict set stages vco$k [stage vco $k -1 $base]
+    dict set stages ilfd$k [stage ilfd $k 1 $base]
+}
+
+# Control and replica devices, one row above stage 0 on each side
+set control_base [u $stage_pitch]
+set control_straps {PD PD_B VGL NT VCTRL}
+set control_rows [dict create \
+    -1 [list {nfet XM0 {PD_B PD VSS}} {pfet XP0 {PD_B PD VDDA}} {nfet XMV1 {VCTRL PD_B VGL}} \
+            {pfet XPV1 {VCTRL PD VGL}} {pfet XPV2 {VGL PD_B VDDA}} \
+            {pfet vco.replica.XP1 {NT VGL VDDA}} {nfet vco.replica.XM1 {NT NT VSS}} \
+            {nfet vco.replica.XM2 {NT PD VSS}}] \
+    1 [list {nfet XMI1 {VCTRL PD_B VGL}} {pfet XPI1 {VCTRL PD VGL}} {pfet XPI2 {VGL PD_B VDDA}} \
+            {pfet ilfd.replica.XP1 {NT VGL VDDA}} {nfet ilfd.replica.XM1 {NT NT VSS}} \
+            {nfet ilfd.replica.XM2 {NT PD VSS}}]]
+set control_names [dict create -1 {VDDA VDDA_V VGL VGL_V NT VCO_NT VCTRL VCTRL_V} \
+                               1 {VDDA VDDA_I VGL VGL_I NT IL_NT VCTRL VCTRL_I}]
+proc renamed {names net} {
+    if {[dict exists $names $net]} {return [dict get $names $net]}
+    return $net
+}
+set row_ends [dict create -1 {} 1 {}]
+foreach k {0 1 2} {
+    dict lappend row_ends -1 [dict get $stages vco$k row_end]
+    dict lappend row_ends 1 [dict get $stages ilfd$k row_end]
+}
+set control_top [expr {$control_base + [u 7.6]}]
+set control [dict create]
+foreach side {-1 1} {
+    set names [dict get $control_names $side]
+    set items {}
+    foreach item [dict get $control_rows $side] {
+        lassign $item kind key nets
+        set mapped {}
+        foreach net $nets {lappend mapped [renamed $names $net]}
+        lappend items [list $kind $key $mapped]
     }
-    lappend stack [list $name $row $pins $height]
-}
-set band_names {}
-foreach entry $stack {lappend band_names [lindex $entry 0]}
-
-# Guard rings of the two rings, on the inner sides of the halves
-set ring_inner [expr {$half_start - [u 1.2]}]
-set ring_bands {control stage0 stage1 stage2}
-set lower_bands {bias input_dummy}
-set vco_outer 0; set ilfd_outer 0; set lower_left 0
-foreach name $ring_bands {
-    set vco_outer [expr {min($vco_outer, [dict get $band_extent $name -1] - [u 1.0])}]
-}
-foreach name [concat $ring_bands $lower_bands] {
-    set ilfd_outer [expr {max($ilfd_outer, [dict get $band_extent $name 1] + [u 1.0])}]
-}
-foreach name $lower_bands {
-    set lower_left [expr {min($lower_left, [dict get $band_extent $name -1] - [u 1.0])}]
-}
-set array_right [expr {[dict get $band_extent capacitors 1] + [u 1.0]}]
-
-# The ring guards join VSS through a pin on their inner side in the top band.
-set first [lindex $stack 0]
-lset first 2 [concat [lindex $first 2] [list \
-    [list VSS [expr {-$ring_inner}] [u 0.5] ring [expr {-$ring_inner}] [u 0.5]] \
-    [list VSS $ring_inner [u 0.5] ring $ring_inner [u 0.5]]]]
-lset stack 0 $first
-
-# Which channels each net meets
-set channel_nets {}
-foreach entry $stack {
-    set nets {}
-    foreach pin [lindex $entry 2] {lappend nets [lindex $pin 0]}
-    lappend channel_nets [lsort -unique $nets]
-}
-set meets [dict create]
-foreach nets $channel_nets index [lsearch -all $channel_nets *] {
-    foreach net $nets {dict lappend meets $net $index}
-}
-set group_of [dict create]
-foreach group $groups {foreach net $group {dict set group_of $net $group}}
-
-# Channels a trunk reaches, the same for every member of a group
-proc trunk_reach {net} {
-    global meets group_of
-    set members [list $net]
-    if {[dict exists $group_of $net]} {set members [dict get $group_of $net]}
-    set where {}
-    foreach member $members {
-        if {[dict exists $meets $member]} {lappend where {*}[dict get $meets $member]}
+    set straps [dict create]
+    foreach net $control_straps index {0 1 2 3 4} {
+        dict set straps [renamed $names $net] [list [expr {$control_top + [u 1.0] * ($index + 1)}] metal2]
     }
-    return [list [tcl::mathfunc::min {*}$where] [tcl::mathfunc::max {*}$where]]
-}
-
-# Trunk positions: each goes just outside the bands it passes, clear of the trunks placed before it
-# that overlap it in height. Groups go first, so that their members lie side by side.
-set order {}
-foreach group $groups {foreach net $group {lappend order $net}}
-foreach net [dict keys $trunk_side] {if {$net ni $order} {lappend order $net}}
-set trunks [dict create]
-set placed_trunks {}
-foreach net $order {
-    if {![dict exists $meets $net] || [llength [dict get $meets $net]] < 2} {continue}
-    lassign [trunk_reach $net] first last
-    set half 30
-    if {[dict exists $trunk_half $net]} {set half [dict get $trunk_half $net]}
-    foreach side [dict get $trunk_side $net] {
-        set direction [expr {$side eq "left" ? -1 : 1}]
-        set bound 0
-        foreach name [lrange $band_names $first $last] {
-            set edge [dict get $band_extent $name $direction]
-            if {$direction < 0} {set bound [expr {min($bound, $edge)}]} else {set bound [expr {max($bound, $edge)}]}
-        }
-        set x [expr {$bound + $direction * ($half + [u 1.0])}]
-        set moved 1
-        while {$moved} {
-            set moved 0
-            foreach other $placed_trunks {
-                lassign $other ox ohalf ofirst olast
-                if {$olast < $first || $ofirst > $last} {continue}
-                if {abs($x - $ox) < $half + $ohalf + [u 0.5]} {
-                    set x [expr {$ox + $direction * ($half + $ohalf + [u 0.5])}]
-                    set moved 1
-                }
-            }
-        }
-        lappend placed_trunks [list $x $half $first $last]
-        dict lappend trunks $net $x
-    }
-}
-dict for {net where} $meets {
-    if {[llength $where] > 1 && ![dict exists $trunks $net]} {error "net $net needs a trunk"}
-}
-
-# Track assignment in every channel
-set channels {}
-foreach entry $stack nets $channel_nets {
-    set pins [lindex $entry 2]
-    set spans [dict create]
-    foreach pin $pins {
-        lassign $pin net x
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] x0 x1
-            dict set spans $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
-    }
-    foreach net [dict keys $spans] {
-        if {[llength [dict get $meets $net]] < 2} {continue}
-        lassign [dict get $spans $net] x0 x1
-        foreach x [dict get $trunks $net] {
-            set x0 [expr {min($x0, $x)}]; set x1 [expr {max($x1, $x)}]
-        }
-        dict set spans $net [list $x0 $x1]
-    }
-    foreach group $groups {
-        set members {}
-        foreach net $group {if {[dict exists $spans $net]} {lappend members $net}}
-        if {[llength $members] < 2} {continue}
-        set x0 1e9; set x1 -1e9
-        foreach net $members {
-            lassign [dict get $spans $net] a b
-            set x0 [expr {min($x0, $a)}]; set x1 [expr {max($x1, $b)}]
-        }
-        foreach net $members {dict set spans $net [list [expr {int($x0)}] [expr {int($x1)}]]}
-    }
-    set list {}
-    dict for {net span} $spans {lappend list [list $net {*}$span]}
-    lassign [assign_tracks $list] tracks count
-    lappend channels [list $spans $tracks $count]
-}
-
-# Vertical stacking, from the bottom band upwards
-set band_y [dict create]
-set track_y {}
-set y 0
-for {set index [expr {[llength $stack] - 1}]} {$index >= 0} {incr index -1} {
-    lassign [lindex $stack $index] name row pins height
-    set y [expr {$y + [u 0.6]}]
-    dict set band_y $name $y
-    dict set band_height $name $height
-    set y [expr {$y + $height}]
-    set count [lindex $channels $index 2]
-    set base [expr {$y + [u 0.9]}]
-    set ys {}
-    for {set t 0} {$t < $count} {incr t} {lappend ys [expr {$base + $t * [u $track_pitch]}]}
-    set track_y [linsert $track_y 0 $ys]
-    set y [expr {$base + ($count - 1) * [u $track_pitch] + [u 0.6]}]
-    if {$index == 0} {dict set band_y top $y}
+    set supply [dict get $names VDDA]
+    set start [u [expr {[dict get $row_start $side] + 1.5}]]
+    lassign [strap_row $side $start $control_base [u 2.0] $items $straps $supply] devices row_end points
+    dict lappend row_ends $side $row_end
+    dict set control $side [dict create straps $straps points $points]
+    rails $devices $control_base $supply $side [expr {$side * [u [dict get $frame_inner $side]]}] \
+        [expr {[dict get [lindex $devices end] x] + $side * [u 1.5]}]
 }
 
 # ---------------------------------------------------------------------------------------------
-# Drawing
+# MIM array in the centre column, one row of units per stage and a ring of dummies around it.
+# Row k, from the left: the VCO loads of P_k and N_k, the injection or dummy injection units fed
+# by P_k and N_k, and the ILFD loads of its stage k. Top plates leave on metal4 between the rows,
+# P-side nodes above the row and N-side nodes below it, at the heights of the stage's node wires.
 
-# Devices, their exits and the pfet wells
-foreach entry $stack {
-    lassign $entry name row
-    set base [dict get $band_y $name]
-    set wells {}
-    set side 0
-    foreach device $row {
-        lassign $device cell x flip nets
-        if {$flip != $side} {lappend wells {}; set side $flip}
-        set info $cell_info($cell)
-        lassign [dict get $info guard] gx0 gy0 gx1 gy1
-        set y [expr {$base - $gy0}]
-        box $x $y $x $y
-        getcell $cell child 0 0 parent $x $y
-        if {[dict get $info kind] eq "pfet"} {
-            lassign [dict get $info well] w0 w1 w2 w3
-            lappend wells [list [expr {$x + $w0}] [expr {$y + $w1}] [expr {$x + $w2}] [expr {$y + $w3}]]
+set unit_rows [dict create \
+    0 {{vco.XC P0 VSS} {vco.XC N0 VSS} {ilfd.XCI P0 TG0} {ilfd.XCD N0 TD0} {ilfd.XC IL_P VSS} {ilfd.XC IL_N VSS}} \
+    1 {{vco.XC P1 VSS} {vco.XC N1 VSS} {ilfd.XCD P1 TD1} {ilfd.XCI N1 TG2} {ilfd.XC IL_P1 VSS} {ilfd.XC IL_N1 VSS}} \
+    2 {{vco.XC P2 VSS} {vco.XC N2 VSS} {ilfd.XCI P2 TG1} {ilfd.XCD N2 TD2} {ilfd.XC IL_P2 VSS} {ilfd.XC IL_N2 VSS}}]
+set dummy [device_cell cap $size(vco.XC)]
+set pitch [u $unit_pitch]
+set edge [u $array_edge]
+set array_lines [dict create]
+foreach r {-1 0 1 2 3} {
+    set base [u [expr {-$r * $stage_pitch}]]
+    set yc [expr {$base + ([u $y_a] + [u $y_b]) / 2}]
+    set tracks [dict create]
+    for {set c 0} {$c < 8} {incr c} {
+        set xc [expr {int(round(($c - 3.5) * $pitch))}]
+        set real [expr {$r >= 0 && $r <= 2 && $c >= 1 && $c <= 6}]
+        if {$real} {
+            lassign [lindex [dict get $unit_rows $r] [expr {$c - 1}]] key top_net bottom_net
+            set cell [device_cell cap $size($key)]
         } else {
-            lappend wells {}
+            set cell $dummy
+        }
+        box $xc $yc $xc $yc
+        getcell $cell child 0 0 parent $xc $yc
+        set info $cell_info($cell)
+        lassign [shifted [dict create x $xc y $yc] [dict get $info top]] t0 t1 t2 t3
+        lassign [shifted [dict create x $xc y $yc] [dict get $info strip]] s0 s1 s2 s3
+        lassign [shifted [dict create x $xc y $yc] [dict get $info capm]] c0 c1 c2 c3
+        if {!$real} {
+            paint_rect metal4 [expr {$t2 - 10}] [expr {max($t1, $s1)}] [expr {$s0 + 10}] [expr {min($t3, $s3)}]
+            via2_at [expr {($c2 + $s0) / 2}] $yc
+            continue
+        }
+        # top plate, to the track above (odd columns) or below (even columns)
+        set tx [expr {($t0 + $t2) / 2}]
+        set ty [expr {($t1 + $t3) / 2}]
+        set y [expr {$base + [u [expr {$c % 2 ? $y_b : $y_a}]]}]
+        vwire $top_net metal4 $tx $ty $y 30
+        set direction [expr {$c <= 4 ? -1 : 1}]
+        dict lappend tracks [list $top_net $y $direction] $tx
+        if {$bottom_net eq "VSS"} {
+            via2_at [expr {($c2 + $s0) / 2}] $yc
+        } else {
+            # injection bottom plate, on metal4 from its via3 strip to the line two tracks out
+            set sx [expr {($s0 + $s2) / 2}]
+            set y [expr {$base + [u [expr {$c % 2 ? $y_b + 2.0 : $y_a - 2.0}]]}]
+            vwire $bottom_net metal4 $sx $yc $y 30
+            dict lappend tracks [list $bottom_net $y 1] $sx
         }
     }
-    # A run of neighbouring pfets shares one well, to keep clear of the well spacing rule.
-    set run {}
-    foreach well [concat $wells [list {}]] {
-        if {$well ne ""} {lappend run $well; continue}
-        if {[llength $run] > 1} {paint_rect nwell {*}[bbox $run]}
-        set run {}
+    dict for {track xs} $tracks {
+        lassign $track net y direction
+        set far [expr {$direction < 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+        set x_edge [expr {$direction * $edge}]
+        hwire $net metal4 $far $x_edge $y 30
+        via3_at $x_edge $y
+        dict set array_lines $net [list $y $direction]
     }
 }
 
-foreach entry $stack {
-    lassign $entry name row pins
-    set base [dict get $band_y $name]
-    foreach pin $pins {
-        lassign $pin net x y kind from_x from_y
-        set y [expr {$base + $y}]
-        set from_y [expr {$base + $from_y}]
-        switch $kind {
-            jog {hwire metal1 $from_x $x $y 23; via1_at $x $y}
-            up {vwire metal1 $x $from_y $y 23; via1_at $x $y}
-            ring {via1_at $x $y}
+# VSS bottom plates land on a metal2 sheet under the array, which reaches down to the ILFD's guard
+# ring below the array.
+set shoulder [u -44.2]
+set sheet_x [expr {int(round(3.5 * $pitch)) + [u 2.48]}]
+set sheet_top [expr {[u $stage_pitch] + ([u $y_a] + [u $y_b]) / 2 + [u 1.65]}]
+paint_rect metal2 [expr {-$sheet_x}] [expr {$shoulder - 29}] $sheet_x $sheet_top
+
+# ---------------------------------------------------------------------------------------------
+# Node wires. A node's metal3 line runs straight from the array over its drains; a metal4 vertical
+# over the rows takes it down to the input device of the next stage. The two wires back from stage
+# 2 to stage 0 run beside those columns, so that no column carries two nodes at once.
+
+set verticals [dict create]
+foreach side {-1 1} {
+    set ring [expr {$side < 0 ? "vco" : "ilfd"}]
+    foreach k {0 1 2} {
+        set entry [dict get $stages $ring$k]
+        set next [dict get $stages $ring[expr {($k + 1) % 3}]]
+        dict for {net where} [dict get $entry drain] {
+            lassign $where x_end y
+            lassign [dict get $next gate $net] x_gate y_gate
+            set x $x_gate
+            if {$k == 2} {
+                lassign [dict get $next columns] column_a
+                set outward [expr {$x_gate == $column_a ? -1 : 1}]
+                set x [expr {$x_gate + $outward * $side * [u $feedback_offset]}]
+            }
+            set far [expr {$side > 0 ? max($x_end, $x) : min($x_end, $x)}]
+            hwire $net metal3 [expr {$side * $edge}] $far $y 30
+            dict set stages $ring$k drain $net [list $far $y]
+            via3_at $x $y
+            if {$x != $x_gate} {hwire $net metal3 $x $x_gate $y_gate 30}
+            via3_at $x $y_gate
+            pad metal3 $x $y_gate 50
+            dict set verticals $net [list $x [list $y $y_gate]]
         }
     }
 }
 
-# Ring guard frames, tapping the substrate for VSS, drawn along a closed outline of corners
+# Injection and dummy injection nodes go down a channel of their own beside the array, on metal2
+set injection_order {TD0 TD1 TD2 TG0 TG1 TG2}
+foreach net $injection_order index {0 1 2 3 4 5} {
+    set x [u [expr {$injection_channel + $index * $injection_pitch}]]
+    lassign [dict get $array_lines $net] y
+    hwire $net metal3 $edge $x $y 30
+    via2_at $x $y
+    set ys [list $y]
+    if {[string match TG* $net]} {
+        lassign [dict get $stages ilfd[string index $net 2] tg] x_gate y
+        hwire $net metal3 $x $x_gate $y 30
+        via2_at $x $y
+        lappend ys $y
+    }
+    dict set verticals $net [list $x $ys]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Below the array, inside the ILFD's guard ring: the tail-bias resistors and their dummies (left),
+# the input dummies' coupling capacitors (one row) and the input dummies' resistors and gates.
+
+set lower_straps [dict create IL_NT [list [u -45.2] metal3]]
+foreach net {TG0 TG1 TG2 TD0 TD1 TD2} index {1 2 3 4 5 6} {
+    dict set lower_straps $net [list [u [expr {-45.2 - $index}]] metal3]
+}
+set bias_items {}
+foreach k {0 1 2} {
+    lappend bias_items [list res ilfd.XR [list TG$k IL_NT]] [list res ilfd.XRD [list TD$k IL_NT]]
+}
+foreach k {0 1 2} {
+    lappend bias_items [list nfet ilfd.XMD [list VSS TD$k VSS]]
+}
+set bias_top [u -52.4]
+set resistor [device_cell res $size(ilfd.XR)]
+lassign [dict get $cell_info($resistor) box] b0 b1 b2 b3
+set bias_bottom [expr {$bias_top - ($b3 - $b1)}]
+lassign [strap_row 1 [u -28.0] $bias_bottom [u 1.6] $bias_items $lower_straps VDDA_I] devices bias_end points
+set frame_left [u -30.0]
+rails $devices $bias_bottom VDDA_I 1 $frame_left [expr {$bias_end + [u 1.5]}]
+set extra [dict create]
+foreach net $injection_order {dict set extra $net [lindex [dict get $verticals $net] 0]}
+draw_straps [dict remove $lower_straps IL_NT] $points $extra
+foreach net $injection_order {
+    dict set verticals $net [list [lindex [dict get $verticals $net] 0] \
+        [concat [lindex [dict get $verticals $net] 1] [lindex [dict get $lower_straps $net] 0]]]
+    via2_at [lindex [dict get $verticals $net] 0] [lindex [dict get $lower_straps $net] 0]
+}
+set il_nt_points [dict get $points IL_NT]
+hwire IL_NT metal3 [tcl::mathfunc::min {*}$il_nt_points] [tcl::mathfunc::max {*}$il_nt_points] [u -45.2] 30
+request IL_NT metal3 [u -45.2] [tcl::mathfunc::max {*}$il_nt_points] 1
+
+# Input dummies' coupling capacitors: top plates from the ILFD's node columns on metal4, bottom
+# plates down on metal3 to the straps of the row below. Each column turns towards its unit at its
+# own height, so that no turn crosses another column or riser.
+set coupling [device_cell cap $size(cml_input_dummy.XCP)]
+set coupling_y [u -58.6]
+set coupling_units {{IL_N2 GN2 22.0 -46.5} {IL_P1 GP1 37.5 -48.5} {IL_N1 GN1 53.0 -48.5} {IL_P2 GP2 68.5 -46.5}}
+set dummy_straps [dict create]
+foreach net {GP1 GN1 GP2 GN2 VDDA_I} index {0 1 2 3 4} {
+    dict set dummy_straps $net [list [u [expr {-66.0 - $index}]] metal2]
+}
+set drops [dict create]
+set turns [dict create]
+foreach unit $coupling_units {
+    lassign $unit top bottom x_um y_um
+    set xc [u $x_um]
+    box $xc $coupling_y $xc $coupling_y
+    getcell $coupling child 0 0 parent $xc $coupling_y
+    set info $cell_info($coupling)
+    set where [dict create x $xc y $coupling_y]
+    lassign [center [shifted $where [dict get $info top]]] tx ty
+    lassign [shifted $where [dict get $info plate]] p0 p1 p2 p3
+    set y [u $y_um]
+    lassign [dict get $verticals $top] x ys
+    set feed "$top feed"
+    hwire $feed metal4 $tx $x $y 30
+    vwire $feed metal4 $tx $ty $y 30
+    dict set turns $top [list $tx $x $y]
+    set lane [expr {$p2 + [u 0.7]}]
+    set strap_y [lindex [dict get $dummy_straps $bottom] 0]
+    hwire $bottom metal3 [expr {$p2 - 30}] $lane $coupling_y 30
+    vwire $bottom metal3 $lane $coupling_y $strap_y 30
+    via2_at $lane $strap_y
+    dict set drops $bottom $lane
+}
+
+set dummy_items {}
+foreach k {1 2} {
+    lappend dummy_items [list snake cml_input_dummy.XRP [list VDDA_I GP$k]]
+    lappend dummy_items [list snake cml_input_dummy.XRP [list VDDA_I GN$k]]
+}
+foreach k {1 2} {
+    foreach net [list GP$k GP$k GN$k GN$k] {
+        lappend dummy_items [list nfet cml_input_dummy.XMP1 [list VSS $net VSS]]
+    }
+}
+set snake [device_cell res $size(cml_input_dummy.XRP)]
+lassign [dict get $cell_info($snake) box] b0 b1 b2 b3
+set dummy_bottom [expr {[u -71.0] - ($b3 - $b1)}]
+lassign [strap_row 1 [u 6.0] $dummy_bottom [u 2.0] $dummy_items $dummy_straps VDDA_I] devices dummy_end points
+dict lappend row_ends 1 $dummy_end
+rails $devices $dummy_bottom VDDA_I 1 $frame_left [expr {$dummy_end + [u 1.5]}]
+draw_straps [dict remove $dummy_straps VDDA_I] $points $drops
+set vdd_points [dict get $points VDDA_I]
+hwire VDDA_I metal2 [tcl::mathfunc::min {*}$vdd_points] [tcl::mathfunc::max {*}$vdd_points] \
+    [lindex [dict get $dummy_straps VDDA_I] 0] 30
+request VDDA_I metal2 [lindex [dict get $dummy_straps VDDA_I] 0] [tcl::mathfunc::max {*}$vdd_points] 1
+
+# Control straps: PD and PD_B cross above the array to the other ring
+foreach side {-1 1} {
+    set straps [dict get $control $side straps]
+    set points [dict get $control $side points]
+    draw_straps $straps $points [dict create PD 0 PD_B 0]
+    dict for {net spec} $straps {
+        if {[string match VCTRL* $net] || ![dict exists $points $net]} {continue}
+        set xs [dict get $points $net]
+        set x [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+        request $net metal2 [lindex $spec 0] $x $side
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Equal wires within each group: a member shorter than the group's longest is lengthened, first
+# along its own line past its drains, then on its vertical, upwards and then downwards within the
+# stretch of its column that no other net uses.
+
+set trunk_start [dict create]
+foreach side {-1 1} {
+    dict set trunk_start $side [expr {[tcl::mathfunc::max {*}[dict get $row_ends $side]] + [u 1.5]}]
+}
+
+set groups [list {P0 N0 P1 N1 P2 N2} {IL_P IL_N IL_P1 IL_N1 IL_P2 IL_N2} {TG0 TG1 TG2} {TD0 TD1 TD2}]
+set floors [dict create vco [u -60.0] ilfd [u -44.5] injection [u -60.0]]
+set ceilings [dict create vco [u 27.0] ilfd [u 27.0] injection [u 22.5]]
+
+proc column_window {net floor ceiling} {
+    global verticals
+    lassign [dict get $verticals $net] x ys
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    dict for {other spec} $verticals {
+        lassign $spec other_x other_ys
+        if {$other eq $net || $other_x != $x} {continue}
+        set other_low [tcl::mathfunc::min {*}$other_ys]
+        set other_high [tcl::mathfunc::max {*}$other_ys]
+        if {$other_high < $low} {set floor [expr {max($floor, $other_high + [u 1.0])}]}
+        if {$other_low > $high} {set ceiling [expr {min($ceiling, $other_low - [u 1.0])}]}
+    }
+    return [list $floor $ceiling]
+}
+
+foreach group $groups {
+    set target 0
+    foreach net $group {
+        lassign [dict get $verticals $net] x ys
+        set natural [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+        set target [expr {max($target, [dict get $wire_length $net] + $natural)}]
+    }
+    # columns turning to a coupling unit go first, to keep their feeds short
+    set order {}
+    foreach net $group {if {[dict exists $turns $net]} {lappend order $net}}
+    foreach net $group {if {![dict exists $turns $net]} {lappend order $net}}
+    foreach net $order {
+        lassign [dict get $verticals $net] x ys
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        set extra [expr {$target - [dict get $wire_length $net] - ($high - $low)}]
+        foreach ring {vco ilfd} {
+            foreach k {0 1 2} {
+                set entry [dict get $stages $ring$k]
+                if {![dict exists $entry drain $net]} {continue}
+                lassign [dict get $entry drain $net] x_end y
+                set side [expr {$ring eq "vco" ? -1 : 1}]
+                set x_last [expr {$side * ([dict get $trunk_start $side] - [u 1.0])}]
+                set step [expr {min($extra, abs($x_last - $x_end))}]
+                set direction [expr {$x_last > $x_end ? 1 : -1}]
+                if {$step > 0} {hwire $net metal3 $x_end [expr {$x_end + $direction * $step}] $y 30}
+                set extra [expr {$extra - $step}]
+            }
+        }
+        if {[string match T* $net]} {
+            set kind injection
+        } elseif {[string match IL* $net]} {
+            set kind ilfd
+        } else {
+            set kind vco
+        }
+        lassign [column_window $net [dict get $floors $kind] [dict get $ceilings $kind]] floor ceiling
+        if {[dict exists $turns $net]} {set floor [expr {[lindex [dict get $turns $net] 2] + [u 1.0]}]}
+        set step [expr {min($extra, $ceiling - $high)}]
+        set high [expr {$high + $step}]
+        set low [expr {$low - ($extra - $step)}]
+        if {$low < $floor || $high > $ceiling} {error "no room to lengthen $net"}
+        vwire $net [expr {$kind eq "injection" ? "metal2" : "metal4"}] $x $low $high 30
+        dict set verticals $net [list $x [list $low $high]]
+        if {[dict exists $turns $net]} {vwire "$net feed" metal4 $x $low [lindex [dict get $turns $net] 2] 30}
+    }
+}
+
+# The feeds of the input dummies' coupling units are equal among themselves. A short one is
+# lengthened on its turn, first away from its column and then past it, up to the metal4 of the
+# other feeds.
+set feeds {IL_P1 IL_N1 IL_P2 IL_N2}
+set target 0
+foreach net $feeds {set target [expr {max($target, [dict get $wire_length "$net feed"])}]}
+set blocks {}
+foreach net $feeds {
+    lassign [dict get $turns $net] tx x y
+    lassign [dict get $verticals $net] column ys
+    lappend blocks [list $net $x $x [tcl::mathfunc::min {*}$ys] $y] [list $net $tx $tx $coupling_y $y] \
+        [list $net [expr {min($tx, $x)}] [expr {max($tx, $x)}] $y $y]
+}
+foreach net $feeds {
+    lassign [dict get $turns $net] tx x y
+    set x0 [expr {min($tx, $x)}]
+    set x1 [expr {max($tx, $x)}]
+    set left -1e9
+    set right 1e9
+    foreach block $blocks {
+        lassign $block other b0 b1 low high
+        if {$other eq $net || $y < min($low, $high) - [u 0.9] || $y > max($low, $high) + [u 0.9]} {continue}
+        if {$b1 < $x0} {set left [expr {max($left, $b1 + [u 0.9])}]}
+        if {$b0 > $x1} {set right [expr {min($right, $b0 - [u 0.9])}]}
+    }
+    set extra [expr {$target - [dict get $wire_length "$net feed"]}]
+    set away [expr {$tx > $x ? $right - $x1 : $x0 - $left}]
+    set step [expr {min($extra, $away)}]
+    set rest [expr {$extra - $step}]
+    if {$rest > ($tx > $x ? $x0 - $left : $right - $x1)} {error "no room to lengthen the feed of $net"}
+    if {$tx > $x} {
+        set segments [list [list $x1 [expr {$x1 + $step}]] [list [expr {$x0 - $rest}] $x0]]
+    } else {
+        set segments [list [list [expr {$x0 - $step}] $x0] [list $x1 [expr {$x1 + $rest}]]]
+    }
+    foreach segment $segments {
+        lassign $segment a b
+        if {$b > $a} {hwire "$net feed" metal4 $a $b $y 30}
+        set x0 [expr {min($x0, $a)}]
+        set x1 [expr {max($x1, $b)}]
+    }
+    lappend blocks [list $net $x0 $x1 $y $y]
+}
+
+foreach group [concat $groups [list {{IL_P1 feed} {IL_N1 feed} {IL_P2 feed} {IL_N2 feed}}]] {
+    set lengths {}
+    foreach net $group {lappend lengths "$net [format %.1f [expr {[dict get $wire_length $net] / 200.0}]]"}
+    puts "wire length in um: [join $lengths {, }]"
+}
+
+# ---------------------------------------------------------------------------------------------
+# Trunks on metal3 beyond the outer end of each ring, fed by the straps and rails on metal2
+
+set trunk_nets [dict create -1 {VGL_V VCO_NT PD PD_B VDDA_V} 1 {VGL_I IL_NT PD PD_B VDDA_I}]
+set trunk_ys [dict create]
+foreach req $strap_requests {
+    lassign $req net layer y x side
+    set index [lsearch [dict get $trunk_nets $side] $net]
+    if {$index < 0} {error "no trunk for $net"}
+    set x_trunk [expr {$side * ([dict get $trunk_start $side] + $index * [u 1.0])}]
+    hwire $net $layer $x $x_trunk $y 30
+    if {$layer eq "metal2"} {via2_at $x_trunk $y}
+    dict lappend trunk_ys "$side $net" $y
+}
+dict for {key ys} $trunk_ys {
+    lassign $key side net
+    set index [lsearch [dict get $trunk_nets $side] $net]
+    set x_trunk [expr {$side * ([dict get $trunk_start $side] + $index * [u 1.0])}]
+    set high [tcl::mathfunc::max {*}$ys]
+    vwire $net metal3 $x_trunk [tcl::mathfunc::min {*}$ys] $high 30
+    dict set trunk_top $net [list $x_trunk $high]
+}
+set vco_outer [expr {[dict get $trunk_start -1] + 4 * [u 1.0] + [u 1.6]}]
+set ilfd_outer [expr {[dict get $trunk_start 1] + 4 * [u 1.0] + [u 1.6]}]
+
+# ---------------------------------------------------------------------------------------------
+# Guard rings of the two rings, tapping the substrate for VSS, drawn along closed outlines
+
 proc frame {corners} {
     set inset [u 0.5]
     foreach {x0 y0} $corners {x1 y1} [concat [lrange $corners 2 end] [lrange $corners 0 1]] {
@@ -847,104 +1076,51 @@ proc frame {corners} {
     }
 }
 
-# The VCO's frame is a rectangle. The ILFD's runs round the MIM array to take in the lower bands
-# across the whole width.
-set ring_top [expr {[dict get $band_y top] + [u 0.6]}]
-set upper_bottom [expr {[dict get $band_y stage2] - [u 0.8]}]
-set shoulder [expr {[dict get $band_y bias] + [dict get $band_height bias] + [u 0.5]}]
-set ilfd_bottom [expr {[dict get $band_y input_dummy] - [u 0.8]}]
-frame [list $vco_outer $ring_top [expr {-$ring_inner}] $ring_top [expr {-$ring_inner}] $upper_bottom \
-            $vco_outer $upper_bottom]
-frame [list $ring_inner $ring_top $ilfd_outer $ring_top $ilfd_outer $ilfd_bottom $lower_left $ilfd_bottom \
-            $lower_left $shoulder $array_right $shoulder $array_right $upper_bottom $ring_inner $upper_bottom]
+set top [expr {$control_top + [u 5.9]}]
+set vco_bottom [u -32.2]
+set bottom [expr {$dummy_bottom - [u 1.4]}]
+set vco_inner [u [dict get $frame_inner -1]]
+set ilfd_inner [u [dict get $frame_inner 1]]
+frame [list [expr {-$vco_outer}] $top [expr {-$vco_inner}] $top [expr {-$vco_inner}] $vco_bottom \
+            [expr {-$vco_outer}] $vco_bottom]
+frame [list $ilfd_inner $top $ilfd_outer $top $ilfd_outer $bottom $frame_left $bottom \
+            $frame_left $shoulder $ilfd_inner $shoulder]
 
-# Stubs of different nets, and trunks passing through a channel, must keep to their own columns.
-set index 0
-foreach entry $stack {
-    set columns {}
-    foreach pin [lindex $entry 2] {lappend columns [list {*}[lrange $pin 0 1] 38]}
-    dict for {net xs} $trunks {
-        lassign [trunk_reach $net] first last
-        if {$index < $first || $index > $last} {continue}
-        set half 38
-        if {[dict exists $trunk_half $net]} {set half [dict get $trunk_half $net]}
-        foreach x $xs {lappend columns [list $net $x $half]}
-    }
-    incr index
-    set columns [lsort -integer -index 1 $columns]
-    foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
-        lassign $a net_a x_a half_a
-        lassign $b net_b x_b half_b
-        if {$net_a ne $net_b && $x_b - $x_a < $half_a + $half_b + 28} {
-            error "[lindex $entry 0] channel: $net_a and $net_b meet at x = $x_a"
-        }
-    }
-}
+# One VSS net: the ILFD's ring under the sheet, and the VCO's ring to the sheet on metal3
+for {set x [expr {-$sheet_x + [u 1.0]}]} {$x < $sheet_x - [u 0.5]} {incr x [u 2.0]} {via1_at $x $shoulder}
+set bridge_x [expr {-$vco_inner - [u 1.7]}]
+stack12 $bridge_x $vco_bottom
+hwire VSS metal3 $bridge_x [expr {-$sheet_x + [u 0.2]}] $vco_bottom 30
+via2_at [expr {-$sheet_x + [u 0.2]}] $vco_bottom
 
-# Stubs and tracks
-set trunk_span [dict create]
-foreach entry $stack channel $channels ys $track_y {
-    lassign $entry name row pins
-    lassign $channel spans tracks
-    set base [dict get $band_y $name]
-    foreach pin $pins {
-        lassign $pin net x y
-        set y [expr {$y + $base}]
-        set ty [lindex $ys [dict get $tracks $net]]
-        vwire metal2 $x $y $ty 20
-        via2_at $x $ty
-        dict incr wire_length $net [expr {abs($ty - $y)}]
-    }
-    dict for {net span} $spans {
-        lassign $span x0 x1
-        set ty [lindex $ys [dict get $tracks $net]]
-        hwire metal3 $x0 $x1 $ty 38
-        dict incr wire_length $net [expr {$x1 - $x0}]
-        dict set track_at $net [list $x0 $ty]
-        if {[dict exists $trunks $net] && [llength [dict get $meets $net]] > 1} {
-            foreach x [dict get $trunks $net] {via2_at $x $ty}
-            dict lappend trunk_span $net $ty
-        }
-    }
-}
-
-# Trunks, equal within a group
-dict for {net ys} $trunk_span {
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    if {[dict exists $group_of $net]} {
-        foreach member [dict get $group_of $net] {
-            if {![dict exists $trunk_span $member]} {continue}
-            set low [expr {min($low, [tcl::mathfunc::min {*}[dict get $trunk_span $member]])}]
-            set high [expr {max($high, [tcl::mathfunc::max {*}[dict get $trunk_span $member]])}]
-        }
-    }
-    set half 30
-    if {[dict exists $trunk_half $net]} {set half [dict get $trunk_half $net]}
-    foreach x [dict get $trunks $net] {
-        vwire metal2 $x $low $high $half
-        dict incr wire_length $net [expr {$high - $low}]
-    }
-    dict set trunk_top $net [list [lindex [dict get $trunks $net] 0] $high]
-}
-
-foreach group $groups {
-    set lengths {}
-    foreach net $group {lappend lengths "$net [format %.1f [expr {[dict get $wire_length $net] / 200.0}]]"}
-    puts "wire length in um: [join $lengths {, }]"
-}
-
+# ---------------------------------------------------------------------------------------------
 # Port labels
-foreach net $ports {
-    if {[dict exists $trunk_top $net]} {
-        lassign [dict get $trunk_top $net] x y
-        box [expr {$x - 20}] [expr {$y - 60}] [expr {$x + 20}] [expr {$y - 20}]
-        label $net c metal2
-    } else {
-        lassign [dict get $track_at $net] x y
-        box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-        label $net c metal3
+
+proc label_at {net x y layer} {
+    box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c $layer
+}
+
+foreach net {VDDA_V VDDA_I} {
+    lassign [dict get $trunk_top $net] x y
+    label_at $net $x [expr {$y - 60}] metal3
+}
+label_at VSS [expr {-$vco_outer / 2 - $vco_inner / 2}] $top metal1
+foreach side {-1 1} {
+    set straps [dict get $control $side straps]
+    set net [expr {$side < 0 ? "VCTRL_V" : "VCTRL_I"}]
+    lassign [dict get $straps $net] y
+    label_at $net [lindex [dict get $control $side points $net] 0] $y metal2
+}
+label_at PD 0 [lindex [dict get $control 1 straps PD] 0] metal2
+foreach net {P0 N0 IL_P IL_N} {
+    lassign [dict get $verticals $net] x
+    set side [expr {$x < 0 ? -1 : 1}]
+    foreach k {0 1 2} {
+        set entry [dict get $stages [expr {$side < 0 ? "vco" : "ilfd"}]$k]
+        if {[dict exists $entry drain $net]} {lassign [dict get $entry drain $net] x_end y}
     }
+    label_at $net [expr {$side * ($edge + [u 0.5])}] $y metal3
 }
 
 select top cell

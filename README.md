@@ -65,7 +65,7 @@ BENCH` at all five corners, on the schematic, on the macro as now committed:
 | ilfd_track_max: free-running ILFD over half the VCO, highest | at most 5 | 4.59 | % | ss_hot | -16.77 | 4.59 | met on the schematic |
 | ilfd_swing: free-running ILFD swing at IL_P | at least 0.3 | 0.530 | V | ss_cold | 0.530 | 0.947 | met on the schematic |
 | ilfd_cost: ILFD current over the first divider's, 0.96 GHz | at most 1.0 | 2.32 | | ss_cold | 1.48 | 2.32 | missed on the schematic (pending) |
-| core_divide (signoff/ring_core.toml): VCO cycles per ILFD cycle, extracted core | exactly 2 | | | tt | | | not measured: the extracted VCO reaches only 0.66 GHz (pending) |
+| core_divide (signoff/ring_core.toml): VCO cycles per ILFD cycle, extracted core | exactly 2 | 2 | | tt, ff_hot | 2 | 2 | met on the extracted core at tt and ff_hot; not measured at ss_cold, where the extracted VCO reaches 0.63 GHz (pending) |
 
 Supply current of each block at 0.96 GHz after CLK_READY (power_split at tt, schematic): VCO
 426 uA, ILFD 442 uA, first, second and third dividers 217, 216 and 216 uA, buffer with its 2 pF
@@ -76,7 +76,7 @@ Supply current of each block at 0.96 GHz after CLK_READY (power_split at tt, sch
 | Command | What it does |
 |---|---|
 | `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (one divide run took 4.9 minutes at tt in that run, beside seven others). |
-| `make layout` | Draws ring_core with Magic into build/layout/ (about 3 s). |
+| `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst (45 minutes in its first run). |
 | `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/ (38.5 minutes on 8 cores in that run, over the 30 minute aim; see below). |
 
@@ -108,13 +108,19 @@ configuration. It is run by `make crossings`, outside CI, and its results are in
 ## Core layout
 
 layout/ring_core.tcl draws ring_core in Magic from the kit's device generators, and `make layout`
-builds it into build/layout/. The VCO and the ILFD sit side by side and mirrored, stage k facing
-stage k, with one array of MIM units ringed by dummies and a guard ring for each ring. It measures
-116.5 x 171.55 um (20,001 um2), is DRC clean in both decks and matches LVS. Its extracted wiring
-is too heavy for the rings, though: each VCO node carries 60 to 63 fF of wire against a designed
-MIM load of 12.5 fF, and the extracted VCO reaches only 0.66 GHz at tt. core_divide is therefore
-pending, and the macro's rows still simulate the schematic core (doc/design_notes.rst).
-doc/ring_core_layout.png was rendered from the GDS of `make layout` by scripts/layout_png.py.
+builds it into build/layout/. One array of MIM units, ringed by dummies, sits in the centre with
+row k level with stage k of both rings. The VCO is on its left and the ILFD mirrored on its right,
+stage k facing stage k, each ring inside its own guard ring, with the ILFD's bias resistors and
+input dummies below. Each stage is one row of devices, and its two nodes run on metal3 straight
+into the array. The core measures 155.52 x 133.15 um (20,745 um2 as signoff reports it), is DRC
+clean in both decks and matches LVS.
+
+In `signoff run signoff/ring_core.toml` each VCO node carries 16.6 to 17.3 fF of extracted wiring,
+and the extracted core meets core_divide at tt and ff_hot. At ss_cold the extracted VCO reaches
+only 0.63 GHz at Vctrl = 0.2 V, against 1.09 GHz on the schematic, so core_divide is pending
+there. The stage needs more drive rather than a denser drawing (doc/design_notes.rst), and until
+it has it the macro's rows simulate the schematic core. doc/ring_core_layout.png was rendered from
+the GDS of `make layout` by scripts/layout_png.py.
 
 ![ring_core layout](doc/ring_core_layout.png)
 
