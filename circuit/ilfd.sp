@@ -12,31 +12,25 @@ X2 VDDA VSS P1 N1 P2 N2 TG2 VGL ring_stage
 XR0 NT TG0 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kOhm, corner near 80 MHz with the tail gate, far below the injected 2f
 XR1 NT TG1 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
 XR2 NT TG2 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
-XCI0 INJ0 TG0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5       $ couples about a third of the VCO swing onto the tail gate
-XCI1 INJ1 TG1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5       $ as XCI0
-XCI2 INJ2 TG2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5       $ as XCI0
+XCI0 INJ0 TG0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55       $ twice the first cut's area with the tail gate, so it still couples about a third of the VCO swing
+XCI1 INJ1 TG1 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55       $ as XCI0
+XCI2 INJ2 TG2 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55       $ as XCI0
 
 * dummy injection inputs
 * The three VCO phases that inject nothing see the same cap, resistor and biased gate as the three that do.
 XRD0 NT TD0 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
 XRD1 NT TD1 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
 XRD2 NT TD2 VSS sky130_fd_pr__res_high_po w=0.35 l=21   $ as XR0
-XCD0 DUM0 TD0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5        $ as XCI0
-XCD1 DUM1 TD1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5        $ as XCI0
-XCD2 DUM2 TD2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5        $ as XCI0
-XMD0 VSS TD0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ a ring tail's gate, drain at VSS so it draws nothing
-XMD1 VSS TD1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ as XMD0
-XMD2 VSS TD2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ as XMD0
+XCD0 DUM0 TD0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55        $ as XCI0
+XCD1 DUM1 TD1 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55        $ as XCI0
+XCD2 DUM2 TD2 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55        $ as XCI0
+XMD0 VSS TD0 VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18   $ a ring tail's gate, drain at VSS so it draws nothing
+XMD1 VSS TD1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18   $ as XMD0
+XMD2 VSS TD2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18   $ as XMD0
 
 * node loads
 * Each node carries twice the VCO node's whole capacitance. P0 and N0 drive the first divider's clock
-* input, the other four phases drive a dummy of it, and a MIM on every node makes up the rest.
-XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ with the divider input, twice the VCO node's 12.5 fF of MIM and its devices
-XC0N N0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
-XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
-XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
-XC2P P2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
-XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ as XC0P
+* input, the other four phases drive a dummy of it, and the drawn wiring makes up the rest.
 XDUM1 VDDA VSS P1 N1 cml_input_dummy
 XDUM2 VDDA VSS P2 N2 cml_input_dummy
 
