@@ -2,6 +2,8 @@
 
 # Device sizes in um, one entry per schematic device. A key names the instance path in
 # ring_core.sp, vco.sp, ilfd.sp and their subcircuits; one entry covers a matched set.
+# A device with pieces is drawn as that many equal nf=1 devices in parallel, so that it keeps the
+# row height of the narrower ones. LVS merges the pieces back into the schematic's one device.
 array set size {
     XP0                     {w 0.84 l 0.15}
     XM0                     {w 0.42 l 0.15}
@@ -12,28 +14,26 @@ array set size {
     XPI1                    {w 1 l 0.15}
     XPI2                    {w 0.42 l 0.15}
 
-    vco.ring_stage.XM1      {w 8 l 0.15}
-    vco.ring_stage.XP1      {w 1.5 l 0.15}
-    vco.ring_stage.XM3      {w 4.4 l 0.5}
-    vco.replica.XP1         {w 3 l 0.15}
-    vco.replica.XM1         {w 5.8 l 0.5}
+    vco.ring_stage.XM1      {w 16 l 0.15 pieces 2}
+    vco.ring_stage.XP1      {w 3 l 0.15}
+    vco.ring_stage.XM3      {w 8.8 l 0.5 pieces 2}
+    vco.replica.XP1         {w 6 l 0.15 pieces 2}
+    vco.replica.XM1         {w 11.6 l 0.5 pieces 2}
     vco.replica.XM2         {w 0.42 l 0.15}
     vco.ring_preset         {w 0.42 l 0.5}
-    vco.XC                  {w 2.5 l 2.5}
 
-    ilfd.ring_stage.XM1     {w 8 l 0.15}
-    ilfd.ring_stage.XP1     {w 1.5 l 0.15}
-    ilfd.ring_stage.XM3     {w 4.4 l 0.5}
-    ilfd.replica.XP1        {w 3 l 0.15}
-    ilfd.replica.XM1        {w 5.8 l 0.5}
+    ilfd.ring_stage.XM1     {w 16 l 0.15 pieces 2}
+    ilfd.ring_stage.XP1     {w 3 l 0.15}
+    ilfd.ring_stage.XM3     {w 8.8 l 0.5 pieces 2}
+    ilfd.replica.XP1        {w 6 l 0.15 pieces 2}
+    ilfd.replica.XM1        {w 11.6 l 0.5 pieces 2}
     ilfd.replica.XM2        {w 0.42 l 0.15}
     ilfd.ring_preset        {w 0.42 l 0.5}
-    ilfd.XC                 {w 2 l 2}
-    ilfd.XCI                {w 2.5 l 2.5}
-    ilfd.XCD                {w 2.5 l 2.5}
+    ilfd.XCI                {w 3.55 l 3.55}
+    ilfd.XCD                {w 3.55 l 3.55}
     ilfd.XR                 {w 0.35 l 21}
     ilfd.XRD                {w 0.35 l 21}
-    ilfd.XMD                {w 4.4 l 0.5}
+    ilfd.XMD                {w 8.8 l 0.5}
 
     cml_input_dummy.XCP     {w 11 l 11}
     cml_input_dummy.XRP     {w 0.35 l 300 fingers 10}
@@ -43,13 +43,13 @@ array set size {
 # Floor plan in um. Outward distances (d) count from the centre line of the MIM array, leftwards
 # for the VCO and rightwards for the ILFD; heights (y) count from the bottom of stage 0.
 set stage_pitch 15.0
-set row_start [dict create -1 25.5 1 31.5]
-set frame_inner [dict create -1 24.8 1 30.8]
+set row_start [dict create -1 16.4 1 22.4]
+set frame_inner [dict create -1 15.7 1 21.7]
 set feedback_offset 2.5
-set injection_channel 24.5
+set injection_channel 15.4
 set injection_pitch 1.0
-set array_edge 23.5
-set unit_pitch 5.6
+set array_edge 14.4
+set unit_pitch 6.65
 
 # Heights inside a stage row, from the bottom of its cells. Node A (the M1 side) and node B
 # (the M2 side) leave on metal3 at y_a and y_b, which are also the array's tracks below and
@@ -177,14 +177,26 @@ proc layer_rects {layers args} {
 
 proc tag {value} {return [string map {. p} [format %g $value]]}
 
+proc pieces {dims} {
+    if {[dict exists $dims pieces]} {return [dict get $dims pieces]}
+    return 1
+}
+
 proc device_cell {kind dims} {
     global cell_info snake_bend top_cell
-    set w [dict get $dims w]
+    set w [expr {[dict get $dims w] / double([pieces $dims])}]
     set l [dict get $dims l]
     set fingers 1
     if {[dict exists $dims fingers]} {set fingers [dict get $dims fingers]}
     set name ${kind}_w[tag $w]_l[tag $l]
     if {$fingers > 1} {append name _f$fingers}
+    # first metal on the left and right strips, in the generator's signed percent (+ from the
+    # bottom, - from the top)
+    set cover {100 100}
+    if {[dict exists $dims cover]} {
+        set cover [dict get $dims cover]
+        append name _m[string map {+ b - t} [join $cover _]]
+    }
     if {[info exists cell_info($name)]} {return $name}
 
     load $name -silent
@@ -193,7 +205,8 @@ proc device_cell {kind dims} {
         nfet - pfet {
             set generator sky130::sky130_fd_pr__${kind}_01v8
             set params [dict merge [${generator}_defaults] \
-                [dict create w $w l $l nf 1 guard 1 topc 1 botc 0 viagb 100]]
+                [dict create w $w l $l nf 1 guard 1 topc 1 botc 0 viagb 100 \
+                    viadrn [lindex $cover 0] viasrc [lindex $cover 1]]]
         }
         res {
             set generator sky130::sky130_fd_pr__res_high_po_0p35
@@ -408,22 +421,38 @@ proc ring_net {ring net} {
 # ---------------------------------------------------------------------------------------------
 # One ring stage, from the array outwards: the two presets of node A, the load and input device
 # of node A, the tail, then node B's input device, load and presets. Node A is the M1 drain
-# (OUTN), node B the M2 drain (OUTP). Returns where the node, input and tail-gate wires end.
+# (OUTN), node B the M2 drain (OUTP). The input devices and the tail are drawn in two pieces each,
+# and the two pieces of a device turn their sources towards each other. Returns where the node,
+# input and tail-gate wires end.
 
 proc stage {ring k side base} {
     global size row_start y_a y_b y_tail y_vgl y_nt y_tg y_pd y_pdb y_in_a y_in_b frame_inner
     lassign [lindex {{N2 P2} {P0 N0} {P1 N1}} $k] inp inn
     lassign [lindex {{P0 N0} {P1 N1} {P2 N2}} $k] outp outn
     if {$ring eq "vco"} {set supply VDDA_V; set vgl VGL_V} else {set supply VDDA_I; set vgl VGL_I}
+    foreach key {XM1 XM3} {
+        if {[pieces $size($ring.ring_stage.$key)] != 2} {error "the stage row expects $key in two pieces"}
+    }
 
     set preset_n [device_cell nfet $size($ring.ring_preset)]
     set preset_p [device_cell pfet $size($ring.ring_preset)]
-    set input [device_cell nfet $size($ring.ring_stage.XM1)]
     set load [device_cell pfet $size($ring.ring_stage.XP1)]
     set tail [device_cell nfet $size($ring.ring_stage.XM3)]
+
+    # Input pieces carry first metal on their strips only where a wire lands: node A at the
+    # bottom, node B at the top, and the tail on the other part, which keeps each node's strip
+    # off the tail strip beside it.
+    set inputs {}
+    foreach cover {{+20 -85} {-85 +20} {-45 +40} {+40 -45}} {
+        lassign $cover inner outer
+        if {$side < 0} {lassign [list $outer $inner] inner outer}
+        lappend inputs [device_cell nfet [dict merge $size($ring.ring_stage.XM1) [dict create cover [list $inner $outer]]]]
+    }
+    lassign $inputs ma1_cell ma2_cell mb1_cell mb2_cell
     lassign [place_row $side [u [dict get $row_start $side]] $base \
-        [list $preset_n $preset_p $load $input $tail $input $load $preset_p $preset_n] [u 0.8]] devices row_end
-    lassign $devices an ap la ma mt mb lb bp bn
+        [list $preset_n $preset_p $load $ma1_cell $ma2_cell $tail $tail $mb1_cell $mb2_cell $load $preset_p $preset_n] \
+        [u 0.8]] devices row_end
+    lassign $devices an ap la ma1 ma2 mt1 mt2 mb1 mb2 lb bp bn
     merge_wells $ap $la
     merge_wells $lb $bp
 
@@ -432,27 +461,37 @@ proc stage {ring k side base} {
     set ya [expr {$base + [u $y_a]}]
     set yb [expr {$base + [u $y_b]}]
 
-    # node A: drains joined in pairs on metal1, both pairs on the metal3 line at ya
+    # node A: drains joined in pairs on metal1, then the outer input piece's drain alone, all on
+    # the metal3 line at ya
     hwire $node_a metal1 [strip_x [strip $an out $side]] [strip_x [strip $ap in $side]] $ya 23
-    hwire $node_a metal1 [strip_x [strip $la out $side]] [strip_x [strip $ma in $side]] $ya 23
+    hwire $node_a metal1 [strip_x [strip $la out $side]] [strip_x [strip $ma1 in $side]] $ya 23
     stack12 [gap_x $an $ap] $ya
-    set a_end [gap_x $la $ma]
+    stack12 [gap_x $la $ma1] $ya
+    set a_end [strip_x [strip $ma2 out $side]]
     stack12 $a_end $ya
 
-    # node B: the same pairs, raised in the gaps to the line at yb
-    foreach {inner outer} [list $mb $lb $bp $bn] {
-        set x [gap_x $inner $outer]
-        hwire $node_b metal1 [strip_x [strip $inner out $side]] [strip_x [strip $outer in $side]] $ya 23
-        vwire $node_b metal1 $x $ya $yb 23
-        stack12 $x $yb
-    }
-    set b_end [gap_x $bp $bn]
+    # node B: the input pieces' drain strips reach the line at yb themselves, the load and the
+    # presets join on metal1 and rise in the gaps
+    set b_inner [strip_x [strip $mb1 in $side]]
+    set b_outer [strip_x [strip $mb2 out $side]]
+    stack12 $b_inner $yb
+    stack12 $b_outer $yb
+    set x [gap_x $mb2 $lb]
+    hwire $node_b metal1 $x [strip_x [strip $lb in $side]] $ya 23
+    vwire $node_b metal1 $x $ya $yb 23
+    hwire $node_b metal1 $b_outer $x $yb 23
+    set x [gap_x $bp $bn]
+    hwire $node_b metal1 [strip_x [strip $bp out $side]] [strip_x [strip $bn in $side]] $ya 23
+    vwire $node_b metal1 $x $ya $yb 23
+    stack12 $x $yb
+    set b_end $x
 
     # sources on the guard rings
     tie_down $an [strip $an in $side]
     tie_down $ap [strip $ap out $side]
     tie_down $la [strip $la in $side]
-    tie_down $mt [strip $mt out $side]
+    tie_down $mt1 [strip $mt1 out $side]
+    tie_down $mt2 [strip $mt2 in $side]
     tie_down $lb [strip $lb out $side]
     tie_down $bp [strip $bp in $side]
     tie_down $bn [strip $bn out $side]
@@ -461,7 +500,8 @@ proc stage {ring k side base} {
     set yt [expr {$base + [u $y_tail]}]
     set tail_net ${ring}_tail$k
     set xs {}
-    foreach s [list [strip $ma out $side] [strip $mt in $side] [strip $mb in $side]] {
+    foreach s [list [strip $ma1 out $side] [strip $ma2 in $side] [strip $mt1 in $side] \
+            [strip $mt2 out $side] [strip $mb1 out $side] [strip $mb2 in $side]] {
         lappend xs [strip_x $s]
         via1_at [strip_x $s] $yt
     }
@@ -473,14 +513,17 @@ proc stage {ring k side base} {
     gate_riser $vgl $lb $yv
     request $vgl metal2 $yv $x0 $side
 
-    # tail gate: the replica's NT in the VCO, the tail bias and injection node TGk in the ILFD
+    # tail gates: the replica's NT in the VCO, the tail bias and injection node TGk in the ILFD
     set tg {}
     if {$ring eq "vco"} {
-        set x [gate_riser VCO_NT $mt [expr {$base + [u $y_nt]}]]
-        request VCO_NT metal2 [expr {$base + [u $y_nt]}] $x $side
+        set y [expr {$base + [u $y_nt]}]
+        set x [gate_riser VCO_NT $mt1 $y]
+        gate_riser VCO_NT $mt2 $y
+        request VCO_NT metal2 $y $x $side
     } else {
         set y [expr {$base + [u $y_tg]}]
-        set x [gate_riser TG$k $mt $y]
+        set x [gate_riser TG$k $mt1 $y]
+        hwire TG$k metal2 $x [gate_riser TG$k $mt2 $y] $y 30
         via2_at $x $y
         set tg [list $x $y]
     }
@@ -502,12 +545,17 @@ proc stage {ring k side base} {
         }
     }
 
-    # inputs, raised to metal3
+    # inputs: both pieces' gates joined on metal2, raised to metal3 over the inner piece of
+    # node A's input and the outer piece of node B's
     set y_ia [expr {$base + [u $y_in_a]}]
     set y_ib [expr {$base + [u $y_in_b]}]
-    set xa [gate_riser [ring_net $ring $inp] $ma $y_ia]
+    set net_a [ring_net $ring $inp]
+    set net_b [ring_net $ring $inn]
+    set xa [gate_riser $net_a $ma1 $y_ia]
+    hwire $net_a metal2 $xa [gate_riser $net_a $ma2 $y_ia] $y_ia 30
     via2_at $xa $y_ia
-    set xb [gate_riser [ring_net $ring $inn] $mb $y_ib]
+    set xb [gate_riser $net_b $mb2 $y_ib]
+    hwire $net_b metal2 $xb [gate_riser $net_b $mb1 $y_ib] $y_ib 30
     via2_at $xb $y_ib
 
     rails $devices $base $supply $side [expr {$side * [u [dict get $frame_inner $side]]}] \
@@ -515,8 +563,9 @@ proc stage {ring k side base} {
 
     return [dict create \
         drain [dict create $node_a [list $a_end $ya] $node_b [list $b_end $yb]] \
-        gate [dict create [ring_net $ring $inp] [list $xa $y_ia] [ring_net $ring $inn] [list $xb $y_ib]] \
-        tg $tg row_end $row_end columns [list [dict get $ma x] [dict get $mb x]]]
+        inner [dict create $node_a [gap_x $an $ap] $node_b $b_inner] \
+        gate [dict create $net_a [list $xa $y_ia] $net_b [list $xb $y_ib]] \
+        tg $tg row_end $row_end columns [list $xa $xb]]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -659,7 +708,7 @@ foreach side {-1 1} {
         lassign $item kind key nets
         set mapped {}
         foreach net $nets {lappend mapped [renamed $names $net]}
-        lappend items [list $kind $key $mapped]
+        for {set piece 0} {$piece < [pieces $size($key)]} {incr piece} {lappend items [list $kind $key $mapped]}
     }
     set straps [dict create]
     foreach net $control_straps index {0 1 2 3 4} {
@@ -676,15 +725,15 @@ foreach side {-1 1} {
 
 # ---------------------------------------------------------------------------------------------
 # MIM array in the centre column, one row of units per stage and a ring of dummies around it.
-# Row k, from the left: the VCO loads of P_k and N_k, the injection or dummy injection units fed
-# by P_k and N_k, and the ILFD loads of its stage k. Top plates leave on metal4 between the rows,
-# P-side nodes above the row and N-side nodes below it, at the heights of the stage's node wires.
+# Row k holds the injection or dummy injection units fed by P_k (left) and N_k (right). Top plates
+# leave on metal4 between the rows towards the VCO, P_k above the row and N_k below it, at the
+# heights of the stage's node wires. Bottom plates leave two tracks further out towards the ILFD.
 
 set unit_rows [dict create \
-    0 {{vco.XC P0 VSS} {vco.XC N0 VSS} {ilfd.XCI P0 TG0} {ilfd.XCD N0 TD0} {ilfd.XC IL_P VSS} {ilfd.XC IL_N VSS}} \
-    1 {{vco.XC P1 VSS} {vco.XC N1 VSS} {ilfd.XCD P1 TD1} {ilfd.XCI N1 TG2} {ilfd.XC IL_P1 VSS} {ilfd.XC IL_N1 VSS}} \
-    2 {{vco.XC P2 VSS} {vco.XC N2 VSS} {ilfd.XCI P2 TG1} {ilfd.XCD N2 TD2} {ilfd.XC IL_P2 VSS} {ilfd.XC IL_N2 VSS}}]
-set dummy [device_cell cap $size(vco.XC)]
+    0 {{ilfd.XCI P0 TG0} {ilfd.XCD N0 TD0}} \
+    1 {{ilfd.XCD P1 TD1} {ilfd.XCI N1 TG2}} \
+    2 {{ilfd.XCI P2 TG1} {ilfd.XCD N2 TD2}}]
+set dummy [device_cell cap $size(ilfd.XCI)]
 set pitch [u $unit_pitch]
 set edge [u $array_edge]
 set array_lines [dict create]
@@ -692,9 +741,9 @@ foreach r {-1 0 1 2 3} {
     set base [u [expr {-$r * $stage_pitch}]]
     set yc [expr {$base + ([u $y_a] + [u $y_b]) / 2}]
     set tracks [dict create]
-    for {set c 0} {$c < 8} {incr c} {
-        set xc [expr {int(round(($c - 3.5) * $pitch))}]
-        set real [expr {$r >= 0 && $r <= 2 && $c >= 1 && $c <= 6}]
+    for {set c 0} {$c < 4} {incr c} {
+        set xc [expr {int(round(($c - 1.5) * $pitch))}]
+        set real [expr {$r >= 0 && $r <= 2 && $c >= 1 && $c <= 2}]
         if {$real} {
             lassign [lindex [dict get $unit_rows $r] [expr {$c - 1}]] key top_net bottom_net
             set cell [device_cell cap $size($key)]
@@ -717,17 +766,13 @@ foreach r {-1 0 1 2 3} {
         set ty [expr {($t1 + $t3) / 2}]
         set y [expr {$base + [u [expr {$c % 2 ? $y_b : $y_a}]]}]
         vwire $top_net metal4 $tx $ty $y 30
-        set direction [expr {$c <= 4 ? -1 : 1}]
-        dict lappend tracks [list $top_net $y $direction] $tx
-        if {$bottom_net eq "VSS"} {
-            via2_at [expr {($c2 + $s0) / 2}] $yc
-        } else {
-            # injection bottom plate, on metal4 from its via3 strip to the line two tracks out
-            set sx [expr {($s0 + $s2) / 2}]
-            set y [expr {$base + [u [expr {$c % 2 ? $y_b + 2.0 : $y_a - 2.0}]]}]
-            vwire $bottom_net metal4 $sx $yc $y 30
-            dict lappend tracks [list $bottom_net $y 1] $sx
-        }
+        dict lappend tracks [list $top_net $y -1] $tx
+
+        # bottom plate, on metal4 from its via3 strip to the line two tracks out
+        set sx [expr {($s0 + $s2) / 2}]
+        set y [expr {$base + [u [expr {$c % 2 ? $y_b + 2.0 : $y_a - 2.0}]]}]
+        vwire $bottom_net metal4 $sx $yc $y 30
+        dict lappend tracks [list $bottom_net $y 1] $sx
     }
     dict for {track xs} $tracks {
         lassign $track net y direction
@@ -739,19 +784,22 @@ foreach r {-1 0 1 2 3} {
     }
 }
 
-# VSS bottom plates land on a metal2 sheet under the array, which reaches down to the ILFD's guard
-# ring below the array.
+# Dummy bottom plates land on a metal2 sheet under the array, which reaches down to the ILFD's
+# guard ring below the array.
 set shoulder [u -44.2]
-set sheet_x [expr {int(round(3.5 * $pitch)) + [u 2.48]}]
-set sheet_top [expr {[u $stage_pitch] + ([u $y_a] + [u $y_b]) / 2 + [u 1.65]}]
+set sheet_x [expr {int(round(1.5 * $pitch)) + [u 3.0]}]
+set sheet_top [expr {[u $stage_pitch] + ([u $y_a] + [u $y_b]) / 2 + [u 2.2]}]
 paint_rect metal2 [expr {-$sheet_x}] [expr {$shoulder - 29}] $sheet_x $sheet_top
 
 # ---------------------------------------------------------------------------------------------
-# Node wires. A node's metal3 line runs straight from the array over its drains; a metal4 vertical
-# over the rows takes it down to the input device of the next stage. The two wires back from stage
-# 2 to stage 0 run beside those columns, so that no column carries two nodes at once.
+# Node wires. A node's metal3 line runs over its drains, in the VCO straight from the array; a
+# metal4 vertical over the rows takes it down to the input device of the next stage. The two wires
+# back from stage 2 to stage 0 run beside those columns, so that no column carries two nodes at
+# once. The ILFD's nodes have no unit in the array, so their lines start at their innermost drain
+# and stay off the injection channel.
 
 set verticals [dict create]
+set line_start [dict create]
 foreach side {-1 1} {
     set ring [expr {$side < 0 ? "vco" : "ilfd"}]
     foreach k {0 1 2} {
@@ -767,7 +815,13 @@ foreach side {-1 1} {
                 set x [expr {$x_gate + $outward * $side * [u $feedback_offset]}]
             }
             set far [expr {$side > 0 ? max($x_end, $x) : min($x_end, $x)}]
-            hwire $net metal3 [expr {$side * $edge}] $far $y 30
+            if {$side < 0} {
+                set near [expr {-$edge}]
+            } else {
+                set near [expr {min([dict get $entry inner $net], $x)}]
+            }
+            hwire $net metal3 $near $far $y 30
+            dict set line_start $net $near
             dict set stages $ring$k drain $net [list $far $y]
             via3_at $x $y
             if {$x != $x_gate} {hwire $net metal3 $x $x_gate $y_gate 30}
@@ -814,8 +868,8 @@ set bias_top [u -52.4]
 set resistor [device_cell res $size(ilfd.XR)]
 lassign [dict get $cell_info($resistor) box] b0 b1 b2 b3
 set bias_bottom [expr {$bias_top - ($b3 - $b1)}]
-lassign [strap_row 1 [u -28.0] $bias_bottom [u 1.6] $bias_items $lower_straps VDDA_I] devices bias_end points
-set frame_left [u -30.0]
+lassign [strap_row 1 [u -37.1] $bias_bottom [u 1.6] $bias_items $lower_straps VDDA_I] devices bias_end points
+set frame_left [u -39.1]
 rails $devices $bias_bottom VDDA_I 1 $frame_left [expr {$bias_end + [u 1.5]}]
 set extra [dict create]
 foreach net $injection_order {dict set extra $net [lindex [dict get $verticals $net] 0]}
@@ -877,7 +931,7 @@ foreach k {1 2} {
 set snake [device_cell res $size(cml_input_dummy.XRP)]
 lassign [dict get $cell_info($snake) box] b0 b1 b2 b3
 set dummy_bottom [expr {[u -71.0] - ($b3 - $b1)}]
-lassign [strap_row 1 [u 6.0] $dummy_bottom [u 2.0] $dummy_items $dummy_straps VDDA_I] devices dummy_end points
+lassign [strap_row 1 [u -3.1] $dummy_bottom [u 2.0] $dummy_items $dummy_straps VDDA_I] devices dummy_end points
 dict lappend row_ends 1 $dummy_end
 rails $devices $dummy_bottom VDDA_I 1 $frame_left [expr {$dummy_end + [u 1.5]}]
 draw_straps [dict remove $dummy_straps VDDA_I] $points $drops
@@ -1120,7 +1174,7 @@ foreach net {P0 N0 IL_P IL_N} {
         set entry [dict get $stages [expr {$side < 0 ? "vco" : "ilfd"}]$k]
         if {[dict exists $entry drain $net]} {lassign [dict get $entry drain $net] x_end y}
     }
-    label_at $net [expr {$side * ($edge + [u 0.5])}] $y metal3
+    label_at $net [expr {[dict get $line_start $net] + $side * [u 0.5]}] $y metal3
 }
 
 select top cell
