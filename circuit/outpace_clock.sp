@@ -1,5 +1,8 @@
 * outpace_clock: top level of the clock macro, with estimated wire loads between the blocks
-* The C elements below are wiring estimates, not design capacitors, and go once the blocks are drawn.
+* The C elements below are wiring estimates, not design capacitors. ring_core is simulated from its
+* extracted layout, which covers the wiring inside the core only, so every estimate stays: each is a
+* wire between blocks of a top level that is not drawn (CW1 and CW2 the run from the core's IL_P and
+* IL_N ports to the first divider).
 
 .subckt outpace_clock VDDA VDDD VSS VCTRL PD CLK_OUT CLK_READY
 XBIAS VDDA VSS PD NB_CML NB_BUF VCM_CK bias
