@@ -31,6 +31,7 @@ array set size {
     ilfd.ring_preset        {w 0.42 l 0.5}
     ilfd.XCI                {w 3.55 l 3.55}
     ilfd.XCD                {w 3.55 l 3.55}
+    ilfd.XC                 {w 3.15 l 3.15}
     ilfd.XR                 {w 0.35 l 21}
     ilfd.XRD                {w 0.35 l 21}
     ilfd.XMD                {w 8.8 l 0.5}
@@ -43,12 +44,12 @@ array set size {
 # Floor plan in um. Outward distances (d) count from the centre line of the MIM array, leftwards
 # for the VCO and rightwards for the ILFD; heights (y) count from the bottom of stage 0.
 set stage_pitch 15.0
-set row_start [dict create -1 16.4 1 22.4]
-set frame_inner [dict create -1 15.7 1 21.7]
+set row_start [dict create -1 23.05 1 29.05]
+set frame_inner [dict create -1 22.35 1 28.35]
 set feedback_offset 2.5
-set injection_channel 15.4
+set injection_channel 22.05
 set injection_pitch 1.0
-set array_edge 14.4
+set array_edge 21.05
 set unit_pitch 6.65
 
 # Heights inside a stage row, from the bottom of its cells. Node A (the M1 side) and node B
@@ -563,7 +564,6 @@ proc stage {ring k side base} {
 
     return [dict create \
         drain [dict create $node_a [list $a_end $ya] $node_b [list $b_end $yb]] \
-        inner [dict create $node_a [gap_x $an $ap] $node_b $b_inner] \
         gate [dict create $net_a [list $xa $y_ia] $net_b [list $xb $y_ib]] \
         tg $tg row_end $row_end columns [list $xa $xb]]
 }
@@ -725,14 +725,17 @@ foreach side {-1 1} {
 
 # ---------------------------------------------------------------------------------------------
 # MIM array in the centre column, one row of units per stage and a ring of dummies around it.
-# Row k holds the injection or dummy injection units fed by P_k (left) and N_k (right). Top plates
-# leave on metal4 between the rows towards the VCO, P_k above the row and N_k below it, at the
-# heights of the stage's node wires. Bottom plates leave two tracks further out towards the ILFD.
+# Row k holds the injection or dummy injection units fed by P_k and N_k, then the loads of the
+# ILFD's stage k. Top plates leave on metal4 between the rows towards their own ring, P-side nodes
+# above the row and N-side nodes below it, at the heights of the stage's node wires. Injection
+# bottom plates leave two tracks further out towards the ILFD, and load bottom plates drop to VSS.
+# The ILFD's P load is the outer one because its node's drains lie further out than the N node's,
+# and the node group is padded to its longest member.
 
 set unit_rows [dict create \
-    0 {{ilfd.XCI P0 TG0} {ilfd.XCD N0 TD0}} \
-    1 {{ilfd.XCD P1 TD1} {ilfd.XCI N1 TG2}} \
-    2 {{ilfd.XCI P2 TG1} {ilfd.XCD N2 TD2}}]
+    0 {{ilfd.XCI P0 TG0} {ilfd.XCD N0 TD0} {ilfd.XC IL_N VSS} {ilfd.XC IL_P VSS}} \
+    1 {{ilfd.XCD P1 TD1} {ilfd.XCI N1 TG2} {ilfd.XC IL_N1 VSS} {ilfd.XC IL_P1 VSS}} \
+    2 {{ilfd.XCI P2 TG1} {ilfd.XCD N2 TD2} {ilfd.XC IL_N2 VSS} {ilfd.XC IL_P2 VSS}}]
 set dummy [device_cell cap $size(ilfd.XCI)]
 set pitch [u $unit_pitch]
 set edge [u $array_edge]
@@ -741,9 +744,9 @@ foreach r {-1 0 1 2 3} {
     set base [u [expr {-$r * $stage_pitch}]]
     set yc [expr {$base + ([u $y_a] + [u $y_b]) / 2}]
     set tracks [dict create]
-    for {set c 0} {$c < 4} {incr c} {
-        set xc [expr {int(round(($c - 1.5) * $pitch))}]
-        set real [expr {$r >= 0 && $r <= 2 && $c >= 1 && $c <= 2}]
+    for {set c 0} {$c < 6} {incr c} {
+        set xc [expr {int(round(($c - 2.5) * $pitch))}]
+        set real [expr {$r >= 0 && $r <= 2 && $c >= 1 && $c <= 4}]
         if {$real} {
             lassign [lindex [dict get $unit_rows $r] [expr {$c - 1}]] key top_net bottom_net
             set cell [device_cell cap $size($key)]
@@ -761,16 +764,22 @@ foreach r {-1 0 1 2 3} {
             via2_at [expr {($c2 + $s0) / 2}] $yc
             continue
         }
-        # top plate, to the track above (odd columns) or below (even columns)
+        # top plate, to the track above (P side) or below (N side)
+        set upper [regexp {^(IL_)?P} $top_net]
         set tx [expr {($t0 + $t2) / 2}]
         set ty [expr {($t1 + $t3) / 2}]
-        set y [expr {$base + [u [expr {$c % 2 ? $y_b : $y_a}]]}]
+        set y [expr {$base + [u [expr {$upper ? $y_b : $y_a}]]}]
         vwire $top_net metal4 $tx $ty $y 30
-        dict lappend tracks [list $top_net $y -1] $tx
+        set direction [expr {[string match IL* $top_net] ? 1 : -1}]
+        dict lappend tracks [list $top_net $y $direction] $tx
+        if {$bottom_net eq "VSS"} {
+            via2_at [expr {($c2 + $s0) / 2}] $yc
+            continue
+        }
 
-        # bottom plate, on metal4 from its via3 strip to the line two tracks out
+        # injection bottom plate, on metal4 from its via3 strip to the line two tracks out
         set sx [expr {($s0 + $s2) / 2}]
-        set y [expr {$base + [u [expr {$c % 2 ? $y_b + 2.0 : $y_a - 2.0}]]}]
+        set y [expr {$base + [u [expr {$upper ? $y_b + 2.0 : $y_a - 2.0}]]}]
         vwire $bottom_net metal4 $sx $yc $y 30
         dict lappend tracks [list $bottom_net $y 1] $sx
     }
@@ -784,19 +793,18 @@ foreach r {-1 0 1 2 3} {
     }
 }
 
-# Dummy bottom plates land on a metal2 sheet under the array, which reaches down to the ILFD's
-# guard ring below the array.
+# Dummy and load bottom plates land on a metal2 sheet under the array, which reaches down to the
+# ILFD's guard ring below the array.
 set shoulder [u -44.2]
-set sheet_x [expr {int(round(1.5 * $pitch)) + [u 3.0]}]
+set sheet_x [expr {int(round(2.5 * $pitch)) + [u 3.0]}]
 set sheet_top [expr {[u $stage_pitch] + ([u $y_a] + [u $y_b]) / 2 + [u 2.2]}]
 paint_rect metal2 [expr {-$sheet_x}] [expr {$shoulder - 29}] $sheet_x $sheet_top
 
 # ---------------------------------------------------------------------------------------------
-# Node wires. A node's metal3 line runs over its drains, in the VCO straight from the array; a
-# metal4 vertical over the rows takes it down to the input device of the next stage. The two wires
-# back from stage 2 to stage 0 run beside those columns, so that no column carries two nodes at
-# once. The ILFD's nodes have no unit in the array, so their lines start at their innermost drain
-# and stay off the injection channel.
+# Node wires. A node's metal3 line runs straight from the array over its drains, in the ILFD across
+# the injection channel; a metal4 vertical over the rows takes it down to the input device of the
+# next stage. The two wires back from stage 2 to stage 0 run beside those columns, so that no
+# column carries two nodes at once.
 
 set verticals [dict create]
 set line_start [dict create]
@@ -815,11 +823,7 @@ foreach side {-1 1} {
                 set x [expr {$x_gate + $outward * $side * [u $feedback_offset]}]
             }
             set far [expr {$side > 0 ? max($x_end, $x) : min($x_end, $x)}]
-            if {$side < 0} {
-                set near [expr {-$edge}]
-            } else {
-                set near [expr {min([dict get $entry inner $net], $x)}]
-            }
+            set near [expr {$side * $edge}]
             hwire $net metal3 $near $far $y 30
             dict set line_start $net $near
             dict set stages $ring$k drain $net [list $far $y]
@@ -888,7 +892,7 @@ request IL_NT metal3 [u -45.2] [tcl::mathfunc::max {*}$il_nt_points] 1
 # own height, so that no turn crosses another column or riser.
 set coupling [device_cell cap $size(cml_input_dummy.XCP)]
 set coupling_y [u -58.6]
-set coupling_units {{IL_N2 GN2 22.0 -46.5} {IL_P1 GP1 37.5 -48.5} {IL_N1 GN1 53.0 -48.5} {IL_P2 GP2 68.5 -46.5}}
+set coupling_units {{IL_N2 GN2 26.4 -46.5} {IL_P1 GP1 41.4 -49.5} {IL_N1 GN1 56.4 -48.5} {IL_P2 GP2 71.4 -46.5}}
 set dummy_straps [dict create]
 foreach net {GP1 GN1 GP2 GN2 VDDA_I} index {0 1 2 3 4} {
     dict set dummy_straps $net [list [u [expr {-66.0 - $index}]] metal2]
@@ -965,7 +969,7 @@ foreach side {-1 1} {
 
 set groups [list {P0 N0 P1 N1 P2 N2} {IL_P IL_N IL_P1 IL_N1 IL_P2 IL_N2} {TG0 TG1 TG2} {TD0 TD1 TD2}]
 set floors [dict create vco [u -60.0] ilfd [u -44.5] injection [u -60.0]]
-set ceilings [dict create vco [u 27.0] ilfd [u 27.0] injection [u 22.5]]
+set ceilings [dict create vco [u 27.0] ilfd [u 27.5] injection [u 22.5]]
 
 proc column_window {net floor ceiling} {
     global verticals
