@@ -15,23 +15,27 @@ array set size {
     XPI2                    {w 0.42 l 0.15}
 
     vco.ring_stage.XM1      {w 16 l 0.15 pieces 2}
-    vco.ring_stage.XP1      {w 3 l 0.15}
+    vco.ring_stage.XP1A     {w 9 l 0.15}
+    vco.ring_stage.XP1B     {w 6 l 0.15}
     vco.ring_stage.XM3      {w 8.8 l 0.5 pieces 2}
-    vco.replica.XP1         {w 6 l 0.15 pieces 2}
+    vco.replica.XP1A        {w 18 l 0.15 pieces 2}
+    vco.replica.XP1B        {w 12 l 0.15 pieces 2}
     vco.replica.XM1         {w 11.6 l 0.5 pieces 2}
     vco.replica.XM2         {w 0.42 l 0.15}
     vco.ring_preset         {w 0.42 l 0.5}
 
     ilfd.ring_stage.XM1     {w 16 l 0.15 pieces 2}
-    ilfd.ring_stage.XP1     {w 3 l 0.15}
+    ilfd.ring_stage.XP1A    {w 9 l 0.15}
+    ilfd.ring_stage.XP1B    {w 6 l 0.15}
     ilfd.ring_stage.XM3     {w 8.8 l 0.5 pieces 2}
-    ilfd.replica.XP1        {w 6 l 0.15 pieces 2}
+    ilfd.replica.XP1A       {w 18 l 0.15 pieces 2}
+    ilfd.replica.XP1B       {w 12 l 0.15 pieces 2}
     ilfd.replica.XM1        {w 11.6 l 0.5 pieces 2}
     ilfd.replica.XM2        {w 0.42 l 0.15}
     ilfd.ring_preset        {w 0.42 l 0.5}
     ilfd.XCI                {w 3.55 l 3.55}
     ilfd.XCD                {w 3.55 l 3.55}
-    ilfd.XC                 {w 3.15 l 3.15}
+    ilfd.XC                 {w 2.5 l 2.5}
     ilfd.XR                 {w 0.35 l 21}
     ilfd.XRD                {w 0.35 l 21}
     ilfd.XMD                {w 8.8 l 0.5}
@@ -58,7 +62,8 @@ set unit_pitch 6.65
 set y_a 0.95
 set y_b [expr {$y_a + 4.9}]
 set y_tail 3.0
-set y_vgl 4.2
+# The load gates meet VGL above the row, since the supply-side load is taller than the others.
+set y_vgl 11.0
 set y_nt 7.0
 set y_tg [expr {$y_b + 2.0}]
 set y_pd 8.6
@@ -407,8 +412,9 @@ proc rails {devices bottom supply side x_inner x_outer} {
 }
 
 # Neighbouring pfets share one well, to keep clear of the well spacing rule.
-proc merge_wells {a b} {
-    set wells [list [at $a well] [at $b well]]
+proc merge_wells {args} {
+    set wells {}
+    foreach dev $args {lappend wells [at $dev well]}
     paint_rect nwell {*}[bbox $wells]
 }
 
@@ -420,11 +426,13 @@ proc ring_net {ring net} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# One ring stage, from the array outwards: the two presets of node A, the load and input device
-# of node A, the tail, then node B's input device, load and presets. Node A is the M1 drain
-# (OUTN), node B the M2 drain (OUTP). The input devices and the tail are drawn in two pieces each,
-# and the two pieces of a device turn their sources towards each other. Returns where the node,
-# input and tail-gate wires end.
+# One ring stage, from the array outwards: the two presets of node A, the load stack and input
+# device of node A, the tail, then node B's input device, presets and load stack. Node A is the M1
+# drain (OUTN), node B the M2 drain (OUTP). Node B's presets sit inside its load stack, which ends
+# that node's line two cells earlier. Each load stack puts its node-side device next to the node's
+# drains, so that the internal node only crosses the gap between the two loads. The input devices
+# and the tail are drawn in two pieces each, and the two pieces of a device turn their sources
+# towards each other. Returns where the node, input and tail-gate wires end.
 
 proc stage {ring k side base} {
     global size row_start y_a y_b y_tail y_vgl y_nt y_tg y_pd y_pdb y_in_a y_in_b frame_inner
@@ -434,10 +442,14 @@ proc stage {ring k side base} {
     foreach key {XM1 XM3} {
         if {[pieces $size($ring.ring_stage.$key)] != 2} {error "the stage row expects $key in two pieces"}
     }
+    foreach key {XP1A XP1B} {
+        if {[pieces $size($ring.ring_stage.$key)] != 1} {error "the stage row expects $key in one piece"}
+    }
 
     set preset_n [device_cell nfet $size($ring.ring_preset)]
     set preset_p [device_cell pfet $size($ring.ring_preset)]
-    set load [device_cell pfet $size($ring.ring_stage.XP1)]
+    set supply_load [device_cell pfet $size($ring.ring_stage.XP1A)]
+    set node_load [device_cell pfet $size($ring.ring_stage.XP1B)]
     set tail [device_cell nfet $size($ring.ring_stage.XM3)]
 
     # Input pieces carry first metal on their strips only where a wire lands: node A at the
@@ -451,11 +463,12 @@ proc stage {ring k side base} {
     }
     lassign $inputs ma1_cell ma2_cell mb1_cell mb2_cell
     lassign [place_row $side [u [dict get $row_start $side]] $base \
-        [list $preset_n $preset_p $load $ma1_cell $ma2_cell $tail $tail $mb1_cell $mb2_cell $load $preset_p $preset_n] \
+        [list $preset_n $preset_p $supply_load $node_load $ma1_cell $ma2_cell $tail $tail \
+            $mb1_cell $mb2_cell $preset_n $preset_p $node_load $supply_load] \
         [u 0.8]] devices row_end
-    lassign $devices an ap la ma1 ma2 mt1 mt2 mb1 mb2 lb bp bn
-    merge_wells $ap $la
-    merge_wells $lb $bp
+    lassign $devices an ap la_supply la_node ma1 ma2 mt1 mt2 mb1 mb2 bn bp lb_node lb_supply
+    merge_wells $ap $la_supply $la_node
+    merge_wells $bp $lb_node $lb_supply
 
     set node_a [ring_net $ring $outn]
     set node_b [ring_net $ring $outp]
@@ -465,35 +478,39 @@ proc stage {ring k side base} {
     # node A: drains joined in pairs on metal1, then the outer input piece's drain alone, all on
     # the metal3 line at ya
     hwire $node_a metal1 [strip_x [strip $an out $side]] [strip_x [strip $ap in $side]] $ya 23
-    hwire $node_a metal1 [strip_x [strip $la out $side]] [strip_x [strip $ma1 in $side]] $ya 23
+    hwire $node_a metal1 [strip_x [strip $la_node out $side]] [strip_x [strip $ma1 in $side]] $ya 23
     stack12 [gap_x $an $ap] $ya
-    stack12 [gap_x $la $ma1] $ya
+    stack12 [gap_x $la_node $ma1] $ya
     set a_end [strip_x [strip $ma2 out $side]]
     stack12 $a_end $ya
 
-    # node B: the input pieces' drain strips reach the line at yb themselves, the load and the
-    # presets join on metal1 and rise in the gaps
+    # node B: the input pieces' drain strips reach the line at yb themselves, the nfet preset
+    # and then the pfet preset with the load join on metal1 and rise in the gaps
     set b_inner [strip_x [strip $mb1 in $side]]
     set b_outer [strip_x [strip $mb2 out $side]]
     stack12 $b_inner $yb
     stack12 $b_outer $yb
-    set x [gap_x $mb2 $lb]
-    hwire $node_b metal1 $x [strip_x [strip $lb in $side]] $ya 23
+    set x [gap_x $mb2 $bn]
+    hwire $node_b metal1 $x [strip_x [strip $bn in $side]] $ya 23
     vwire $node_b metal1 $x $ya $yb 23
     hwire $node_b metal1 $b_outer $x $yb 23
-    set x [gap_x $bp $bn]
-    hwire $node_b metal1 [strip_x [strip $bp out $side]] [strip_x [strip $bn in $side]] $ya 23
+    set x [gap_x $bp $lb_node]
+    hwire $node_b metal1 [strip_x [strip $bp out $side]] [strip_x [strip $lb_node in $side]] $ya 23
     vwire $node_b metal1 $x $ya $yb 23
     stack12 $x $yb
     set b_end $x
 
+    # load stacks' internal nodes
+    hwire ${ring}_xa$k metal1 [strip_x [strip $la_supply out $side]] [strip_x [strip $la_node in $side]] $ya 23
+    hwire ${ring}_xb$k metal1 [strip_x [strip $lb_node out $side]] [strip_x [strip $lb_supply in $side]] $ya 23
+
     # sources on the guard rings
     tie_down $an [strip $an in $side]
     tie_down $ap [strip $ap out $side]
-    tie_down $la [strip $la in $side]
+    tie_down $la_supply [strip $la_supply in $side]
     tie_down $mt1 [strip $mt1 out $side]
     tie_down $mt2 [strip $mt2 in $side]
-    tie_down $lb [strip $lb out $side]
+    tie_down $lb_supply [strip $lb_supply out $side]
     tie_down $bp [strip $bp in $side]
     tie_down $bn [strip $bn out $side]
 
@@ -510,8 +527,8 @@ proc stage {ring k side base} {
 
     # loads on VGL
     set yv [expr {$base + [u $y_vgl]}]
-    set x0 [gate_riser $vgl $la $yv]
-    gate_riser $vgl $lb $yv
+    set x0 [gate_riser $vgl $la_supply $yv]
+    foreach dev [list $la_node $lb_node $lb_supply] {gate_riser $vgl $dev $yv}
     request $vgl metal2 $yv $x0 $side
 
     # tail gates: the replica's NT in the VCO, the tail bias and injection node TGk in the ILFD
@@ -560,7 +577,7 @@ proc stage {ring k side base} {
     via2_at $xb $y_ib
 
     rails $devices $base $supply $side [expr {$side * [u [dict get $frame_inner $side]]}] \
-        [expr {[dict get $bn x] + $side * [u 1.5]}]
+        [expr {[dict get $lb_supply x] + $side * [u 1.5]}]
 
     return [dict create \
         drain [dict create $node_a [list $a_end $ya] $node_b [list $b_end $yb]] \
@@ -679,17 +696,20 @@ foreach k {0 1 2} {
 
 # Control and replica devices, one row above stage 0 on each side
 set control_base [u $stage_pitch]
-set control_straps {PD PD_B VGL NT VCTRL}
+# The replica's internal node NA shares the VCTRL track, beyond the end of the VCTRL strap.
+set control_straps {PD 0 PD_B 1 VGL 2 NT 3 VCTRL 4 NA 4}
 set control_rows [dict create \
     -1 [list {nfet XM0 {PD_B PD VSS}} {pfet XP0 {PD_B PD VDDA}} {nfet XMV1 {VCTRL PD_B VGL}} \
             {pfet XPV1 {VCTRL PD VGL}} {pfet XPV2 {VGL PD_B VDDA}} \
-            {pfet vco.replica.XP1 {NT VGL VDDA}} {nfet vco.replica.XM1 {NT NT VSS}} \
+            {pfet vco.replica.XP1A {NA VGL VDDA}} {pfet vco.replica.XP1B {NT VGL NA}} \
+            {nfet vco.replica.XM1 {NT NT VSS}} \
             {nfet vco.replica.XM2 {NT PD VSS}}] \
     1 [list {nfet XMI1 {VCTRL PD_B VGL}} {pfet XPI1 {VCTRL PD VGL}} {pfet XPI2 {VGL PD_B VDDA}} \
-            {pfet ilfd.replica.XP1 {NT VGL VDDA}} {nfet ilfd.replica.XM1 {NT NT VSS}} \
+            {pfet ilfd.replica.XP1A {NA VGL VDDA}} {pfet ilfd.replica.XP1B {NT VGL NA}} \
+            {nfet ilfd.replica.XM1 {NT NT VSS}} \
             {nfet ilfd.replica.XM2 {NT PD VSS}}]]
-set control_names [dict create -1 {VDDA VDDA_V VGL VGL_V NT VCO_NT VCTRL VCTRL_V} \
-                               1 {VDDA VDDA_I VGL VGL_I NT IL_NT VCTRL VCTRL_I}]
+set control_names [dict create -1 {VDDA VDDA_V VGL VGL_V NT VCO_NT VCTRL VCTRL_V NA VCO_NA} \
+                               1 {VDDA VDDA_I VGL VGL_I NT IL_NT VCTRL VCTRL_I NA IL_NA}]
 proc renamed {names net} {
     if {[dict exists $names $net]} {return [dict get $names $net]}
     return $net
@@ -699,7 +719,8 @@ foreach k {0 1 2} {
     dict lappend row_ends -1 [dict get $stages vco$k row_end]
     dict lappend row_ends 1 [dict get $stages ilfd$k row_end]
 }
-set control_top [expr {$control_base + [u 7.6]}]
+# The replica's supply-side pieces are the tallest cells of the row.
+set control_top [expr {$control_base + [u 10.9]}]
 set control [dict create]
 foreach side {-1 1} {
     set names [dict get $control_names $side]
@@ -711,7 +732,7 @@ foreach side {-1 1} {
         for {set piece 0} {$piece < [pieces $size($key)]} {incr piece} {lappend items [list $kind $key $mapped]}
     }
     set straps [dict create]
-    foreach net $control_straps index {0 1 2 3 4} {
+    foreach {net index} $control_straps {
         dict set straps [renamed $names $net] [list [expr {$control_top + [u 1.0] * ($index + 1)}] metal2]
     }
     set supply [dict get $names VDDA]
@@ -892,7 +913,7 @@ request IL_NT metal3 [u -45.2] [tcl::mathfunc::max {*}$il_nt_points] 1
 # own height, so that no turn crosses another column or riser.
 set coupling [device_cell cap $size(cml_input_dummy.XCP)]
 set coupling_y [u -58.6]
-set coupling_units {{IL_N2 GN2 26.4 -46.5} {IL_P1 GP1 41.4 -49.5} {IL_N1 GN1 56.4 -48.5} {IL_P2 GP2 71.4 -46.5}}
+set coupling_units {{IL_N2 GN2 26.4 -46.5} {IL_P1 GP1 41.4 -48.5} {IL_N1 GN1 56.4 -49.5} {IL_P2 GP2 71.4 -46.5}}
 set dummy_straps [dict create]
 foreach net {GP1 GN1 GP2 GN2 VDDA_I} index {0 1 2 3 4} {
     dict set dummy_straps $net [list [u [expr {-66.0 - $index}]] metal2]
@@ -950,7 +971,7 @@ foreach side {-1 1} {
     set points [dict get $control $side points]
     draw_straps $straps $points [dict create PD 0 PD_B 0]
     dict for {net spec} $straps {
-        if {[string match VCTRL* $net] || ![dict exists $points $net]} {continue}
+        if {[string match VCTRL* $net] || [string match *_NA $net] || ![dict exists $points $net]} {continue}
         set xs [dict get $points $net]
         set x [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
         request $net metal2 [lindex $spec 0] $x $side
@@ -969,7 +990,8 @@ foreach side {-1 1} {
 
 set groups [list {P0 N0 P1 N1 P2 N2} {IL_P IL_N IL_P1 IL_N1 IL_P2 IL_N2} {TG0 TG1 TG2} {TD0 TD1 TD2}]
 set floors [dict create vco [u -60.0] ilfd [u -44.5] injection [u -60.0]]
-set ceilings [dict create vco [u 27.0] ilfd [u 27.5] injection [u 22.5]]
+# Node columns may climb over the control row to just below the top guard ring.
+set ceilings [dict create vco [expr {$control_top + [u 6.4]}] ilfd [expr {$control_top + [u 7.4]}] injection [u 22.5]]
 
 proc column_window {net floor ceiling} {
     global verticals
@@ -1134,7 +1156,7 @@ proc frame {corners} {
     }
 }
 
-set top [expr {$control_top + [u 5.9]}]
+set top [expr {$control_top + [u 7.9]}]
 set vco_bottom [u -32.2]
 set bottom [expr {$dummy_bottom - [u 1.4]}]
 set vco_inner [u [dict get $frame_inner -1]]
