@@ -349,6 +349,108 @@ Drawing slips on the way, each found by DRC or LVS in ``signoff run signoff/ring
 - Padding one input-dummy feed to equal length ran its metal4 turn across a neighbouring riser and
   merged two nets (LVS). Feeds are padded only into free stretches, turning columns first.
 
+Faster ring stage, drawn as a trial
+-----------------------------------
+
+The stage was made faster in a trial of its own, kept out of the macro until every row has been
+run on it. The ring stage and replica devices are twice as wide (input pair 16 um, loads 3 um,
+tail 8.8 um, replica load 6 um and diode 11.6 um), so each ring draws twice the current at the
+same swing. Neither ring has MIM load units any more, because the drawn wiring now does their job,
+and the injection and dummy injection units are 3.55 x 3.55 um to keep their share of the larger
+tail gate. The drawing keeps its floor plan, with each wide device drawn as nf=1 pieces in
+parallel (one w=16 input device is two w=8 pieces, and LVS merges them), and the MIM array holds
+only the six injection units inside a ring of 14 dummies. It measures 145.89 x 133.15 um, is DRC
+clean in both decks and matches LVS.
+
+Each VCO node now carries 18.5 to 19.0 fF of extracted wiring. The larger injection units and
+the wider devices' own metal account for the rise over 17 fF. In ``signoff run
+signoff/ring_core.toml`` on the trial, core_divide gives 2 at both points at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vctrl for 0.64 GHz
+     - Vctrl for 0.96 GHz
+   * - tt
+     - 0.706 V
+     - 0.605 V
+   * - ss_cold
+     - 0.378 V
+     - 0.291 V
+   * - ff_hot
+     - 1.118 V
+     - 0.981 V
+
+At ss_cold the extracted VCO reaches 1.12 GHz at Vctrl = 0.2 V, against 0.63 GHz before. The
+first drawing of the trial had 20.8 to 21.7 fF a node, from full first metal on the input strips
+and metal1 risers beside the tail strips, and still reached 1.10 GHz. Trimming the first metal of
+the loads as well saved only 0.25 fF and opened their supply contacts, so it was left out.
+
+The macro was then run on the trial's extracted core one testbench at a time (``signoff sim
+signoff/outpace_clock.toml BENCH --samples 0``), before any of it goes into the design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Trial, extracted core
+     - Status
+   * - tune_low
+     - at most 0.64 GHz
+     - 0.358 to 0.439 GHz over the five corners
+     - met
+   * - tune_high
+     - at least 0.96 GHz
+     - 1.12 GHz at ss_cold
+     - met
+   * - power_total
+     - at most 6 mW
+     - 4.73 mW at tt
+     - met
+   * - pd_current
+     - at most 5 uA
+     - 6.33 uA at ff_hot
+     - missed
+   * - ilfd_track_max
+     - at most 5%
+     - +11.4% (ff_cold) to +32.0% (ss_hot)
+     - missed
+   * - ilfd_swing
+     - at least 0.3 V
+     - 0.55 V at ss_cold
+     - met
+   * - divide_064, divide_080, divide_096
+     - exactly 16
+     - 16 at ss_cold
+     - met
+   * - wake_time, wake_duty_min, wake_duty_max, wake_lock_096
+     - 1000 ns, 45 to 55%, 16
+     - 493 ns, 47.2 to 48.5%, 16 at ss_cold
+     - met
+   * - ilfd_cost
+     - at most 1.0
+     - 3.71 at tt (VCO 791 uA, ILFD 811 uA)
+     - missed, as before
+   * - ilfd_lock_range (stretch)
+     - at least 15%
+     - 59.4% at tt
+     - met
+
+Two rows need more work before the trial can replace the design. Without MIM units the ILFD's
+nodes carry less than twice the VCO node's capacitance, so the free-running ILFD runs 11 to 32%
+above half the VCO. Its load units must come back, at about a fifth of its node capacitance, to
+centre that error, and the spread over corners (20%, as before) will still miss ilfd_track_min.
+The power-down current rose from 3.78 to 6.33 uA at ff_hot. By a count of the paths, not yet by a
+run, the rise comes from the wider loads on the nodes that the presets pull low and from the wider
+replica loads, each of which leaks through a single off PMOS. Those paths need a second off device
+in series, or presets that leave the loads with no voltage across them.
+
+In that divide run at ss_cold f_VCO read 0.617, 0.795 and 0.949 GHz at the three Vctrl values the
+map found, 3.6% below its 0.64 GHz target at the first. The schematic core stays within 0.25%, so
+the map's correcting run must be checked on the extracted core too.
+
 Divide and wake runs passed their time caps
 -------------------------------------------
 

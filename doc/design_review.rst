@@ -173,8 +173,10 @@ measured the blocks one by one.
    * - R19
      - One ``signoff run`` took 38.5 minutes before the extracted core was added.
      - serious
-     - The circuit faults aim at short benches (ilfd_track and pd_current). The divide run is not
-       cut yet, and the run-time row stays on the pending list with the measured minutes.
+     - The circuit faults aim at short benches (ilfd_track and pd_current), and the divide run's
+       map stops at the ring's dead edge and steps at 60 ps (design notes). A clean-clone CI run of
+       8cee95d still took 88.2 minutes, with divide at 510 of 648 core-minutes, so the run-time
+       row stays on the pending list with the measured minutes.
      - the README's run times (pending)
    * - R20
      - The specification asks for two planted circuit faults, and only one existed.

@@ -22,11 +22,12 @@ VCTRL ─┬──────────────────────�
 
 ## Results
 
-The table below is spec/table.md of the `signoff run` that `.ci/run` made on a clean clone of
-commit 7e63a1a (signoff 1.6c, 8 cores). Every figure comes from ngspice on the schematic,
-with the estimated wire loads of the top level. The core was not drawn then, so nothing here is
-extracted. Rows with no figure have no testbench yet and stand in signoff/pending, as does the
-planted ILFD load fault, which the divide testbench does not catch (doc/design_notes.rst).
+The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
+made on a clean clone of commit 8cee95d (signoff 1.6c, 8 cores). Every figure comes from ngspice
+on the schematic, with the estimated wire loads of the top level: the macro's rows still simulate
+the schematic core, because the drawn core misses core_divide at ss_cold. Rows with no figure have
+no testbench yet and stand in signoff/pending, as do ilfd_track_min and ilfd_cost, which are
+missed (doc/design_notes.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,40 +54,45 @@ planted ILFD load fault, which the divide testbench does not catch (doc/design_n
 | Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| ILFD locking range about its centre, typical, extracted | at least 15 | 64.999 | % | tt | 64.999 | 64.999 | met on the schematic (stretch) |
+| ILFD locking range about its centre, typical, extracted | at least 15 | 64.871 | % | tt | 64.871 | 64.871 | met on the schematic (stretch) |
 | Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -16.767 | % | ff_cold | -16.767 | 4.5932 | missed on the schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 4.5932 | % | ss_hot | -16.767 | 4.5932 | met on the schematic |
+| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.53014 | V | ss_cold | 0.53014 | 0.94697 | met on the schematic |
+| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 2.3205 |  | ss_cold | 1.4828 | 2.3205 | missed on the schematic |
 
-The rows added since then were run one bench at a time with `signoff sim signoff/outpace_clock.toml
-BENCH` at all five corners, on the schematic, on the macro as now committed:
+The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`), on its
+extracted netlist. DRC, LVS and the layout fault passed, and core_divide read:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| ilfd_track_min: free-running ILFD over half the VCO, lowest | at least -5 | -16.77 | % | ff_cold | -16.77 | 4.59 | missed on the schematic (pending) |
-| ilfd_track_max: free-running ILFD over half the VCO, highest | at most 5 | 4.59 | % | ss_hot | -16.77 | 4.59 | met on the schematic |
-| ilfd_swing: free-running ILFD swing at IL_P | at least 0.3 | 0.530 | V | ss_cold | 0.530 | 0.947 | met on the schematic |
-| ilfd_cost: ILFD current over the first divider's, 0.96 GHz | at most 1.0 | 2.32 | | ss_cold | 1.48 | 2.32 | missed on the schematic (pending) |
-| core_divide (signoff/ring_core.toml): VCO cycles per ILFD cycle, extracted core | exactly 2 | 2 | | tt, ff_hot | 2 | 2 | met on the extracted core at tt and ff_hot; not measured at ss_cold, where the extracted VCO reaches 0.63 GHz (pending) |
+| Corner | Vctrl for 0.64 GHz | Vctrl for 0.96 GHz | ratio_il | Status |
+|---|---|---|---|---|
+| tt | 0.557 V | 0.405 V | 2 and 2 | met, extracted |
+| ff_hot | 0.940 V | 0.768 V | 2 and 2 | met, extracted |
+| ss_cold | | | | not measured: the extracted VCO reaches 0.63 GHz at Vctrl = 0.2 V (pending) |
 
-Supply current of each block at 0.96 GHz after CLK_READY (power_split at tt, schematic): VCO
-426 uA, ILFD 442 uA, first, second and third dividers 217, 216 and 216 uA, buffer with its 2 pF
-310 uA, bias 63 uA and sequencer 2.8 uA.
+Supply current of each block at 0.96 GHz after CLK_READY, from power_split at tt in the same run
+(schematic): VCO 426 uA, ILFD 442 uA, first, second and third dividers 217, 216 and 216 uA, buffer
+with its 2 pF 310 uA, bias 63 uA and sequencer 2.8 uA.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (one divide run took 4.9 minutes at tt in that run, beside seven others). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (6.6 minutes for the run at tt alone on this machine, schematic). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
-| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst (45 minutes in its first run). |
-| `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/ (38.5 minutes on 8 cores in that run, over the 30 minute aim; see below). |
+| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst (69 minutes in its last run). |
+| `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/. |
 
 `.ci/run` installs the Debian packages the project uses (tcl, tcllib, make and patch) and calls
 `make test`. It needs ngspice, Yosys, Magic, netgen, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the machine.
 
-One whole `signoff run` took 38.5 minutes: 34.4 for the testbenches and 4.1 for the planted fault.
-Of its 246 core-minutes of testbench simulation, the 45 divide runs (5 corners and 2 x 20 mismatch
-samples) took 206, at 4.6 minutes each on average and 5.6 at most. The 5 wake runs took 33 (7.6 at
-most), power 2.1, and tune, bias_start, pd_current and ilfd_lock 4 together.
+The clean-clone `.ci/run` of 8cee95d took 88.2 minutes on 8 cores, 58 over the 30 minute aim.
+The macro's testbenches took 85.1 of them, its two circuit faults 1.6 and the whole of
+signoff/ring_core.toml 1.3. Of the 648 core-minutes of testbench simulation, the 45 divide runs
+(5 corners and 2 x 20 mismatch samples) took 510, at 11.3 minutes each on average and 14.9 at
+most with eight runs at once, so divide is the costliest testbench. The 5 wake runs took 93
+(19.8 at most), power_split 26, power 5.5, and ilfd_track, tune, ilfd_lock, bias_start and
+pd_current 13 together.
 
 ## Sign-off
 
@@ -118,8 +124,10 @@ clean in both decks and matches LVS.
 In `signoff run signoff/ring_core.toml` each VCO node carries 16.6 to 17.3 fF of extracted wiring,
 and the extracted core meets core_divide at tt and ff_hot. At ss_cold the extracted VCO reaches
 only 0.63 GHz at Vctrl = 0.2 V, against 1.09 GHz on the schematic, so core_divide is pending
-there. The stage needs more drive rather than a denser drawing (doc/design_notes.rst), and until
-it has it the macro's rows simulate the schematic core. doc/ring_core_layout.png was rendered from
+there. The stage needs more drive rather than a denser drawing. A drawn trial with twice the
+drive meets core_divide at all three corners, but in the macro it misses pd_current and
+ilfd_track_max (doc/design_notes.rst), so until those are mended the macro's rows simulate the
+schematic core. doc/ring_core_layout.png was rendered from
 the GDS of `make layout` by scripts/layout_png.py.
 
 ![ring_core layout](doc/ring_core_layout.png)
