@@ -440,12 +440,24 @@ signoff/outpace_clock.toml BENCH --samples 0``), before any of it goes into the 
 
 Two rows need more work before the trial can replace the design. Without MIM units the ILFD's
 nodes carry less than twice the VCO node's capacitance, so the free-running ILFD runs 11 to 32%
-above half the VCO. Its load units must come back, at about a fifth of its node capacitance, to
-centre that error, and the spread over corners (20%, as before) will still miss ilfd_track_min.
-The power-down current rose from 3.78 to 6.33 uA at ff_hot. By a count of the paths, not yet by a
-run, the rise comes from the wider loads on the nodes that the presets pull low and from the wider
-replica loads, each of which leaks through a single off PMOS. Those paths need a second off device
-in series, or presets that leave the loads with no voltage across them.
+above half the VCO. Its load units must come back. With six 3.15 x 3.15 um units added to copies
+of the extracted ilfd_track runs, track_pct read -11.4 to -9.9% at ff_cold, -7.0 to -4.4% at tt
+and -4.8 to +0.8% at ss_hot (3.55 um units gave -16.0 to -4.9%), so ilfd_track_max holds with
+3.15 um units. ilfd_track_min is still missed, with a spread of 12% over corners (21% before).
+The power-down current rose from 3.78 to 6.33 uA at ff_hot. Removing devices from a copy of the
+trial's extracted pd_current run split it: the four replica load pieces (12 um of PMOS in all)
+carry 2.16 uA, and the four loads on the nodes that the presets pull low (P0 and N2 of each ring,
+12 um) carry 2.15 uA. Each leaks through a single off PMOS with the whole supply across it. Two
+cures were tried on copies of the extracted runs, and neither is kept:
+
+- A PMOS switch (w=12 um, gate on PD) in series with each replica load brought pd_current to
+  4.25 uA, but its drop lowered the replica current and the swing, and tune_high at ss_cold fell
+  from 1.12 to 0.50 GHz.
+- High-threshold PMOS for every ring load and replica load brought pd_current to 0.94 uA, but the
+  weaker loads took tune_high at ss_cold to 0.69 GHz, and loads wide enough to win it back would
+  put the macro over its 6 mW.
+
+The leakage still needs a cure that leaves the running ring alone.
 
 In that divide run at ss_cold f_VCO read 0.617, 0.795 and 0.949 GHz at the three Vctrl values the
 map found, 3.6% below its 0.64 GHz target at the first. The schematic core stays within 0.25%, so
