@@ -444,6 +444,9 @@ above half the VCO. Its load units must come back. With six 3.15 x 3.15 um units
 of the extracted ilfd_track runs, track_pct read -11.4 to -9.9% at ff_cold, -7.0 to -4.4% at tt
 and -4.8 to +0.8% at ss_hot (3.55 um units gave -16.0 to -4.9%), so ilfd_track_max holds with
 3.15 um units. ilfd_track_min is still missed, with a spread of 12% over corners (21% before).
+Drawn into the trial's array, the units' own wiring added 6 to 7 fF to each ILFD node, and
+ilfd_track on the extracted macro read -17.7% (ff_cold) to -5.2% (ss_hot), so the units must
+shrink to about 2.5 um to bring the highest figure back near +2%.
 The power-down current rose from 3.78 to 6.33 uA at ff_hot. Removing devices from a copy of the
 trial's extracted pd_current run split it: the four replica load pieces (12 um of PMOS in all)
 carry 2.16 uA, and the four loads on the nodes that the presets pull low (P0 and N2 of each ring,
