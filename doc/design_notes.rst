@@ -450,8 +450,8 @@ shrink to about 2.5 um to bring the highest figure back near +2%.
 The power-down current rose from 3.78 to 6.33 uA at ff_hot. Removing devices from a copy of the
 trial's extracted pd_current run split it: the four replica load pieces (12 um of PMOS in all)
 carry 2.16 uA, and the four loads on the nodes that the presets pull low (P0 and N2 of each ring,
-12 um) carry 2.15 uA. Each leaks through a single off PMOS with the whole supply across it. Two
-cures were tried on copies of the extracted runs, and neither is kept:
+12 um) carry 2.15 uA. Each leaks through a single off PMOS with the whole supply across it. Three
+cures were tried on copies of the extracted runs:
 
 - A PMOS switch (w=12 um, gate on PD) in series with each replica load brought pd_current to
   4.25 uA, but its drop lowered the replica current and the swing, and tune_high at ss_cold fell
@@ -459,8 +459,15 @@ cures were tried on copies of the extracted runs, and neither is kept:
 - High-threshold PMOS for every ring load and replica load brought pd_current to 0.94 uA, but the
   weaker loads took tune_high at ss_cold to 0.69 GHz, and loads wide enough to win it back would
   put the macro over its 6 mW.
+- Each ring load and replica load drawn as two PMOS in series (both gates on the load's Vctrl)
+  stacks the leakage. With a 9 um device at the supply and a 6 um device at the node in place of
+  each 3 um load, pd_current read 1.28 uA at ff_hot, and tune read 0.596 to 1.016 GHz at ss_cold,
+  0.365 to 2.17 GHz at tt and 0.461 to 3.03 GHz at ff_hot, so tune_low and tune_high still hold,
+  by 7% and 6% at ss_cold. Equal 6 um devices gave 1.19 uA but only 0.925 GHz at ss_cold, and 12 um
+  at the supply raised the lowest frequency at ss_cold to 0.657 GHz.
 
-The leakage still needs a cure that leaves the running ring alone.
+The stacked load is the cure to carry forward. Its figures come from copies of the extracted runs
+with the devices added to the netlist, so the drawn stack's own wiring is not in them yet.
 
 In that divide run at ss_cold f_VCO read 0.617, 0.795 and 0.949 GHz at the three Vctrl values the
 map found, 3.6% below its 0.64 GHz target at the first. The schematic core stays within 0.25%, so
