@@ -466,8 +466,14 @@ cures were tried on copies of the extracted runs:
   by 7% and 6% at ss_cold. Equal 6 um devices gave 1.19 uA but only 0.925 GHz at ss_cold, and 12 um
   at the supply raised the lowest frequency at ss_cold to 0.657 GHz.
 
-The stacked load is the cure to carry forward. Its figures come from copies of the extracted runs
-with the devices added to the netlist, so the drawn stack's own wiring is not in them yet.
+The stacked load is the cure to carry forward, but it is not finished. Drawn into the trial (with
+the ILFD load units at 2.5 um), it gives pd_current 1.28 uA at ff_hot, and every VCO node gains
+about 1 to 1.5 fF of wiring. tune_high then reads 0.9595 GHz at ss_cold, just under its limit, and
+ilfd_track reads -8.9% (ff_cold) to +7.5% (ss_hot), over ilfd_track_max. The core bench also
+finds no value at its 0.64 GHz point at tt and ff_hot, where the VCO ran at 0.50 and 0.58 GHz at
+the Vctrl the map chose. The loads now put about five times the gate capacitance on each ring's
+Vctrl line, and the map's points look taken before Vctrl has settled, which is still to be
+confirmed in the waveforms.
 
 In that divide run at ss_cold f_VCO read 0.617, 0.795 and 0.949 GHz at the three Vctrl values the
 map found, 3.6% below its 0.64 GHz target at the first. The schematic core stays within 0.25%, so
