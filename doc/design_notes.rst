@@ -334,7 +334,7 @@ near 5.0 mW at tt against the 6 mW limit (an estimate from power_split at tt, no
 wiring. This change touches every row, so it waits for its own run over all corners and mismatch,
 and core_divide stays on the pending list at ss_cold.
 
-Drawing slips on the way, each found by DRC or LVS in ``signoff run signoff/ring_core.toml``:
+Drawing slips met while the layout script was brought to a clean ``signoff run signoff/ring_core.toml``:
 
 - A device cell generated after the top cell was loaded left Magic editing the device cell, so
   wiring went into it. The top cell is loaded again after each generator call.

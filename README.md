@@ -78,7 +78,7 @@ with its 2 pF 310 uA, bias 63 uA and sequencer 2.8 uA.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (6.6 minutes for the run at tt alone on this machine, schematic). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (6.6 minutes for `signoff sim signoff/outpace_clock.toml divide --corner tt --samples 0` alone on this machine, schematic). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst (69 minutes in its last run). |
 | `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/. |
@@ -125,10 +125,9 @@ In `signoff run signoff/ring_core.toml` each VCO node carries 16.6 to 17.3 fF of
 and the extracted core meets core_divide at tt and ff_hot. At ss_cold the extracted VCO reaches
 only 0.63 GHz at Vctrl = 0.2 V, against 1.09 GHz on the schematic, so core_divide is pending
 there. The stage needs more drive rather than a denser drawing. A drawn trial with twice the
-drive meets core_divide at all three corners, but in the macro it misses pd_current and
-ilfd_track_max (doc/design_notes.rst), so until those are mended the macro's rows simulate the
-schematic core. doc/ring_core_layout.png was rendered from
-the GDS of `make layout` by scripts/layout_png.py.
+drive meets core_divide at all three corners, but it does not yet meet every row of the macro
+(doc/design_notes.rst), so the macro's rows still simulate the schematic core.
+doc/ring_core_layout.png was rendered from the GDS of `make layout` by scripts/layout_png.py.
 
 ![ring_core layout](doc/ring_core_layout.png)
 
