@@ -334,7 +334,7 @@ near 5.0 mW at tt against the 6 mW limit (an estimate from power_split at tt, no
 wiring. This change touches every row, so it waits for its own run over all corners and mismatch,
 and core_divide stays on the pending list at ss_cold.
 
-Drawing slips on the way, each found by DRC or LVS in ``signoff run signoff/ring_core.toml``:
+Drawing slips met while the layout script was brought to a clean ``signoff run signoff/ring_core.toml``:
 
 - A device cell generated after the top cell was loaded left Magic editing the device cell, so
   wiring went into it. The top cell is loaded again after each generator call.
@@ -348,6 +348,136 @@ Drawing slips on the way, each found by DRC or LVS in ``signoff run signoff/ring
   the same net. It sits 2.5 um away.
 - Padding one input-dummy feed to equal length ran its metal4 turn across a neighbouring riser and
   merged two nets (LVS). Feeds are padded only into free stretches, turning columns first.
+
+Faster ring stage, drawn as a trial
+-----------------------------------
+
+The stage was made faster in a trial of its own, kept out of the macro until every row has been
+run on it. The ring stage and replica devices are twice as wide (input pair 16 um, loads 3 um,
+tail 8.8 um, replica load 6 um and diode 11.6 um), so each ring draws twice the current at the
+same swing. Neither ring has MIM load units any more, because the drawn wiring now does their job,
+and the injection and dummy injection units are 3.55 x 3.55 um to keep their share of the larger
+tail gate. The drawing keeps its floor plan, with each wide device drawn as nf=1 pieces in
+parallel (one w=16 input device is two w=8 pieces, and LVS merges them), and the MIM array holds
+only the six injection units inside a ring of 14 dummies. It measures 145.89 x 133.15 um, is DRC
+clean in both decks and matches LVS.
+
+Each VCO node now carries 18.5 to 19.0 fF of extracted wiring. The larger injection units and
+the wider devices' own metal account for the rise over 17 fF. In ``signoff run
+signoff/ring_core.toml`` on the trial, core_divide gives 2 at both points at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vctrl for 0.64 GHz
+     - Vctrl for 0.96 GHz
+   * - tt
+     - 0.706 V
+     - 0.605 V
+   * - ss_cold
+     - 0.378 V
+     - 0.291 V
+   * - ff_hot
+     - 1.118 V
+     - 0.981 V
+
+At ss_cold the extracted VCO reaches 1.12 GHz at Vctrl = 0.2 V, against 0.63 GHz before. The
+first drawing of the trial had 20.8 to 21.7 fF a node, from full first metal on the input strips
+and metal1 risers beside the tail strips, and still reached 1.10 GHz. Trimming the first metal of
+the loads as well saved only 0.25 fF and opened their supply contacts, so it was left out.
+
+The macro was then run on the trial's extracted core one testbench at a time (``signoff sim
+signoff/outpace_clock.toml BENCH --samples 0``), before any of it goes into the design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Trial, extracted core
+     - Status
+   * - tune_low
+     - at most 0.64 GHz
+     - 0.358 to 0.439 GHz over the five corners
+     - met
+   * - tune_high
+     - at least 0.96 GHz
+     - 1.12 GHz at ss_cold
+     - met
+   * - power_total
+     - at most 6 mW
+     - 4.73 mW at tt
+     - met
+   * - pd_current
+     - at most 5 uA
+     - 6.33 uA at ff_hot
+     - missed
+   * - ilfd_track_max
+     - at most 5%
+     - +11.4% (ff_cold) to +32.0% (ss_hot)
+     - missed
+   * - ilfd_swing
+     - at least 0.3 V
+     - 0.55 V at ss_cold
+     - met
+   * - divide_064, divide_080, divide_096
+     - exactly 16
+     - 16 at ss_cold
+     - met
+   * - wake_time, wake_duty_min, wake_duty_max, wake_lock_096
+     - 1000 ns, 45 to 55%, 16
+     - 493 ns, 47.2 to 48.5%, 16 at ss_cold
+     - met
+   * - ilfd_cost
+     - at most 1.0
+     - 3.71 at tt (VCO 791 uA, ILFD 811 uA)
+     - missed, as before
+   * - ilfd_lock_range (stretch)
+     - at least 15%
+     - 59.4% at tt
+     - met
+
+Two rows need more work before the trial can replace the design. Without MIM units the ILFD's
+nodes carry less than twice the VCO node's capacitance, so the free-running ILFD runs 11 to 32%
+above half the VCO. Its load units must come back. With six 3.15 x 3.15 um units added to copies
+of the extracted ilfd_track runs, track_pct read -11.4 to -9.9% at ff_cold, -7.0 to -4.4% at tt
+and -4.8 to +0.8% at ss_hot (3.55 um units gave -16.0 to -4.9%), so ilfd_track_max holds with
+3.15 um units. ilfd_track_min is still missed, with a spread of 12% over corners (21% before).
+Drawn into the trial's array, the units' own wiring added 6 to 7 fF to each ILFD node, and
+ilfd_track on the extracted macro read -17.7% (ff_cold) to -5.2% (ss_hot), so the units must
+shrink to about 2.5 um to bring the highest figure back near +2%.
+The power-down current rose from 3.78 to 6.33 uA at ff_hot. Removing devices from a copy of the
+trial's extracted pd_current run split it: the four replica load pieces (12 um of PMOS in all)
+carry 2.16 uA, and the four loads on the nodes that the presets pull low (P0 and N2 of each ring,
+12 um) carry 2.15 uA. Each leaks through a single off PMOS with the whole supply across it. Three
+cures were tried on copies of the extracted runs:
+
+- A PMOS switch (w=12 um, gate on PD) in series with each replica load brought pd_current to
+  4.25 uA, but its drop lowered the replica current and the swing, and tune_high at ss_cold fell
+  from 1.12 to 0.50 GHz.
+- High-threshold PMOS for every ring load and replica load brought pd_current to 0.94 uA, but the
+  weaker loads took tune_high at ss_cold to 0.69 GHz, and loads wide enough to win it back would
+  put the macro over its 6 mW.
+- Each ring load and replica load drawn as two PMOS in series (both gates on the load's Vctrl)
+  stacks the leakage. With a 9 um device at the supply and a 6 um device at the node in place of
+  each 3 um load, pd_current read 1.28 uA at ff_hot, and tune read 0.596 to 1.016 GHz at ss_cold,
+  0.365 to 2.17 GHz at tt and 0.461 to 3.03 GHz at ff_hot, so tune_low and tune_high still hold,
+  by 7% and 6% at ss_cold. Equal 6 um devices gave 1.19 uA but only 0.925 GHz at ss_cold, and 12 um
+  at the supply raised the lowest frequency at ss_cold to 0.657 GHz.
+
+The stacked load is the cure to carry forward, but it is not finished. Drawn into the trial (with
+the ILFD load units at 2.5 um), it gives pd_current 1.28 uA at ff_hot, and every VCO node gains
+about 1 to 1.5 fF of wiring. tune_high then reads 0.9595 GHz at ss_cold, just under its limit, and
+ilfd_track reads -8.9% (ff_cold) to +7.5% (ss_hot), over ilfd_track_max. The core bench also
+finds no value at its 0.64 GHz point at tt and ff_hot, where the VCO ran at 0.50 and 0.58 GHz at
+the Vctrl the map chose. The loads now put about five times the gate capacitance on each ring's
+Vctrl line, and the map's points look taken before Vctrl has settled, which is still to be
+confirmed in the waveforms.
+
+In that divide run at ss_cold f_VCO read 0.617, 0.795 and 0.949 GHz at the three Vctrl values the
+map found, 3.6% below its 0.64 GHz target at the first. The schematic core stays within 0.25%, so
+the map's correcting run must be checked on the extracted core too.
 
 Divide and wake runs passed their time caps
 -------------------------------------------
