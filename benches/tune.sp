@@ -26,6 +26,9 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xcore.p0
 set vco_n = xcore.n0
+* f_low and f_high come from the grid itself, so its points drive Vctrl through 10 kOhm and are timed
+* after it has settled.
+set map_settled
 .include vctrl_map.inc
 
 * highest live frequency, and the dead edge found by bisection

@@ -5,6 +5,7 @@
 * correcting run measured at the interpolated Vctrl (the goal itself where that run found the ring dead,
 * as the interpolation gives it there). A bench whose main run steps at other than 50 ps sets that step
 * in the variable tran_step, and the correcting runs use it too, so that they read f_VCO as that run will.
+* A bench whose Vctrl series resistors are not the one Rctl names them in the list map_sources.
 
 setplot const
 let map_n = floor((vddv - 0.4)/0.1 + 1.5)
@@ -18,9 +19,26 @@ let map_vt = vector(3)*0
 let map_ft = vector(3)*0
 let point_v = 0
 let point_f = 0
+set map_step = 50p
+
+* Releasing PD moves the ring loads' gate charge onto the Vctrl pin. Through the bench's 10 kOhm and
+* 2 pF this lifts Vctrl by up to 0.17 V (core bench, tt, 0.5 V, extracted core), which takes about
+* 100 ns to settle. The grid reads the static curve f_VCO(Vctrl), so each grid point holds Vctrl
+* through 10 Ohm, set on the series resistors after each reset, and is timed from 15 ns. Every run
+* after the grid, the correcting runs included, drives Vctrl through the bench's own resistance.
+* tune, which judges the grid's own figures, sets map_settled: its grid keeps the bench's resistance
+* and is timed from 85 ns.
+if $?map_sources
+  set map_hold = ( $map_sources )
+else
+  set map_hold = ( rctl )
+end
 let map_from = 15n
 let map_to = 30n
-set map_step = 50p
+if $?map_settled
+  let map_from = 85n
+  let map_to = 100n
+end
 
 * grid over the window
 * The grid stops at the first dead point above a live one and leaves map_f at 0 above it. In tune's
@@ -38,6 +56,11 @@ while k < map_n
     alterparam vc2 = $&point_v
     alterparam vc3 = $&point_v
     reset
+    if $?map_settled = 0
+      foreach map_r $map_hold
+        alter $map_r = 10
+      end
+    end
     .include map_point.inc
     let map_f[k] = point_f
     if point_f > 0
@@ -50,10 +73,12 @@ while k < map_n
 end
 
 * interpolate between live neighbours, then correct once from a longer run at the estimate
-* Releasing PD moves the load gates' charge onto the Vctrl pin, which then settles through 10 kOhm
-* and 2 pF. A grid point is timed before that has settled, so the correcting run waits 100 ns.
-let map_from = 100n
-let map_to = 115n
+* The correcting runs drive Vctrl through the bench's own resistance, as the runs after them do, and
+* wait 150 ns for it to settle from the release of PD: the lift decays with about 24 ns, and at
+* 100 ns its last 3 mV still put f_VCO 1% under its settled value (divide at tt read 0.972 GHz
+* where the map aimed at 0.96).
+let map_from = 150n
+let map_to = 165n
 if $?tran_step
   set map_step = $tran_step
 end

@@ -331,8 +331,8 @@ current at the same swing) and no VCO MIM units, the core bench at ss_cold found
 Vctrl 0.2 V and ratio_il = 2 at both points (Vctrl 0.375 and 0.287 V); with the MIM units kept it
 reached 0.85 GHz. Both rings would draw about twice their present 0.87 mA, which puts the macro
 near 5.0 mW at tt against the 6 mW limit (an estimate from power_split at tt, not a run). The ILFD's load then needs setting again against its extracted
-wiring. This change touches every row, so it waits for its own run over all corners and mismatch,
-and core_divide stays on the pending list at ss_cold.
+wiring. This change touches every row, so it waited for its own run over all corners and mismatch,
+and core_divide stayed on the pending list at ss_cold until then (next note).
 
 Drawing slips met while the layout script was brought to a clean ``signoff run signoff/ring_core.toml``:
 
@@ -349,11 +349,11 @@ Drawing slips met while the layout script was brought to a clean ``signoff run s
 - Padding one input-dummy feed to equal length ran its metal4 turn across a neighbouring riser and
   merged two nets (LVS). Feeds are padded only into free stretches, turning columns first.
 
-Faster ring stage, drawn as a trial
------------------------------------
+Faster ring stage
+-----------------
 
-The stage was made faster in a trial of its own, kept out of the macro until every row has been
-run on it. The ring stage and replica devices are twice as wide (input pair 16 um, loads 3 um,
+The stage was made faster, first in a trial of its own that was kept out of the macro until every
+row had been run on it, and then in the design. The ring stage and replica devices are twice as wide (input pair 16 um, loads 3 um,
 tail 8.8 um, replica load 6 um and diode 11.6 um), so each ring draws twice the current at the
 same swing. Neither ring has MIM load units any more, because the drawn wiring now does their job,
 and the injection and dummy injection units are 3.55 x 3.55 um to keep their share of the larger
@@ -466,18 +466,79 @@ cures were tried on copies of the extracted runs:
   by 7% and 6% at ss_cold. Equal 6 um devices gave 1.19 uA but only 0.925 GHz at ss_cold, and 12 um
   at the supply raised the lowest frequency at ss_cold to 0.657 GHz.
 
-The stacked load is the cure to carry forward, but it is not finished. Drawn into the trial (with
-the ILFD load units at 2.5 um), it gives pd_current 1.28 uA at ff_hot, and every VCO node gains
-about 1 to 1.5 fF of wiring. tune_high then reads 0.9595 GHz at ss_cold, just under its limit, and
-ilfd_track reads -8.9% (ff_cold) to +7.5% (ss_hot), over ilfd_track_max. The core bench also
-finds no value at its 0.64 GHz point at tt and ff_hot, where the VCO ran at 0.50 and 0.58 GHz at
-the Vctrl the map chose. The loads now put about five times the gate capacitance on each ring's
-Vctrl line, and the map's points look taken before Vctrl has settled, which is still to be
-confirmed in the waveforms.
+The stacked load is the cure carried forward. Drawn into the core (with the ILFD load units at
+2.5 um first), it gives pd_current 1.28 uA at ff_hot, and every VCO node gains about 1 to 1.5 fF
+of wiring. The tune figures above, and a first tune_high of 0.9595 GHz at ss_cold, were read
+before Vctrl had settled from power-down release; the next note gives the cause and the fix. With
+Vctrl settled, tune reads 0.349 to 1.413 GHz at ss_cold and 0.381 to 2.516 GHz at tt.
 
-In that divide run at ss_cold f_VCO read 0.617, 0.795 and 0.949 GHz at the three Vctrl values the
-map found, 3.6% below its 0.64 GHz target at the first. The schematic core stays within 0.25%, so
-the map's correcting run must be checked on the extracted core too.
+With 2.5 um load units ilfd_track read -8.9% (ff_cold) to +7.7% (ss_hot), over ilfd_track_max.
+The units are now 2.85 um, which moves every corner down by about 4.5%. ``signoff sim
+signoff/outpace_clock.toml ilfd_track --samples 0`` at each corner, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - track_pct (%)
+     - Free-running swing at IL_P (V)
+   * - tt
+     - -8.5 to -4.7
+     - 0.71 to 0.78
+   * - ss_cold
+     - -8.8 to -2.6
+     - 0.49 to 0.53
+   * - ss_hot
+     - -3.5 to +3.2
+     - 0.55 to 0.59
+   * - ff_cold
+     - -12.4 to -10.2
+     - 0.93 to 0.97
+   * - ff_hot
+     - -5.3 to -1.9
+     - 0.89 to 0.98
+
+The spread over corners is 15.6%, against 21% on the schematic of the first design, and the
+error still follows the swing. ilfd_track_max holds with 1.8% in hand at ss_hot, and
+ilfd_track_min stays missed at ff_cold. The load fault is made again for both views: it enters
+the six load units at 1.4 um a side in ilfd.sp and in the layout script's size table, and
+``make layout`` draws it.
+
+Both rings now draw twice their former current. power_split at tt (extracted core, Vctrl
+0.603 V): VCO 828 uA, ILFD 843 uA, dividers 217, 216 and 216 uA, buffer 313 uA, bias 63 uA and
+sequencer 2.8 uA, so ilfd_over_div1 is 3.88 against 2.04 before, and power_total is 4.86 mW at tt
+against its 6 mW limit. The extracted core meets core_divide at its three corners (``signoff run
+signoff/ring_core.toml``, SIGNOFF PASS, 160.76 x 138.45 um), and the macro's rows simulate it.
+
+Vctrl lifted by power-down release
+----------------------------------
+
+In power-down each ring's load gate line is clamped to VDDA, so that the presets draw no current,
+and PD's release connects it to that ring's Vctrl pin. The stacked loads put 120 um of 0.15 um
+PMOS gate on each ring's line (six loads of 9 and 6 um and the replica's 18 and 12 um), against
+12 um in the first design, and at release that gate charge comes from the pin. Through the
+bench's 10 kOhm and 2 pF, with both pins on one source at 0.5 V (the core deck that ``signoff sim
+signoff/ring_core.toml core --corner tt`` wrote, run by hand on the extracted core), Vctrl rose to
+0.665 V 3 ns after release, was 0.560 V at 30 ns and 0.503 V at 100 ns, decaying with about 24 ns.
+
+The Vctrl map timed its grid points from 15 to 30 ns after release, so it read the VCO slow: five
+periods from 15 ns gave 0.995 GHz in that run, and from 100 ns 1.40 GHz. Its one correcting run
+then stepped along a wrong slope, and the core bench found no value at its 0.64 GHz point at tt
+and ff_hot, where the VCO ran at 0.50 and 0.58 GHz at the Vctrl that the map chose. tune, which
+takes its figures from the grid, read 0.9595 GHz at ss_cold.
+
+The grid reads the static curve f_VCO(Vctrl), so each of its points now holds Vctrl through
+10 Ohm (the bench's series resistors altered after each reset) and is timed from 15 ns as before.
+The correcting runs, and every run after them, keep the bench's 10 kOhm and 2 pF and wait
+150 ns; at 100 ns the last 3 mV of the lift still put f_VCO 1% under its settled value, and divide
+at tt read 0.972 GHz where the map aimed at 0.96 GHz. tune judges the grid's own figures, so its
+grid keeps 10 kOhm and times each point from 85 to 100 ns. The two grids agree: at tt the core
+bench found 0.6036 and 0.6888 V for 0.96 and 0.64 GHz with the held grid, against 0.6042 and
+0.6886 V with the grid through 10 kOhm at 85 to 100 ns, and ratio_il = 2 at both. Holding the grid
+also made the divide run at tt take 7.3 minutes instead of 10.9, with the same machine load.
+
+A user sees the same lift: the loop filter that drives VCTRL takes the gate charge at every wake.
+It belongs in the datasheet, which is not written yet.
 
 Divide and wake runs passed their time caps
 -------------------------------------------

@@ -159,8 +159,9 @@ measured the blocks one by one.
      - serious
      - Bench ilfd_track with the project's rows ilfd_track_min and ilfd_track_max (within 5% at
        every corner) and ilfd_swing (0.3 V). The load fault is aimed at ilfd_track_max. Three
-       variants did not narrow the spread over corners (design notes), so ilfd_track_min is pending
-       with its best figure.
+       variants did not narrow the spread over corners (design notes). With the faster stage and
+       2.85 um load units the extracted core reads -12.4% (ff_cold) to +3.2% (ss_hot), so
+       ilfd_track_max is met and ilfd_track_min is pending with that figure.
      - ilfd_track at every corner, the load fault
    * - R18
      - The ILFD drew 442 uA against 214 uA for a CML stage clocked straight from the VCO, so the
@@ -168,7 +169,8 @@ measured the blocks one by one.
      - serious
      - ring_core has one supply pin a ring. Bench power_split gives each block's current and the
        project's row ilfd_cost. Three variants are recorded in the design notes, and none held the
-       other rows below a ratio of 1.86, so the ILFD stays as built and ilfd_cost is pending.
+       other rows below a ratio of 1.86. The faster stage that the drawn core needs doubles both
+       rings' current (3.88 at tt), and ilfd_cost is pending with that figure.
      - power_split at every corner
    * - R19
      - One ``signoff run`` took 38.5 minutes before the extracted core was added.
@@ -200,11 +202,10 @@ measured the blocks one by one.
      - Once the core is drawn every bench simulates its extraction, so a fault patched into
        circuit/ilfd.sp alone changes nothing that is simulated.
      - serious
-     - Every planted slip inside ring_core is to patch its SPICE file and the layout script
-       together, with build = "make layout". Not needed yet: the extracted core misses core_divide
-       at ss_cold, so the macro's rows still simulate the schematic core, where the load fault's
-       SPICE patch is what runs.
-     - the faults check (pending with the layout key)
+     - Every planted slip inside ring_core patches its SPICE file and the layout script together,
+       with build = "make layout": the load fault enters the ILFD's load units at 1.4 um in
+       ilfd.sp and in the layout script's size table.
+     - the faults check of signoff/outpace_clock.toml, which simulates the extracted core
    * - R27
      - A configuration of kind analog fails a row whose bench holds a listed cell with no layout.
      - serious

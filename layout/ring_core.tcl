@@ -35,7 +35,7 @@ array set size {
     ilfd.ring_preset        {w 0.42 l 0.5}
     ilfd.XCI                {w 3.55 l 3.55}
     ilfd.XCD                {w 3.55 l 3.55}
-    ilfd.XC                 {w 2.5 l 2.5}
+    ilfd.XC                 {w 2.85 l 2.85}
     ilfd.XR                 {w 0.35 l 21}
     ilfd.XRD                {w 0.35 l 21}
     ilfd.XMD                {w 8.8 l 0.5}

@@ -7,7 +7,15 @@ cd $root
 set config signoff/crossings.toml
 set output build/crossings
 set page doc/crossings.rst
+# Runs at once: 3 unless CROSSINGS_WORKERS says otherwise (one thread a run)
 set workers 3
+if {[info exists env(CROSSINGS_WORKERS)]} {
+    if {![string is integer -strict $env(CROSSINGS_WORKERS)] || $env(CROSSINGS_WORKERS) < 1} {
+        puts stderr "crossings: CROSSINGS_WORKERS must be a whole number of at least 1"
+        exit 1
+    }
+    set workers $env(CROSSINGS_WORKERS)
+}
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 
 # Blocks and their shortest benches, in the order of the page
@@ -364,6 +372,9 @@ foreach {bench block} $blocks {
         foreach line $lines {
             if {$summary eq "" && [string match "$bench $crossing*: *" $line]} {
                 set summary [string range $line [string first ": " $line]+2 end]
+            } elseif {[regexp {^Not a sign-off\. Schematic of ([^;]+);} $line -> cells]} {
+                # signoff names the cells it took from their schematic; the others were extracted
+                set netlist "schematic of $cells, the rest extracted"
             } elseif {[regexp {^Not a sign-off\. (Schematic|Configured|Extracted)} $line -> kind]} {
                 set netlist [dict get {Schematic schematic Configured configured Extracted extracted} $kind]
             } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> name verdict detail]} {
@@ -562,7 +573,7 @@ append text [list_table {Block Testbench} $lines] \n
 append text "Runs\n----\n\n"
 append text "Each run is ``[join [command_of BENCH CROSSING]]``, started by\n"
 append text "``make crossings`` on $date with at most $workers at once. The whole set took $wall minutes of\n"
-append text "wall time. Every run simulated the [join $netlists { and }] netlists, as signoff reported.\n"
+append text "wall time. As signoff reported them, the runs simulated these netlists: [join $netlists {; }].\n"
 set patience [field [lindex [tables_of [read_toml $config 1] ""] 0] patience 1]
 if {$patience != 1} {
     append text "Each testbench's time-out is multiplied by $patience (patience in ``$config``).\n"
