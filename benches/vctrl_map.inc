@@ -72,6 +72,88 @@ while k < map_n
   let k = k + 1
 end
 
+* refine at the dead edge
+* Near the dead edge f_VCO falls steeply, so the last live grid point can lie above the lowest goal
+* while the ring still reaches that goal before it stops (wake at ss, 1.98 V, -40 C read 0.66 GHz at
+* 0.7 V and a dead ring at 0.8 V). Up to three points, held and timed as the grid's are, then bisect
+* between the last live and the first dead grid point for a live point at or below that goal. The
+* interpolation takes its pairs from the grid with these points inserted after its last live one;
+* map_v and map_f keep the grid alone.
+let map_last = -1
+let k = 0
+while k < map_n
+  if map_f[k] > 0
+    let map_last = k
+  end
+  let k = k + 1
+end
+let map_lv = 0
+let map_lf = 0
+let map_ev = 0
+let map_ef = 0
+let v_dead = 0
+if map_last >= 0
+  let map_lv = map_v[map_last]
+  let map_lf = map_f[map_last]
+end
+if (map_last >= 0) & (map_last < map_n - 1) & (map_lf > map_goal[0])
+  let k = map_last + 1
+  let v_dead = map_v[k]
+  let step = 0
+  while (step < 3) & (map_ef = 0)
+    let point_v = (map_lv + v_dead)/2
+    alterparam vc1 = $&point_v
+    alterparam vc2 = $&point_v
+    alterparam vc3 = $&point_v
+    reset
+    if $?map_settled = 0
+      foreach map_r $map_hold
+        alter $map_r = 10
+      end
+    end
+    .include map_point.inc
+    if point_f > 0
+      if point_f <= map_goal[0]
+        let map_ev = point_v
+        let map_ef = point_f
+      else
+        let map_lv = point_v
+        let map_lf = point_f
+      end
+    else
+      let v_dead = point_v
+    end
+    let step = step + 1
+  end
+end
+let map_pn = map_n + 2
+let map_pv = vector(map_pn)*0
+let map_pf = vector(map_pn)*0
+let k = 0
+while k < map_n
+  let map_pv[k] = map_v[k]
+  let map_pf[k] = map_f[k]
+  let k = k + 1
+end
+if map_last >= 0
+  let k = map_last + 1
+  if map_lv > map_v[map_last]
+    let map_pv[k] = map_lv
+    let map_pf[k] = map_lf
+    let k = k + 1
+  end
+  if map_ef > 0
+    let map_pv[k] = map_ev
+    let map_pf[k] = map_ef
+    let k = k + 1
+  end
+  while k < map_pn
+    let map_pv[k] = 0
+    let map_pf[k] = 0
+    let k = k + 1
+  end
+end
+
 * interpolate between live neighbours, then correct once from a longer run at the estimate
 * The correcting runs drive Vctrl through the bench's own resistance, as the runs after them do, and
 * wait 150 ns for it to settle from the release of PD: the lift decays with about 24 ns, and at
@@ -86,13 +168,13 @@ let j = 0
 while j < 3
   let goal = map_goal[j]
   let i = 0
-  while i < map_n - 1
+  while i < map_pn - 1
     let next = i + 1
-    let f_a = map_f[i]
-    let f_b = map_f[next]
+    let f_a = map_pf[i]
+    let f_b = map_pf[next]
     if (f_a > 0) & (f_b > 0) & ((f_a - goal)*(f_b - goal) <= 0) & (map_vt[j] = 0)
-      let slope = (f_b - f_a)/(map_v[next] - map_v[i])
-      let point_v = map_v[i] + (goal - f_a)/slope
+      let slope = (f_b - f_a)/(map_pv[next] - map_pv[i])
+      let point_v = map_pv[i] + (goal - f_a)/slope
       alterparam vc1 = $&point_v
       alterparam vc2 = $&point_v
       alterparam vc3 = $&point_v
