@@ -14,25 +14,6 @@ array set size {
     XPI1                    {w 1 l 0.15}
     XPI2                    {w 0.42 l 0.15}
 
-    vco.ring_stage.XM1      {w 16 l 0.15 pieces 2}
-    vco.ring_stage.XP1A     {w 9 l 0.15}
-    vco.ring_stage.XP1B     {w 6 l 0.15}
-    vco.ring_stage.XM3      {w 8.8 l 0.5 pieces 2}
-    vco.replica.XP1A        {w 18 l 0.15 pieces 2}
-    vco.replica.XP1B        {w 12 l 0.15 pieces 2}
-    vco.replica.XM1         {w 11.6 l 0.5 pieces 2}
-    vco.replica.XM2         {w 0.42 l 0.15}
-    vco.ring_preset         {w 0.42 l 0.5}
-
-    ilfd.ring_stage.XM1     {w 16 l 0.15 pieces 2}
-    ilfd.ring_stage.XP1A    {w 9 l 0.15}
-    ilfd.ring_stage.XP1B    {w 6 l 0.15}
-    ilfd.ring_stage.XM3     {w 8.8 l 0.5 pieces 2}
-    ilfd.replica.XP1A       {w 18 l 0.15 pieces 2}
-    ilfd.replica.XP1B       {w 12 l 0.15 pieces 2}
-    ilfd.replica.XM1        {w 11.6 l 0.5 pieces 2}
-    ilfd.replica.XM2        {w 0.42 l 0.15}
-    ilfd.ring_preset        {w 0.42 l 0.5}
     ilfd.XCI                {w 3.55 l 3.55}
     ilfd.XCD                {w 3.55 l 3.55}
     ilfd.XC                 {w 2.85 l 2.85}
@@ -43,6 +24,23 @@ array set size {
     cml_input_dummy.XCP     {w 11 l 11}
     cml_input_dummy.XRP     {w 0.35 l 300 fingers 10}
     cml_input_dummy.XMP1    {w 16 l 0.15}
+}
+
+# The ILFD is the VCO's ring again, so both rings take one set of stage, replica and preset sizes.
+foreach ring {vco ilfd} {
+    foreach {key dims} {
+        ring_stage.XM1      {w 16 l 0.15 pieces 2}
+        ring_stage.XP1A     {w 9 l 0.15}
+        ring_stage.XP1B     {w 6 l 0.15}
+        ring_stage.XM3      {w 8.8 l 0.5 pieces 2}
+        replica.XP1A        {w 18 l 0.15 pieces 2}
+        replica.XP1B        {w 12 l 0.15 pieces 2}
+        replica.XM1         {w 11.6 l 0.5 pieces 2}
+        replica.XM2         {w 0.42 l 0.15}
+        ring_preset         {w 0.42 l 0.5}
+    } {
+        set size($ring.$key) $dims
+    }
 }
 
 # Floor plan in um. Outward distances (d) count from the centre line of the MIM array, leftwards

@@ -117,17 +117,17 @@ layout/ring_core.tcl draws ring_core in Magic from the kit's device generators, 
 builds it into build/layout/. One array of MIM units, ringed by dummies, sits in the centre with
 row k level with stage k of both rings. The VCO is on its left and the ILFD mirrored on its right,
 stage k facing stage k, each ring inside its own guard ring, with the ILFD's bias resistors and
-input dummies below. Each stage is one row of devices, and its two nodes run on metal3 straight
-into the array. The core measures 155.52 x 133.15 um (20,745 um2 as signoff reports it), is DRC
-clean in both decks and matches LVS.
+input dummies below. Each stage is one row of devices, its wide devices drawn as nf=1 pieces in
+parallel, and its two nodes run on metal3 straight into the array. The core measures
+160.76 x 138.45 um (22,296 um2 as signoff reports it), is DRC clean in both decks and matches LVS
+(`signoff run signoff/ring_core.toml` on this machine, SIGNOFF PASS).
 
-In `signoff run signoff/ring_core.toml` each VCO node carries 16.6 to 17.3 fF of extracted wiring,
-and the extracted core meets core_divide at tt and ff_hot. At ss_cold the extracted VCO reaches
-only 0.63 GHz at Vctrl = 0.2 V, against 1.09 GHz on the schematic, so core_divide is pending
-there. The stage needs more drive rather than a denser drawing. A drawn trial with twice the
-drive meets core_divide at all three corners, but it does not yet meet every row of the macro
-(doc/design_notes.rst), so the macro's rows still simulate the schematic core.
-doc/ring_core_layout.png was rendered from the GDS of `make layout` by scripts/layout_png.py.
+In that run's extraction each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
+meets core_divide at tt, ss_cold and ff_hot. Every row of signoff/outpace_clock.toml simulates the
+extracted core. The ring stage drives twice the current of the first design, with no MIM load on
+the VCO's nodes, because the drawn wiring of a ring with the first design's drive missed 0.96 GHz at
+ss_cold (doc/design_notes.rst). doc/ring_core_layout.png was rendered from the GDS of `make layout`
+by scripts/layout_png.py.
 
 ![ring_core layout](doc/ring_core_layout.png)
 
