@@ -504,11 +504,13 @@ ilfd_track_min stays missed at ff_cold. The load fault is made again for both vi
 the six load units at 1.4 um a side in ilfd.sp and in the layout script's size table, and
 ``make layout`` draws it.
 
-Both rings now draw twice their former current. power_split at tt (extracted core, Vctrl
-0.603 V): VCO 828 uA, ILFD 843 uA, dividers 217, 216 and 216 uA, buffer 313 uA, bias 63 uA and
-sequencer 2.8 uA, so ilfd_over_div1 is 3.88 against 2.04 before, and power_total is 4.86 mW at tt
-against its 6 mW limit. The extracted core meets core_divide at its three corners (``signoff run
-signoff/ring_core.toml``, SIGNOFF PASS, 160.76 x 138.45 um), and the macro's rows simulate it.
+Both rings now draw twice their former current. ``signoff sim signoff/outpace_clock.toml power_split
+--corner tt --samples 0`` (extracted core, Vctrl 0.603 V) gave VCO 828 uA, ILFD 843 uA, dividers
+217, 216 and 216 uA, buffer 313 uA, bias 63 uA and sequencer 2.8 uA, so ilfd_over_div1 is 3.88
+against 2.04 before, and power read 4.86 mW at tt against its 6 mW limit. The clean-clone CI run of
+6317a15 (in the README) read 3.08 to 4.39 for ilfd_over_div1 over the corners and 4.83 mW. The
+extracted core meets core_divide at its three corners (``signoff run signoff/ring_core.toml``,
+SIGNOFF PASS, 160.76 x 138.45 um), and the macro's rows simulate it.
 
 Vctrl lifted by power-down release
 ----------------------------------
@@ -539,6 +541,19 @@ also made the divide run at tt take 7.3 minutes instead of 10.9, with the same m
 
 A user sees the same lift: the loop filter that drives VCTRL takes the gate charge at every wake.
 It belongs in the datasheet, which is not written yet.
+
+Held grid found no pair around 0.64 GHz at a crossing
+-----------------------------------------------------
+
+The first ``make crossings`` with the held grid ended wake at ss, 1.98 V, -40 C with no figure:
+the grid read 0.66 GHz at Vctrl 0.7 V and a dead ring at 0.8 V, so no pair of live points
+bracketed 0.64 GHz, although the ring reaches it before it stops. Near the dead edge f_VCO falls
+steeply, and the grid taken before Vctrl had settled had read every point slow, which had hidden
+this. The map now bisects between the last live and the first dead grid point, up to three points
+held and timed as the grid's, for a live point at or below 0.64 GHz, and interpolates with it.
+There the first of them found 0.483 GHz at 0.75 V, and ilfd_track found 0.6386 GHz at 0.698 V
+(``signoff sim signoff/crossings.toml ilfd_track --corner ss_cold_198``). The next ``make
+crossings`` gave every wake and divide figure (doc/crossings.rst).
 
 Divide and wake runs passed their time caps
 -------------------------------------------

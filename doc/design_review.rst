@@ -175,10 +175,11 @@ measured the blocks one by one.
    * - R19
      - One ``signoff run`` took 38.5 minutes before the extracted core was added.
      - serious
-     - The circuit faults aim at short benches (ilfd_track and pd_current), and the divide run's
-       map stops at the ring's dead edge and steps at 60 ps (design notes). A clean-clone CI run of
-       8cee95d still took 88.2 minutes, with divide at 510 of 648 core-minutes, so the run-time
-       row stays on the pending list with the measured minutes.
+     - The circuit faults aim at short benches (ilfd_track and pd_current), the divide run's map
+       stops at the ring's dead edge and steps at 60 ps, and the map's grid holds Vctrl so that
+       its points need not wait for it to settle (design notes). With the extracted core in every
+       row the clean-clone CI run of 6317a15 took 99.6 minutes, with divide at 541 of 722
+       core-minutes, so the run-time row stays on the pending list with the measured minutes.
      - the README's run times (pending)
    * - R20
      - The specification asks for two planted circuit faults, and only one existed.

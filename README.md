@@ -23,76 +23,81 @@ VCTRL ─┬──────────────────────�
 ## Results
 
 The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
-made on a clean clone of commit 8cee95d (signoff 1.6c, 8 cores). Every figure comes from ngspice
-on the schematic, with the estimated wire loads of the top level: the macro's rows still simulate
-the schematic core, because the drawn core misses core_divide at ss_cold. Rows with no figure have
-no testbench yet and stand in signoff/pending, as do ilfd_track_min and ilfd_cost, which are
-missed (doc/design_notes.rst).
+made on a clean clone of commit 6317a15 (signoff 1.6c, 8 cores), with its Status column shortened
+and a Netlist column added. signoff's own table says "on the schematic" for every row of a
+configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos and
+wake_seq were simulated from their SPICE netlists with no layout, and ring_core, which has a
+layout key, was simulated from its extraction (capacitance only) in every testbench that holds it.
+The top level keeps its estimated wire loads between the blocks. Rows with no figure have no
+testbench yet and stand in signoff/pending, as do ilfd_track_min and ilfd_cost, which are missed
+(doc/design_notes.rst).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Divide ratio at 0.80 GHz, typical | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Divide ratio over 32 output cycles at 0.64 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Divide ratio over 32 output cycles at 0.80 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Divide ratio over 32 output cycles at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met on the schematic |
-| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met on the schematic |
-| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met on the schematic |
-| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.41228 | GHz | tt | 0.34025 | 0.41228 | met on the schematic |
-| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.0882 | GHz | ss_cold | 1.0882 | 2.8397 | met on the schematic |
-| Power-down release to CLK_READY | at most 1000 | 479.6 | ns | ss_cold | 227.08 | 479.6 | met on the schematic |
-| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.172 | % | ss_cold | 47.172 | 50.371 | met on the schematic |
-| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.401 | % | ff_hot | 47.372 | 50.401 | met on the schematic |
-| Power-down supply current of the analog blocks | at most 5 | 3.7838 | uA | ff_hot | 3.7838 | 3.7838 | met on the schematic |
-| Total power at 0.96 GHz, 2 pF load | at most 6 | 3.4092 | mW | tt | 3.4092 | 3.4092 | met on the schematic |
-| Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met on the schematic |
-| Model output frequency against transistors, mid-range Vctrl | at most 3 |  | % |  |  |  | not measured |
-| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer bench checks made | at least 10 |  |  |  |  |  | not measured |
-| Unknown sequencer outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Cycles checked after reset | at least 20 |  |  |  |  |  | not measured |
-| Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| ILFD locking range about its centre, typical, extracted | at least 15 | 64.871 | % | tt | 64.871 | 64.871 | met on the schematic (stretch) |
-| Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -16.767 | % | ff_cold | -16.767 | 4.5932 | missed on the schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 4.5932 | % | ss_hot | -16.767 | 4.5932 | met on the schematic |
-| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.53014 | V | ss_cold | 0.53014 | 0.94697 | met on the schematic |
-| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 2.3205 |  | ss_cold | 1.4828 | 2.3205 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Divide ratio at 0.80 GHz, typical | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio over 32 output cycles at 0.64 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio over 32 output cycles at 0.80 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio over 32 output cycles at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.39581 | GHz | ss_cold | 0.35421 | 0.39581 | met | extracted ring_core, other blocks schematic |
+| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.4129 | GHz | ss_cold | 1.4129 | 3.8801 | met | extracted ring_core, other blocks schematic |
+| Power-down release to CLK_READY | at most 1000 | 478.95 | ns | ss_cold | 229.97 | 478.95 | met | extracted ring_core, other blocks schematic |
+| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.178 | % | ss_cold | 47.178 | 50.369 | met | extracted ring_core, other blocks schematic |
+| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.408 | % | ff_hot | 47.393 | 50.408 | met | extracted ring_core, other blocks schematic |
+| Power-down supply current of the analog blocks | at most 5 | 1.2818 | uA | ff_hot | 1.2818 | 1.2818 | met | extracted ring_core, other blocks schematic |
+| Total power at 0.96 GHz, 2 pF load | at most 6 | 4.8323 | mW | tt | 4.8323 | 4.8323 | met | extracted ring_core, other blocks schematic |
+| Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met | schematic (no ring_core in the testbench) |
+| Model output frequency against transistors, mid-range Vctrl | at most 3 |  | % |  |  |  | not measured |  |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |  |
+| Sequencer bench checks made | at least 10 |  |  |  |  |  | not measured |  |
+| Unknown sequencer outputs after reset | at most 0 |  |  |  |  |  | not measured |  |
+| Cycles checked after reset | at least 20 |  |  |  |  |  | not measured |  |
+| Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |  |
+| Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |  |
+| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |  |
+| ILFD locking range about its centre, typical, extracted | at least 15 | 60.702 | % | tt | 60.702 | 60.702 | met (stretch) | extracted ring_core, other blocks schematic |
+| Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -12.429 | % | ff_cold | -12.429 | 3.1514 | missed | extracted ring_core, other blocks schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.1514 | % | ss_hot | -12.429 | 3.1514 | met | extracted ring_core, other blocks schematic |
+| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.49053 | V | ss_cold | 0.49053 | 0.98445 | met | extracted ring_core, other blocks schematic |
+| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 4.3878 |  | ff_cold | 3.0776 | 4.3878 | missed | extracted ring_core, other blocks schematic |
 
-The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`), on its
-extracted netlist. DRC, LVS and the layout fault passed, and core_divide read:
+The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`, SIGNOFF PASS),
+on its extracted netlist. DRC, LVS and the layout fault passed, and core_divide read:
 
 | Corner | Vctrl for 0.64 GHz | Vctrl for 0.96 GHz | ratio_il | Status |
 |---|---|---|---|---|
-| tt | 0.557 V | 0.405 V | 2 and 2 | met, extracted |
-| ff_hot | 0.940 V | 0.768 V | 2 and 2 | met, extracted |
-| ss_cold | | | | not measured: the extracted VCO reaches 0.63 GHz at Vctrl = 0.2 V (pending) |
+| tt | 0.691 V | 0.606 V | 2 and 2 | met, extracted |
+| ss_cold | 0.377 V | 0.304 V | 2 and 2 | met, extracted |
+| ff_hot | 1.092 V | 0.983 V | 2 and 2 | met, extracted |
 
 Supply current of each block at 0.96 GHz after CLK_READY, from power_split at tt in the same run
-(schematic): VCO 426 uA, ILFD 442 uA, first, second and third dividers 217, 216 and 216 uA, buffer
-with its 2 pF 310 uA, bias 63 uA and sequencer 2.8 uA.
+(extracted ring_core, other blocks schematic): VCO 821 uA, ILFD 836 uA, first, second and third
+dividers 217, 216 and 216 uA, buffer with its 2 pF 311 uA, bias 63 uA and sequencer 2.8 uA. The
+rings draw about twice what they drew in the first design, whose stage missed 0.96 GHz once drawn
+(doc/design_notes.rst).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (6.6 minutes for `signoff sim signoff/outpace_clock.toml divide --corner tt --samples 0` alone on this machine, schematic). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (12.0 minutes for `signoff sim signoff/outpace_clock.toml divide --corner tt --samples 0` on this machine with seven other runs beside it, extracted ring_core). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
-| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst (69 minutes in its last run). |
+| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run took 28 minutes with 8, on the extracted core). |
 | `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/. |
 
 `.ci/run` installs the Debian packages the project uses (tcl, tcllib, make and patch) and calls
 `make test`. It needs ngspice, Yosys, Magic, netgen, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the machine.
 
-The clean-clone `.ci/run` of 8cee95d took 88.2 minutes on 8 cores, 58 over the 30 minute aim.
-The macro's testbenches took 85.1 of them, its two circuit faults 1.6 and the whole of
-signoff/ring_core.toml 1.3. Of the 648 core-minutes of testbench simulation, the 45 divide runs
-(5 corners and 2 x 20 mismatch samples) took 510, at 11.3 minutes each on average and 14.9 at
-most with eight runs at once, so divide is the costliest testbench. The 5 wake runs took 93
-(19.8 at most), power_split 26, power 5.5, and ilfd_track, tune, ilfd_lock, bias_start and
-pd_current 13 together.
+The clean-clone `.ci/run` of 6317a15 took 99.6 minutes on 8 cores, 69.6 over the 30 minute aim
+and inside CI's two-hour limit. The macro's testbenches took 94.6 of them, its two circuit faults
+2.8 and the whole of signoff/ring_core.toml about 2.3. Of the 722 core-minutes of testbench
+simulation, the 45 divide runs (5 corners and 2 x 20 mismatch samples) took 541, at 12.0 minutes
+each on average and 13.8 at most with eight runs at once, so divide is the costliest testbench.
+The 5 wake runs took 112 (24.9 at most), power_split 33, tune 11, ilfd_track 8.7, power 8.4,
+ilfd_lock 4.9, bias_start 1.9 and pd_current 0.2. Run times come from the run folders' file times.
 
 ## Sign-off
 
@@ -120,9 +125,10 @@ stage k facing stage k, each ring inside its own guard ring, with the ILFD's bia
 input dummies below. Each stage is one row of devices, its wide devices drawn as nf=1 pieces in
 parallel, and its two nodes run on metal3 straight into the array. The core measures
 160.76 x 138.45 um (22,296 um2 as signoff reports it), is DRC clean in both decks and matches LVS
-(`signoff run signoff/ring_core.toml` on this machine, SIGNOFF PASS).
+(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 6317a15, SIGNOFF PASS).
 
-In that run's extraction each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
+In the extraction of the same drawing (a `signoff run signoff/ring_core.toml` on this machine)
+each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
 meets core_divide at tt, ss_cold and ff_hot. Every row of signoff/outpace_clock.toml simulates the
 extracted core. The ring stage drives twice the current of the first design, with no MIM load on
 the VCO's nodes, because the drawn wiring of a ring with the first design's drive missed 0.96 GHz at
