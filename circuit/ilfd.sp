@@ -32,7 +32,7 @@ XMD2 VSS TD2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 nf=1 ad=2.552 as=2.552 
 * Each node carries twice the VCO node's whole capacitance. P0 and N0 drive the first divider's clock
 * input, the other four phases drive a dummy of it, and a MIM on every node makes up the rest with the
 * drawn wiring.
-XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ with the drawn wiring, puts the free-running ILFD 4% under half the VCO at ss_hot, where it runs fastest (2.5 um gave +7.7%)
+XC0P P0 VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ with the drawn wiring, holds the free-running ILFD at most +3.2% over half the VCO, at ss_hot where it runs fastest (2.5 um gave +7.7%)
 XC0N N0 VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ as XC0P
 XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ as XC0P
 XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ as XC0P
