@@ -72,6 +72,47 @@ let f_high_ghz = f_high/1e9
 let vctrl_low = v_live
 print map_v map_f
 print vctrl_low
+
+* live span: from the first live grid point to the dead edge found above
+let live_from_v = 0
+let k = map_n - 1
+while k >= 0
+  if map_f[k] > 0
+    let live_from_v = map_v[k]
+  end
+  let k = k - 1
+end
+let live_to_v = v_live
+if f_high > 0
+  print live_from_v live_to_v
+end
+
+* tuning gain at 0.80 GHz, from two points 10 mV either side of its Vctrl
+let f_minus = 0
+let f_plus = 0
+if map_vt[1] > 0
+  let v_centre = map_vt[1]
+  let point_v = v_centre - 0.01
+  alterparam vc1 = $&point_v
+  alterparam vc2 = $&point_v
+  alterparam vc3 = $&point_v
+  reset
+  .include map_point.inc
+  let f_minus = point_f
+  let point_v = v_centre + 0.01
+  alterparam vc1 = $&point_v
+  alterparam vc2 = $&point_v
+  alterparam vc3 = $&point_v
+  reset
+  .include map_point.inc
+  let f_plus = point_f
+end
+if (f_minus > 0) & (f_plus > 0)
+  let kvco_ghz_per_v = (f_plus - f_minus)/0.02/1e9
+  print kvco_ghz_per_v
+else
+  echo "tune: no live pair about the 0.80 GHz Vctrl, so kvco is not measured"
+end
 if f_high > 0
   print f_low_ghz f_high_ghz
 else
