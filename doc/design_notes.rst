@@ -570,3 +570,32 @@ from 9.8 to 7.1 minutes. The worst f_VCO error against its target went from 0.21
 (ff_cold), f_VCO was within 0.06% of its final value 120 ns after each step at tt and ss_cold, and
 the 0.64 GHz window closed by 1.30 us at ss_cold. The map's own grid stays at 50 ps, because at
 60 ps the ring's period locks to a whole number of steps above about 2 GHz.
+
+Model bench read a released PD as power-down current
+----------------------------------------------------
+
+The first model bench at tt wrote i_pd_ua = 3493, where pd_current reads about a nanoamp. The
+power-down step of benches/model_chain.sp built PD from a PWL whose held level came after the 5 ns
+edge, so PD fell at 5 ns in both steps and the "power-down" average was the running current. PD
+now stays at vdd*pdhold after the edge, and the same run at tt reads 0.0013 uA. The chain and macro
+decks also ran at their default Vctrl of 0.5 V until the script's value was applied with
+alterparam; both now take vc_mid from their include file.
+
+Failed measures at dead map points stopped the model bench
+----------------------------------------------------------
+
+benches/model.tcl first stopped at its grid because ngspice logs "Error: measure ... out of
+interval" at each dead point, which the script took for a failed simulation. Those errors are the
+dead points' expected result, and their rows print f = 0. The script now passes only that message,
+and still stops on any other error, a time step too small or an aborted run, and on a missing or
+garbled result line.
+
+Model interpolation needs a fine grid in the window
+---------------------------------------------------
+
+On the 0.1 V grid alone the VCO changes by 30 to 40% from one point to the next at tt (1.41 GHz
+at 0.5 V, 0.99 GHz at 0.6 V, 0.61 GHz at 0.7 V), so a straight line between points would miss the
+curve at mid-range by about as much as the 3% that model_agreement allows. The model bench adds
+points 20 mV apart from the Vctrl for 0.96 GHz to the Vctrl for 0.64 GHz. With them the model's
+CLK_OUT at mid-range Vctrl came within 0.10% of the macro's at tt (49.55 against 49.50 MHz,
+``signoff sim signoff/outpace_clock.toml model --corner tt``).

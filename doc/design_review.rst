@@ -199,6 +199,28 @@ measured the blocks one by one.
      - minor
      - Both made to do what they say.
      - ilfd_lock, and every bench that includes the map
+   * - R23
+     - The VCO is dead at the slow end of the Vctrl window: live only from 0.2 to 0.79 V at tt,
+       0.2 to 0.44 V at ss_cold and 0.2 to 1.27 V at ff_hot. A Vctrl driven higher stops CLK_OUT,
+       and CLK_READY never rises.
+     - minor
+     - No change to the circuit. A PLL closed around the macro only has to pull a dead VCO toward
+       lower Vctrl. tune prints the live span (live_from_v, live_to_v) and the datasheet gives it at
+       every corner.
+     - tune
+   * - R24
+     - The tuning gain is steep: 0.64 to 0.96 GHz lies within about 110 mV of Vctrl at tt.
+     - minor
+     - tune prints kvco_ghz_per_v at 0.80 GHz, from two map points 10 mV either side of its Vctrl,
+       and the datasheet gives it at every corner.
+     - tune
+   * - R25
+     - PD entry clears CLK_READY and stops the analog blocks at once, so the CLK_OUT pulse in flight
+       can be cut to about a nanosecond.
+     - minor
+     - Accepted, as in R14. The wake bench prints the shortest CLK_OUT high pulse at its PD entries
+       (last_pulse_min_ns, no row) and the datasheet states the behaviour with that figure.
+     - wake
    * - R26
      - Once the core is drawn every bench simulates its extraction, so a fault patched into
        circuit/ilfd.sp alone changes nothing that is simulated.
