@@ -1,4 +1,4 @@
-* divide: whole macro, wake once at 0.64 GHz, then Vctrl steps to 0.80 and 0.96 GHz
+* divide: whole macro with the sequencer co-simulated from its RTL, wake once at 0.64 GHz, then Vctrl steps to 0.80 and 0.96 GHz
 .include ../circuit/outpace_clock.sp
 .param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1.4u ts3=2.22u
 
@@ -12,12 +12,39 @@ Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 Rpd pdsrc pd 200
-XDUT vdda vddd 0 vctrl pd clk_out ready outpace_clock
+XDUT vdda 0 vctrl pd clk_out clk_int ready outpace_clock_analog
 Cload clk_out 0 2p
+
+* sequencer
+* rtl/wake_seq.sv runs in Verilator through d_cosim (build/cosim, from make build) in place of the
+* 111 transistors of its kit cells, which took about half of each run. The bridges are ideal, so kit
+* cells stand between them and the macro's nets and load CLK_INT and PD as the synthesised netlist
+* does: five buf_2 inputs on CLK_INT, each the same inverter as a flip-flop's clock pin, and one
+* clkinv_1 on PD. READY drives CLK_READY through a buf_1, a little weaker than the flip-flop's output
+* stage (0.52 and 0.79 um against 0.65 and 1 um), and an inv_1 stands in for the a31o_1 input that
+* READY feeds back to. At tt CLK_READY rose 0.07 ns later than with the kit cells.
+XCLK1 clk_int 0 0 vddd vddd seq_clk sky130_fd_sc_hd__buf_2
+XCLK2 clk_int 0 0 vddd vddd clk_load2 sky130_fd_sc_hd__buf_2
+XCLK3 clk_int 0 0 vddd vddd clk_load3 sky130_fd_sc_hd__buf_2
+XCLK4 clk_int 0 0 vddd vddd clk_load4 sky130_fd_sc_hd__buf_2
+XCLK5 clk_int 0 0 vddd vddd clk_load5 sky130_fd_sc_hd__buf_2
+XPD pd 0 0 vddd vddd seq_pd_n sky130_fd_sc_hd__clkinv_1
+Aseq_in [seq_pd_n seq_clk] [pd_n_bit clk_bit] seq_in
+Aseq [pd_n_bit clk_bit] [ready_bit] seq_rtl
+Aseq_out [ready_bit] [seq_ready] seq_out
+XREADY seq_ready 0 0 vddd vddd ready sky130_fd_sc_hd__buf_1
+XFEEDBACK ready 0 0 vddd vddd ready_load sky130_fd_sc_hd__inv_1
+.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model seq_rtl d_cosim(simulation="$ROOT/build/cosim/wake_seq_cosim.so" delay=1p)
+.model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 
 .save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready)
 
 .control
+* ngspice drops trtol to 1 when a circuit holds XSPICE devices. We keep the default of 7, so that
+* the analog blocks step as they did with the sequencer's kit cells.
+set xtrtol = 7
+
 tran 1p 2p
 let vdd_now = v(vdda)[0]
 setplot const

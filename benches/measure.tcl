@@ -331,7 +331,8 @@ proc measure::wake {dir} {
     lassign [load $dir wake {pd ready clk_out vco} [lmap release $releases {string cat t_ $release}]] columns marks
     set data_end [lindex [dict get $columns time] end]
     set pd [edges $columns $marks pd]
-    set ready [lindex [edges $columns $marks ready] 0]
+    set ready_edges [edges $columns $marks ready]
+    set ready [lindex $ready_edges 0]
     lassign [edges $columns $marks clk_out] clock_rises clock_falls
 
     set figures {}
@@ -359,7 +360,53 @@ proc measure::wake {dir} {
         }
     }
     lappend figures ratio_096 $ratio
+    set shortest [entry_pulse_min $pd $ready_edges [list $clock_rises $clock_falls] "wake entry"]
+    lappend figures last_pulse_min_ns [expr {$shortest * 1e9}]
     return $figures
+}
+
+# Shortest clk_out high pulse at the pd rises made while ready is high. At each such entry we take
+# every pulse that ends at or after the pd rise and starts before pd falls again: the pulse in
+# flight, cut short or not, and any runt while pd is high. Where clk_out is low at the entry and
+# stays low, the last whole pulse before the entry stands in for it, as one the entry did not cut.
+proc measure::entry_pulse_min {pd_edges ready_edges clock_edges what} {
+    lassign $pd_edges pd_rises pd_falls
+    lassign $ready_edges ready_rises ready_falls
+    lassign $clock_edges clock_rises clock_falls
+    set widths {}
+    foreach entry $pd_rises {
+        if {[count_below $ready_rises $entry] <= [count_below $ready_falls $entry]} {
+            continue
+        }
+        set release [first_after $pd_falls $entry]
+        set last [expr {[count_below $clock_rises $entry] - 1}]
+        if {$last < 0} {
+            error "$what: clk_out has no pulse before pd rises at [format %.4g $entry] s"
+        }
+        set cut {}
+        foreach rise [lrange $clock_rises $last end] {
+            if {$release ne {} && $rise >= $release} {
+                break
+            }
+            set fall [first_after $clock_falls $rise]
+            if {$fall eq {}} {
+                error "$what: clk_out does not fall after its rise at [format %.4g $rise] s, with pd high from [format %.4g $entry] s"
+            }
+            if {$fall >= $entry} {
+                lappend cut [expr {$fall - $rise}]
+            }
+        }
+        if {[llength $cut]} {
+            lappend widths {*}$cut
+        } else {
+            set rise [lindex $clock_rises $last]
+            lappend widths [expr {[first_after $clock_falls $rise] - $rise}]
+        }
+    }
+    if {![llength $widths]} {
+        error "$what: pd never rises while ready is high"
+    }
+    return [tcl::mathfunc::min {*}$widths]
 }
 
 proc measure::power {dir} {

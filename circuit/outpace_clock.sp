@@ -1,32 +1,18 @@
 * outpace_clock: top level of the clock macro, with estimated wire loads between the blocks
-* The C elements below are wiring estimates, not design capacitors. ring_core is simulated from its
-* extracted layout, which covers the wiring inside the core only, so every estimate stays: each is a
-* wire between blocks of a top level that is not drawn (CW1 and CW2 the run from the core's IL_P and
-* IL_N ports to the first divider).
+* The C elements of outpace_clock_blocks.inc are wiring estimates, not design capacitors. ring_core is
+* simulated from its extracted layout, which covers the wiring inside the core only, so every estimate
+* stays: each is a wire between blocks of a top level that is not drawn (CW1 and CW2 the run from the
+* core's IL_P and IL_N ports to the first divider).
+
+* Both subcircuits take the same blocks from one file, rather than outpace_clock instancing
+* outpace_clock_analog, so that inner nodes keep their names (xdut.xcore.p0) in every bench.
+
+* everything but the sequencer, for benches that bring their own
+.subckt outpace_clock_analog VDDA VSS VCTRL PD CLK_OUT CLK_INT CLK_READY
+.include outpace_clock_blocks.inc
+.ends outpace_clock_analog
 
 .subckt outpace_clock VDDA VDDD VSS VCTRL PD CLK_OUT CLK_READY
-XBIAS VDDA VSS PD NB_CML NB_BUF VCM_CK bias
-XCORE VDDA VDDA VSS PD VCTRL VCTRL IL_P IL_N ring_core
-XDIV1 VDDA VSS PD IL_P IL_N Q1P Q1N NB_CML VCM_CK cml_div2
-XDIV2 VDDA VSS PD Q1P Q1N Q2P Q2N NB_CML VCM_CK cml_div2
-XDIV3 VDDA VSS PD Q2P Q2N Q3P Q3N NB_CML VCM_CK cml_div2
-XBUF VDDA VSS PD Q3P Q3N NB_BUF CLK_READY VCM_CK CLK_INT CLK_OUT cml2cmos
+.include outpace_clock_blocks.inc
 XSEQ CLK_INT PD CLK_READY VDDD VSS wake_seq
-
-* wiring estimates
-CW1 IL_P VSS 8f
-CW2 IL_N VSS 8f
-CW3 Q1P VSS 8f
-CW4 Q1N VSS 8f
-CW5 Q2P VSS 8f
-CW6 Q2N VSS 8f
-CW7 Q3P VSS 8f
-CW8 Q3N VSS 8f
-CW9 CLK_INT VSS 10f
-CW10 CLK_OUT VSS 30f
-CW11 CLK_READY VSS 10f
-CW12 PD VSS 40f
-CW13 VCTRL VSS 15f
-CW14 NB_CML VSS 20f
-CW15 VCM_CK VSS 20f
 .ends outpace_clock

@@ -599,3 +599,35 @@ curve at mid-range by about as much as the 3% that model_agreement allows. The m
 points 20 mV apart from the Vctrl for 0.96 GHz to the Vctrl for 0.64 GHz. With them the model's
 CLK_OUT at mid-range Vctrl came within 0.10% of the macro's at tt (49.55 against 49.50 MHz,
 ``signoff sim signoff/outpace_clock.toml model --corner tt``).
+
+Co-simulated sequencer held in reset
+------------------------------------
+
+In the first divide run with rtl/wake_seq.sv under d_cosim, CLK_READY never rose. PD reaches the
+RTL through the kit clkinv_1 that loads the PD net as the synthesised sequencer does, so the RTL
+saw PD inverted and held its count cleared. The wrapper (benches/wake_seq_cosim.sv) now inverts
+that bit again, and READY rose at 404.11 ns at tt against 404.05 ns with the kit cells.
+
+XSPICE devices tightened the analog time step
+---------------------------------------------
+
+ngspice lowers trtol from 7 to 1 as soon as a circuit holds an XSPICE device, so the co-simulated
+divide run would have stepped the analog blocks differently from the kit-cell runs. divide sets
+``xtrtol = 7`` to keep the default, and its Vctrl and f_VCO figures then agreed with the kit-cell
+run to four or five digits at ss_cold and tt (``signoff sim signoff/outpace_clock.toml divide``,
+one corner each, before and after on the same machine).
+
+One top level for two sequencers
+--------------------------------
+
+Placing ``outpace_clock_analog`` inside ``outpace_clock`` as a subcircuit would have renamed every
+inner node (xdut.xcore.p0 would gain a level) that wake, power and the Vctrl map probe. Both
+subcircuits now include the blocks and wire estimates from circuit/outpace_clock_blocks.inc, so the
+names stay as they were.
+
+vlnggen hid a failed Verilator build
+------------------------------------
+
+ngspice's vlnggen script ends with quit and exits 0 even when Verilator fails, so make saw a
+broken RTL file as built. The Makefile rule now removes build/cosim first and fails unless the
+shared library exists afterwards.

@@ -4,8 +4,8 @@ Design review
 The plan of the macro was reviewed before any circuit was built, by reading it against the
 specification and working concrete cases by hand. Each finding below came with a failing case. The
 table gives the fix that stands in the design and the run or test that covers it now. The numbers
-in the failing cases are hand estimates from the review, not simulation results. Rows marked
-"not built yet" cover parts that stand in the pending list (``signoff/pending``).
+in the failing cases are hand estimates from the review, not simulation results. Rows that name
+a pending row cover parts that stand in the pending list (``signoff/pending``).
 
 Findings on the plan
 --------------------
@@ -82,8 +82,9 @@ Findings on the plan
      - A READY set on the rising clock edge still gives a duty inside 45 to 55%, so the planted
        logic fault would fail no row.
      - serious
-     - logic_bench is to check on every READY rise that CLK_INT is low. Not built yet.
-     - logic_bench (pending)
+     - logic_bench checks every CLK_READY change against CLK_INT, and the planted fault
+       ready_rising (READY set on a rising edge) fails it.
+     - logic_bench, the ready_rising fault
    * - R11
      - tune and ilfd_lock on ring_core alone would need ideal bias and an unloaded IL output.
      - minor
@@ -99,14 +100,16 @@ Findings on the plan
    * - R13
      - A VCO tail fault on the ILFD bias moves no row, because every bench finds its own Vctrl.
      - minor
-     - The second circuit fault is the injection order reversed. Not built yet.
-     - divide_tt under that fault (pending)
+     - The injection order reversed is planted as a fault in both views of ring_core. The ILFD
+       then no longer locks at half the VCO, and core_divide fails, which is shorter to run than
+       divide_tt.
+     - core_divide under the injection_reversed fault (signoff/ring_core.toml)
    * - R14
      - PD entry cuts the last CLK_OUT pulse, and a supply ramp with PD low leaves the sequencer
        without a reset.
      - minor
-     - PD must be high while the supply ramps. The datasheet is to state both. Not built yet.
-     - logic_reset, logic_bench (pending)
+     - PD must be high while the supply ramps. The datasheet states both.
+     - logic_reset, logic_bench, the datasheet
 
 Findings from a second review
 -----------------------------
@@ -250,3 +253,20 @@ measured the blocks one by one.
      - Confirmed by the variants in the design notes. The pending row gives the analysis with the
        measured figures.
      - power_split, ilfd_track
+   * - R32
+     - CI ran at 84 to 92 of its 120 minutes before the model bench, its faults and the logic rows
+       were added, and the sequencer's kit cells cost about half of every whole-macro transient.
+     - serious
+     - divide, which takes 45 of the runs, simulates rtl/wake_seq.sv through ngspice's d_cosim with
+       Verilator. Benches that judge the sequencer, the total power or the power-down current keep
+       the kit cells. One divide run at ss_cold took 2.7 minutes against 4.5 with the kit cells, with
+       the same Vctrl, f_VCO and ratio figures.
+     - the README's CI minutes
+   * - R40
+     - d_cosim's bridges are ideal sources, which would drive CLK_READY and load CLK_INT unlike the
+       sequencer.
+     - serious
+     - CLK_INT enters through five kit buf_2 and PD through a kit clkinv_1, which load them as the
+       synthesised sequencer's pins do, and READY leaves through a kit buf_1. The bridges touch
+       only those cells, all simulated at transistor level.
+     - divide

@@ -305,15 +305,18 @@ test divide-11 {NaN in the table fails} -setup {
 
 # Bench wake
 # Releases at 100, 640, 1200 (cut at 1350), 1400 and 2000 ns, reaching ready after 300, 250,
-# 320 and 210 ns. The VCO runs at 8 times clk_out after 2100 ns.
+# 320 and 210 ns. The VCO runs at 8 times clk_out after 2100 ns. pd rises while ready is high at
+# 600, 1100 and 1950 ns, where each burst has stopped and its last pulse lasts 8 ns. Extra toggles
+# (in ns) add pulses around these entries.
 
-proc wake_columns {times ready_toggles} {
+proc wake_columns {times ready_toggles {extra {}}} {
     set pd_toggles [list 0 [ns 100] [ns 600] [ns 640] [ns 1100] [ns 1200] [ns 1350] [ns 1400] [ns 1950] [ns 2000]]
-    set clock [concat \
+    set clock [lsort -real [concat \
         [clock_toggles [ns 405] [ns 16] {50 50 30 50 50 50 60 50 50 50}] \
         [clock_toggles [ns 895] [ns 16] {50 56.25 50 50 43.75 50 50 50 50 50}] \
         [clock_toggles [ns 1725] [ns 16] {50 55 50 50 50 45 50 50 50 50}] \
-        [clock_toggles [ns 2215] [ns 16] [concat {50 50 40 50 50 50 50 60} [lrepeat 26 50]]]]
+        [clock_toggles [ns 2215] [ns 16] [concat {50 50 40 50 50 50 50 60} [lrepeat 26 50]]] \
+        [lmap time $extra {ns $time}]]]
     return [dict create \
         time $times \
         pd [wave $times [lrange $pd_toggles 1 end] 1] \
@@ -335,7 +338,7 @@ test wake-1 {wake time, duty extremes in both orders and fast ratio} -body {
     t_ready_ns 250 duty_min_pct 43.75 duty_max_pct 56.25
     t_ready_ns 320 duty_min_pct 45 duty_max_pct 55
     t_ready_ns 210 duty_min_pct 40 duty_max_pct 60
-    ratio_096 8
+    ratio_096 8 last_pulse_min_ns 8
 }
 
 test wake-2 {ready rising in the cut release fails} -setup {
@@ -358,6 +361,63 @@ test wake-4 {ready too late for 8 clk_out periods before pd rises fails} -setup 
 } -body {
     measure::run wake $dir
 } -returnCodes error -match glob -result {wake short:*}
+
+# Pulses at the pd entries
+
+proc last_pulse {name extra} {
+    global times wake_ready wake_marks
+    set dir [bench_dir $name wake [wake_columns $times $wake_ready $extra] $wake_marks]
+    return [list last_pulse_min_ns [dict get [measure::run wake $dir] last_pulse_min_ns]]
+}
+
+test wake-5 {pulses cut to 6, 4.5 and 7 ns give 4.5} -body {
+    last_pulse wake_cut_middle {597 603 1096 1100.5 1946 1953}
+} -match figures -result {last_pulse_min_ns 4.5}
+
+test wake-6 {pulses cut to 2.5, 5.5 and 7 ns give 2.5} -body {
+    last_pulse wake_cut_first {598 600.5 1095 1100.5 1946 1953}
+} -match figures -result {last_pulse_min_ns 2.5}
+
+test wake-7 {pulses cut to 6, 5.5 and 3.5 ns give 3.5} -body {
+    last_pulse wake_cut_last {597 603 1095 1100.5 1949 1952.5}
+} -match figures -result {last_pulse_min_ns 3.5}
+
+test wake-8 {a runt while pd is high counts} -body {
+    last_pulse wake_runt {597 603 1096 1100.5 1102 1102.8 1946 1953}
+} -match figures -result {last_pulse_min_ns 0.8}
+
+test wake-9 {a pulse at a pd rise while ready is low is ignored} -body {
+    last_pulse wake_ready_low {597 603 1096 1100.5 1348 1350.3 1946 1953}
+} -match figures -result {last_pulse_min_ns 4.5}
+
+test wake-10 {with clk_out low at an entry, the last whole pulse before it counts} -body {
+    last_pulse wake_whole {590 593}
+} -match figures -result {last_pulse_min_ns 3}
+
+test wake-11 {missing clk_out column fails} -setup {
+    set dir [bench_dir wake_noclock wake [dict remove [wake_columns $times $wake_ready] clk_out] $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {*no column clk_out}
+
+test wake-12 {non-numeric field fails} -setup {
+    set dir [copy_dir $wake_dir wake_text]
+    edit_file [file join $dir wake.data] {" 1.00000000e-08 " " 1.0000garbled "}
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {*line * is garbled*}
+
+test entry-1 {clk_out high from an entry to the data end fails} -body {
+    measure::entry_pulse_min {{1e-6} {}} {{0.5e-6} {}} {{0.2e-6 0.99e-6} {0.21e-6}} entry
+} -returnCodes error -match glob -result {entry: clk_out does not fall after its rise at 9.9e-07 s*}
+
+test entry-2 {no pd rise while ready is high fails} -body {
+    measure::entry_pulse_min {{1e-6} {}} {{0.5e-6} {0.9e-6}} {{0.6e-6} {0.61e-6}} entry
+} -returnCodes error -result {entry: pd never rises while ready is high}
+
+test entry-3 {no clk_out pulse before an entry fails} -body {
+    measure::entry_pulse_min {{1e-6} {}} {{0.5e-6} {}} {{1.1e-6} {1.2e-6}} entry
+} -returnCodes error -match glob -result {entry: clk_out has no pulse before pd rises*}
 
 # Bench power
 # 10 mA before ready, then 2 mA with a 1 mA ripple at the clk_out frequency: 3.6 mW at 1.8 V

@@ -83,13 +83,20 @@ rings draw about twice what they drew in the first design, whose stage missed 0.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (12.0 minutes for `signoff sim signoff/outpace_clock.toml divide --corner tt --samples 0` on this machine with seven other runs beside it, extracted ring_core). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (2.5 minutes for `signoff sim signoff/outpace_clock.toml divide --corner tt --samples 0` on this machine at a load of about 2, extracted ring_core, sequencer co-simulated from its RTL). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run took 28 minutes with 8, on the extracted core). |
-| `make test` | What CI runs: builds everything from source, runs the measurement's tcltest cases, and runs `signoff run` on every configuration in signoff/. |
+| `make model` | Builds the real-number model (model/outpace_clock.sv around rtl/wake_seq.sv) with Verilator into build/model/. |
+| `make test-model` | The model's known-answer tests (tests/model.test on tests/cases/model_known.params). |
+| `make frame-power` | Outside CI: the model over frames of readout at 0.96 GHz and power-down, against a clock left running (MODEL_PARAMS, FRAME_US, FRAME_SHARES). |
+| `make datasheet` | Outside CI: runs tune at every corner and the model bench at tt, and draws doc/tuning.png and doc/wake.png with gnuplot, and doc/ring_core_layout.png (scripts/datasheet.tcl). |
+| `make test` | What CI runs: builds everything from source, runs the measurement's and the model's tcltest cases, and runs `signoff run` on every configuration in signoff/. |
 
-`.ci/run` installs the Debian packages the project uses (tcl, tcllib, make and patch) and calls
-`make test`. It needs ngspice, Yosys, Magic, netgen, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the machine.
+`.ci/run` is also the set-up: it installs the Debian packages the project uses (tcl, tcllib, make,
+patch, time for the OpenROAD flow scripts, and gnuplot-nox for `make datasheet`) and calls `make
+test`. It needs ngspice with d_cosim, Yosys, Magic, netgen, Icarus Verilog, Verilator, OpenROAD
+with its flow scripts under `$FLOW_HOME`, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`
+on the machine, and stops when one is missing.
 
 The clean-clone `.ci/run` of 6317a15 took 99.6 minutes on 8 cores, 69.6 over the 30 minute aim
 and inside CI's two-hour limit. The macro's testbenches took 94.6 of them, its two circuit faults
@@ -141,11 +148,13 @@ by scripts/layout_png.py.
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One hand-written SPICE subcircuit per block, and the top level `outpace_clock` with estimated wire loads |
+| circuit/ | One hand-written SPICE subcircuit per block, the top level `outpace_clock` with estimated wire loads, and `outpace_clock_analog`, the same less the sequencer (both include outpace_clock_blocks.inc) |
 | rtl/ | The wake-up sequencer in SystemVerilog |
+| model/ | The real-number model of the macro, its run for the model bench and its frame-power run |
+| flow/ | The sequencer's stock OpenROAD flow on sky130_fd_sc_hd: run.tcl, config.mk and the SDC |
 | layout/ | The Magic script that draws ring_core |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd (writes build/wake_seq.spice), the crossings run and the layout picture |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd (writes build/wake_seq.spice), the model's Verilator build, the crossings run and the datasheet's plots |
 | benches/ | ngspice testbenches and the measurement script (measure.tcl) |
-| tests/ | tcltest cases of the measurement, and planted faults under tests/faults/ |
+| tests/ | tcltest cases of the measurement and of the model, the model's known-answer table under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, the crossings and the layout picture |
+| doc/ | The datasheet with its plots (made by `make datasheet`), design review, design notes and the crossings |
