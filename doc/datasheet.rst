@@ -24,7 +24,12 @@ and raises CLK_READY, and only then does CLK_OUT run, with whole pulses.
 Where the figures come from
 ---------------------------
 
-@@SOURCE@@
+Figures are of three kinds, and each table says which. Transistor figures come from ngspice on
+the extracted ring_core (its layout, capacitance only) with the other blocks as their schematics
+and estimated wire loads between them, in the clean-clone CI run named below. Model figures come
+from the real-number model with the parameters that its bench took from block simulations in the
+same run. A few figures come from a single ``signoff sim`` of one testbench, which is named beside
+them. Nothing here is trimmed.
 
 Pins
 ----
@@ -103,4 +108,570 @@ The corners are typical (tt, 1.8 V, 27 C), slow transistors with high resistance
 capacitance at 1.98 V (ff_cold at -40 C, ff_hot at 125 C). The crossings of these ranges were run
 outside CI (doc/crossings.rst).
 
-@@BODY@@
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from the clean-clone ``.ci/run`` of commit 43a7ecb (``signoff
+run signoff/outpace_clock.toml``, whose table is spec/table.md and spec/values.csv, and the run
+logs of its benches), unless it names another run. ring_core is simulated from its extracted
+layout (capacitance only) in every testbench that holds it. bias, cml_div2, cml2cmos and the
+sequencer's kit cells are simulated from their SPICE netlists with estimated wire loads between the
+blocks. Model figures are marked as such.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Divide ratio at 0.64, 0.80 and 0.96 GHz
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     -
+   * - Divide ratio, 20 mismatch samples each
+     -
+     - 16
+     - 16
+     -
+     -
+     - 16
+     -
+   * - Lowest f_VCO in the VCTRL window
+     - 0.354
+     - 0.396
+     - 0.380
+     - 0.393
+     - 0.355
+     - at most 0.64
+     - GHz
+   * - Highest f_VCO in the VCTRL window
+     - 2.517
+     - 1.413
+     - 1.833
+     - 3.880
+     - 3.334
+     - at least 0.96
+     - GHz
+   * - PD release to CLK_READY, worst of four releases
+     - 401.8
+     - 478.9
+     - 438.8
+     - 344.9
+     - 333.5
+     - at most 1000
+     - ns
+   * - CLK_OUT duty into 2 pF, least
+     - 49.21
+     - 47.18
+     - 50.15
+     - 48.62
+     - 50.24
+     - at least 45
+     - %
+   * - CLK_OUT duty into 2 pF, greatest
+     - 49.54
+     - 48.44
+     - 50.27
+     - 49.08
+     - 50.41
+     - at most 55
+     - %
+   * - Bias start-up to within 10%, worst
+     - 102.0
+     - 99.3
+     - 59.5
+     - 132.3
+     - 84.3
+     - at most 500
+     - ns
+   * - Total power at 0.96 GHz, 2 pF
+     - 4.83
+     -
+     -
+     -
+     -
+     - at most 6
+     - mW
+   * - Power-down current of VDDA
+     -
+     -
+     -
+     -
+     - 1.28
+     - at most 5
+     - uA
+   * - Model CLK_OUT against the transistors, mid-range VCTRL
+     - 0.10
+     - 0.14
+     - 0.25
+     - 0.06
+     - 0.07
+     - at most 3
+     - %
+
+The sequencer's own rows are met as well: logic_bench made 204 checks with no failure,
+logic_reset saw no unknown output over 52 cycles, and the stock OpenROAD flow routed it with no
+violation and 0.988 ns of setup and 0.196 ns of hold slack, the worse of its slow and fast corners
+with a 5% derate at a 100 MHz CLK_INT.
+
+Tuning
+------
+
+The VCO slows as VCTRL rises. At every corner it runs from the bottom of the VCTRL window up to a
+dead edge, above which the ring does not swing and CLK_OUT stops, so CLK_READY never rises. The
+dead edge lies well inside the window, so a PLL closed around the macro must start from, or pull
+toward, a low VCTRL. The tuning gain is steep: the whole 0.64 to 0.96 GHz range lies within about
+0.1 V of VCTRL. Kvco is taken from two points 10 mV either side of the VCTRL for 0.80 GHz.
+
+The live span and Kvco come from the tune bench (transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Live VCTRL span
+     - f_VCO at 0.2 V
+     - f_VCO at the dead edge
+     - Kvco at 0.80 GHz
+   * - tt
+     - 0.2 to 0.788 V
+     - 2.517 GHz
+     - 0.354 GHz
+     - -3.85 GHz/V
+   * - ss_cold
+     - 0.2 to 0.441 V
+     - 1.413 GHz
+     - 0.396 GHz
+     - -4.43 GHz/V
+   * - ss_hot
+     - 0.2 to 0.708 V
+     - 1.833 GHz
+     - 0.380 GHz
+     - -2.92 GHz/V
+   * - ff_cold
+     - 0.2 to 0.916 V
+     - 3.880 GHz
+     - 0.393 GHz
+     - -4.07 GHz/V
+   * - ff_hot
+     - 0.2 to 1.225 V
+     - 3.334 GHz
+     - 0.355 GHz
+     - -2.97 GHz/V
+
+The VCTRL for each target, from the divide bench's map at each corner, shows how narrow the range
+is: at tt 0.690 V gives 0.64 GHz and 0.606 V gives 0.96 GHz, at ss_cold 0.377 and 0.304 V, and
+at ff_hot 1.091 and 0.983 V.
+
+.. figure:: tuning.png
+
+   f_VCO against VCTRL at the five corners (tune bench, extracted ring_core, other blocks
+   schematic, made by ``make datasheet``). The dashed lines mark 0.64 and 0.96 GHz.
+
+When PD is released, the load gate lines of both rings, clamped to VDDA in power-down, connect to
+VCTRL, and their gate charge lifts the pin. Through the characterised 10 kOhm and 2 pF the lift
+reached 0.165 V at a VCTRL of 0.5 V at tt and decayed with about 24 ns (design notes, "Vctrl
+lifted by power-down release", extracted core). A loop filter on VCTRL must take this charge.
+
+Injection-locked divider
+------------------------
+
+The ILFD's free-running frequency follows half the VCO's over the corners, and it locks to the VCO
+over a wide range. It stands in for the first CML divide-by-2 stage, and costs more current than
+that stage in this design.
+
+All at 0.96 GHz for the currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Free-running ILFD over f_VCO / 2, less 1, at 0.64 / 0.80 / 0.96 GHz (%)
+     - -8.5 / -6.7 / -4.7
+     - -8.9 / -5.7 / -2.7
+     - -3.5 / +0.1 / +3.2
+     - -12.4 / -11.1 / -10.2
+     - -5.3 / -3.7 / -2.0
+     - ilfd_track, transistors
+   * - Free-running ILFD swing at IL_P, least (V)
+     - 0.71
+     - 0.49
+     - 0.55
+     - 0.93
+     - 0.90
+     - ilfd_track, transistors
+   * - Locking range, half the locked span over its centre (%)
+     - 60.7
+     -
+     -
+     -
+     -
+     - ilfd_lock, transistors (sweep of +-0.3 V ends locked, so a lower bound)
+   * - Lock edges, f_VCO / (2 f_free) - 1, at mid-range VCTRL (%)
+     - -17 to +103
+     - -25 to +97
+     - -49 to +83
+     - -37 to +120
+     - -37 to +96
+     - model bench, transistor block runs (an edge at the end of the VCO's live span is a bound)
+   * - ILFD current (uA)
+     - 836
+     - 640
+     - 761
+     - 950
+     - 996
+     - power_split, transistors
+   * - First CML divider's current (uA)
+     - 218
+     - 163
+     - 219
+     - 217
+     - 324
+     - power_split, transistors
+   * - ILFD over first divider
+     - 3.84
+     - 3.93
+     - 3.48
+     - 4.39
+     - 3.08
+     - power_split, transistors
+
+The free-running ILFD runs up to 12% below half the VCO at ff_cold, against the project's own
+target of 5% (the row ilfd_track_min is not met, see signoff/pending and the design notes). The
+locking range covers that: at tt the ILFD stays locked with the VCO from 17% below to 103% above twice its
+free-running frequency (model bench lock edges, transistor block runs), and every divide row, in 40 mismatch samples too, reads exactly 16.
+
+The ILFD draws about what the VCO draws, because it is the same ring at the same swing with twice
+the capacitance at half the frequency, and the faster stage that the drawn core needed doubled both
+rings' current. ilfd_cost, the ILFD's current over the first CML divider's, is not met (signoff/pending).
+
+Divide ratio
+------------
+
+CLK_OUT is exactly f_VCO / 16 once CLK_READY is high. The divide bench counts VCO cycles over 32
+CLK_OUT cycles at the VCTRL for 0.64, 0.80 and 0.96 GHz after a wake-up, and reads 16 at every
+corner and in 20 mismatch samples at each of ss_cold and ss_hot. The wake bench reads 16 over the
+first 32 CLK_OUT cycles after a wake at 0.96 GHz, where the count before CLK_READY is shortest.
+
+Wake-up and power-down
+----------------------
+
+PD high resets the sequencer asynchronously and holds CLK_READY and CLK_OUT low. When PD falls,
+the bias starts the CML stages and the rings start on their replicas. The sequencer counts twelve
+rising edges of the internal clock (CLK_INT, f_VCO / 16 before the output gate) from the first
+one, and then raises CLK_READY on the next falling edge, so the output gate opens while CLK_INT is
+low and the first CLK_OUT pulse is whole. The count starts before the ILFD has locked. PD must be
+high while the supply ramps, because the sequencer has no power-on reset.
+
+Transistors, wake bench (four releases at fixed moments).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+   * - PD release to CLK_READY, settled PD, 0.64 GHz
+     - 401.8
+     - 478.9
+     - 438.8
+     - 344.9
+     - 333.5
+     - ns
+   * - After a 40 ns PD, 0.64 GHz
+     - 323.4
+     - 342.4
+     - 301.5
+     - 317.4
+     - 313.4
+     - ns
+   * - After a PD that cut a count, 0.64 GHz
+     - 323.4
+     - 337.7
+     - 328.1
+     - 317.4
+     - 311.8
+     - ns
+   * - After a 150 ns PD, 0.96 GHz
+     - 239.9
+     - 260.0
+     - 258.8
+     - 230.0
+     - 231.4
+     - ns
+   * - Shortest CLK_OUT pulse at PD entry
+     - 11.90
+     - 1.46
+     - 1.42
+     - 12.23
+     - 1.29
+     - ns
+
+.. figure:: wake.png
+
+   A wake-up at tt at mid-range VCTRL (the transistor run of the model bench, extracted ring_core,
+   other blocks schematic, made by ``make datasheet``).
+
+PD entry clears CLK_READY and stops the analog blocks at once, so a CLK_OUT pulse in flight is cut
+short. The wake bench enters power-down three times with CLK_READY high at fixed moments and
+prints the shortest CLK_OUT high pulse that ends after a PD rise, down to 1.29 ns at ff_hot
+(table above). These entries do
+not cover every phase, so a pulse can be cut to a fraction of a nanosecond. A sensor that needs
+whole pulses to the end must stop using CLK_OUT before it raises PD.
+
+Power
+-----
+
+Supply current of each block in uA at 0.96 GHz after CLK_READY, transistors (power_split, each
+block on its own 0 V source). The power bench reads 4.83 mW in all at tt, against the
+specification's 6 mW. With PD high the analog blocks draw 1.28 uA at ff_hot (pd_current), where
+leakage is greatest; the model bench reads 0.0013 uA at tt and 0.00017 uA at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - bias
+     - 63
+     - 48
+     - 59
+     - 70
+     - 88
+   * - VCO with its replica
+     - 821
+     - 627
+     - 753
+     - 923
+     - 984
+   * - ILFD with its replica
+     - 836
+     - 640
+     - 761
+     - 950
+     - 996
+   * - first CML divider
+     - 218
+     - 163
+     - 219
+     - 217
+     - 324
+   * - second CML divider
+     - 216
+     - 160
+     - 216
+     - 215
+     - 323
+   * - third CML divider
+     - 216
+     - 161
+     - 218
+     - 215
+     - 324
+   * - buffer with its 2 pF load
+     - 312
+     - 258
+     - 272
+     - 346
+     - 380
+   * - sequencer (VDDD)
+     - 2.8
+     - 2.3
+     - 2.4
+     - 3.2
+     - 3.7
+
+Over a frame
+~~~~~~~~~~~~
+
+The macro is meant to be powered down between readouts. ``make frame-power`` runs the model over
+frames of readout at 0.96 GHz for a share of the frame and power-down for the rest, wake-ups
+included, with the parameters the model bench wrote at tt. With 100 us frames:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Readout share of the frame
+     - Average power
+     - Of a clock left running
+   * - 10%
+     - 0.497 mW
+     - 10.3%
+   * - 25%
+     - 1.22 mW
+     - 25.3%
+   * - 50%
+     - 2.43 mW
+     - 50.3%
+   * - 75%
+     - 3.64 mW
+     - 75.3%
+
+These are model figures (``make frame-power`` on the model bench's tt parameters from the same CI
+run). A clock left running draws 4.83 mW at 0.96 GHz.
+
+A wake-up costs less than 0.3% of a 100 us frame, because the macro draws its running current for
+about 0.3 us before CLK_READY and nothing measurable in power-down.
+
+Layout
+------
+
+ring_core, the VCO and the ILFD with their replicas, is drawn in Magic from the kit's device
+generators (layout/ring_core.tcl, ``make layout``). It measures 160.76 x 138.45 um (22,296 um2 as
+signoff reports it), is DRC clean in KLayout's and Magic's decks and matches its schematic in
+netgen (``signoff run signoff/ring_core.toml`` in the same CI run, SIGNOFF PASS). One MIM array
+sits in the centre, the VCO on its left and the ILFD mirrored on its right, stage k facing stage
+k. Each VCO node carries 19.5 to 20.4 fF of extracted wiring (an earlier ``signoff run
+signoff/ring_core.toml`` of the same drawing, given in the README). The other blocks are not drawn.
+
+.. figure:: ring_core_layout.png
+
+   ring_core as drawn (rendered from the GDS of ``make layout`` by scripts/layout_png.py).
+
+The real-number model
+---------------------
+
+model/outpace_clock.sv is a real-valued SystemVerilog model of the macro for system simulation in
+Verilator (5.046 with ``--timing``). It contains the sequencer's own RTL (rtl/wake_seq.sv), so its
+CLK_READY timing is the design's. Its ports are those of the macro, with VCTRL as a real, plus real
+outputs for f_VCO, the ILFD's frequency, CLK_INT's frequency, the lock state, the tracking error,
+the locking range, and the VDDA current and power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation in the model
+   * - f_VCO(VCTRL)
+     - Piecewise linear between live grid points. No clock above the dead edge.
+   * - ILFD
+     - Locked when f_VCO / (2 f_free) - 1 lies between lock_low_pct and lock_high_pct, then
+       f_VCO / 2, else the free-running f_free(VCTRL).
+   * - CLK_INT
+     - f_ILFD / 8, its first rising edge t_start_ns after PD falls.
+   * - CLK_OUT
+     - CLK_INT and CLK_READY.
+   * - VDDA current
+     - i_pd_ua in power-down, else the running current at VCTRL, less C_load x vdd x f_CLK_INT
+       before CLK_READY.
+
+The parameters come from a file (``+params=FILE``) that the model bench writes at each corner from
+block simulations on the same netlists as the rest of sign-off: the VCO, its ring current and the
+free-running ILFD over a VCTRL grid (0.1 V apart, and 20 mV apart between the VCTRL for 0.96 and
+0.64 GHz), the ILFD's lock edges at mid-range VCTRL, the power-down current, the delay to the
+first CLK_INT edge and the running current of the chain without the sequencer. The running
+current at other VCTRL adds the ring core's change and the output load's C V f to the mid-range
+figure, since the CML stages draw their tail current whatever the clock. The model is
+characterised inside the live span only.
+
+.. code-block:: text
+
+   make model
+   build/model/model_run +params=build/signoff/outpace_clock/spec/model/tt/model.params +vctrl=0.65
+
+The model bench compares the model with the whole macro on transistors at mid-range VCTRL (midway
+between the VCTRL for 0.64 and for 0.96 GHz) at every corner in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Mid-range VCTRL (V)
+     - 0.649
+     - 0.341
+     - 0.556
+     - 0.794
+     - 1.038
+     - model bench
+   * - CLK_OUT, model (MHz)
+     - 49.55
+     - 49.78
+     - 49.80
+     - 49.31
+     - 49.43
+     - model
+   * - CLK_OUT, transistors (MHz)
+     - 49.50
+     - 49.71
+     - 49.67
+     - 49.28
+     - 49.39
+     - macro on transistors
+   * - Error (%)
+     - 0.10
+     - 0.14
+     - 0.25
+     - 0.06
+     - 0.07
+     - row model_agreement
+   * - PD release to CLK_READY, model (ns)
+     - 344.6
+     - 438.1
+     - 393.8
+     - 311.5
+     - 294.9
+     - model
+   * - PD release to CLK_READY, transistors (ns)
+     - 330.4
+     - 414.4
+     - 369.3
+     - 299.0
+     - 298.6
+     - macro on transistors
+   * - Running VDDA power, model (mW)
+     - 4.31
+     - 2.95
+     - 3.60
+     - 5.12
+     - 6.09
+     - model
+   * - Running VDDA power, transistors (mW)
+     - 4.30
+     - 2.94
+     - 3.59
+     - 5.13
+     - 6.09
+     - macro on transistors
+   * - track_pct, model (%)
+     - -7.0
+     - -7.9
+     - +0.8
+     - -11.3
+     - -2.6
+     - model
+
+The model's wake-up time runs 1 to 6% long against the transistors. Its delay to the first CLK_INT
+edge is taken from the chain without the sequencer, and the count then runs on the settled
+frequency. The specification judges only the output frequency. The model's tracking figure
+follows the circuit's, so a slip in the ILFD's load reaches it: with the ILFD's load units planted
+at a quarter of their area, the model's track_pct rose to +8.1% at tt and +17.6% at ss_hot, and
+model_track_max failed, as it must.

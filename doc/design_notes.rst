@@ -631,3 +631,18 @@ vlnggen hid a failed Verilator build
 ngspice's vlnggen script ends with quit and exits 0 even when Verilator fails, so make saw a
 broken RTL file as built. The Makefile rule now removes build/cosim first and fails unless the
 shared library exists afterwards.
+
+logic_bench missed a READY cleared only by a clock edge
+-------------------------------------------------------
+
+The first logic_bench entered power-down only while CLK_INT was high. The model forces CLK_INT low
+at PD, which gives a falling edge at that moment, so a sequencer that cleared READY on that edge
+instead of asynchronously passed every check. The bench now enters power-down with CLK_INT both
+high and low, and a copy of wake_seq with the clear moved onto the clock edge fails it with 4
+failures. READY set on a rising edge (the planted fault) fails it with 35.
+
+Stock flow stopped without /usr/bin/time
+----------------------------------------
+
+The stock OpenROAD flow runs every step through ``env time -f``, and stops at its first step where
+Debian's time package is missing, as on a new machine. ``.ci/run`` now installs it.

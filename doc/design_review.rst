@@ -182,7 +182,9 @@ measured the blocks one by one.
        stops at the ring's dead edge and steps at 60 ps, and the map's grid holds Vctrl so that
        its points need not wait for it to settle (design notes). With the extracted core in every
        row the clean-clone CI run of 6317a15 took 99.6 minutes, with divide at 541 of 722
-       core-minutes, so the run-time row stays on the pending list with the measured minutes.
+       core-minutes. divide now co-simulates the sequencer (R32), and the clean-clone CI run of
+       43a7ecb took 35.5 minutes with the model bench, its fault and the logic rows added, still
+       over the 30 minute aim, so the run-time row stays on the pending list with those minutes.
      - the README's run times (pending)
    * - R20
      - The specification asks for two planted circuit faults, and only one existed.

@@ -23,24 +23,27 @@ VCTRL ─┬──────────────────────�
 ## Results
 
 The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
-made on a clean clone of commit 6317a15 (signoff 1.6c, 8 cores), with its Status column shortened
-and a Netlist column added. signoff's own table says "on the schematic" for every row of a
-configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos and
-wake_seq were simulated from their SPICE netlists with no layout, and ring_core, which has a
-layout key, was simulated from its extraction (capacitance only) in every testbench that holds it.
-The top level keeps its estimated wire loads between the blocks. Rows with no figure have no
-testbench yet and stand in signoff/pending, as do ilfd_track_min and ilfd_cost, which are missed
-(doc/design_notes.rst).
+made on a clean clone of commit 43a7ecb (signoff 1.6c, 8 cores), with its Status column shortened
+and a Netlist column added. signoff's own table says "on the schematic" for every analog row of a
+configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos,
+wake_seq and the kit cells around the co-simulated sequencer were simulated from their SPICE
+netlists with no layout, and ring_core, which has a layout key, was simulated from its extraction
+(capacitance only) in every testbench that holds it. The top level keeps its estimated wire loads
+between the blocks. The divide testbench runs the sequencer from its RTL (Verilator through
+ngspice's d_cosim), behind kit cells that load CLK_INT and PD as the synthesised netlist does;
+every other testbench simulates the sequencer's kit cells. ilfd_track_min, model_track_min and
+ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the figures at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Divide ratio at 0.80 GHz, typical | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Divide ratio over 32 output cycles at 0.64 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Divide ratio over 32 output cycles at 0.80 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Divide ratio over 32 output cycles at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic |
+| Divide ratio at 0.80 GHz, typical | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio over 32 output cycles at 0.64 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio over 32 output cycles at 0.80 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio over 32 output cycles at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.39581 | GHz | ss_cold | 0.35421 | 0.39581 | met | extracted ring_core, other blocks schematic |
 | Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.4129 | GHz | ss_cold | 1.4129 | 3.8801 | met | extracted ring_core, other blocks schematic |
 | Power-down release to CLK_READY | at most 1000 | 478.95 | ns | ss_cold | 229.97 | 478.95 | met | extracted ring_core, other blocks schematic |
@@ -49,23 +52,27 @@ testbench yet and stand in signoff/pending, as do ilfd_track_min and ilfd_cost, 
 | Power-down supply current of the analog blocks | at most 5 | 1.2818 | uA | ff_hot | 1.2818 | 1.2818 | met | extracted ring_core, other blocks schematic |
 | Total power at 0.96 GHz, 2 pF load | at most 6 | 4.8323 | mW | tt | 4.8323 | 4.8323 | met | extracted ring_core, other blocks schematic |
 | Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met | schematic (no ring_core in the testbench) |
-| Model output frequency against transistors, mid-range Vctrl | at most 3 |  | % |  |  |  | not measured |  |
-| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |  |
-| Sequencer bench checks made | at least 10 |  |  |  |  |  | not measured |  |
-| Unknown sequencer outputs after reset | at most 0 |  |  |  |  |  | not measured |  |
-| Cycles checked after reset | at least 20 |  |  |  |  |  | not measured |  |
-| Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |  |
-| Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |  |
-| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |  |
+| Model output frequency against transistors, mid-range Vctrl | at most 3 | 0.24686 | % | ss_hot | 0.058504 | 0.24686 | met | model against extracted ring_core, other blocks schematic |
+| Sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL around the model (Verilator) |
+| Sequencer bench checks made | at least 10 | 204 |  | tt | 204 | 204 | met | RTL around the model (Verilator) |
+| Unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
+| Cycles checked after reset | at least 20 | 52 |  | tt | 52 | 52 | met | RTL (Icarus) |
+| Sequencer setup slack, worst of slow and fast | at least 0 | 0.9883 | ns | tt | 0.9883 | 0.9883 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
+| Sequencer hold slack, worst of slow and fast | at least 0 | 0.1956 | ns | tt | 0.1956 | 0.1956 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
+| Sequencer routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | ILFD locking range about its centre, typical, extracted | at least 15 | 60.702 | % | tt | 60.702 | 60.702 | met (stretch) | extracted ring_core, other blocks schematic |
 | Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
 | Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -12.429 | % | ff_cold | -12.429 | 3.1514 | missed | extracted ring_core, other blocks schematic |
 | Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.1514 | % | ss_hot | -12.429 | 3.1514 | met | extracted ring_core, other blocks schematic |
 | Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.49053 | V | ss_cold | 0.49053 | 0.98445 | met | extracted ring_core, other blocks schematic |
 | ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 4.3878 |  | ff_cold | 3.0776 | 4.3878 | missed | extracted ring_core, other blocks schematic |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.316 | % | ff_cold | -11.316 | 0.78494 | missed | model, from block runs on extracted ring_core |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 0.78494 | % | ss_hot | -11.316 | 0.78494 | met | model, from block runs on extracted ring_core |
 
 The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`, SIGNOFF PASS),
-on its extracted netlist. DRC, LVS and the layout fault passed, and core_divide read:
+on its extracted netlist. DRC and LVS passed, both faults of the core were caught (an ILFD unit
+capacitor left open, by LVS, and the VCO phases fed to the ILFD's tails in reversed order, by
+core_divide), and core_divide read:
 
 | Corner | Vctrl for 0.64 GHz | Vctrl for 0.96 GHz | ratio_il | Status |
 |---|---|---|---|---|
@@ -75,9 +82,27 @@ on its extracted netlist. DRC, LVS and the layout fault passed, and core_divide 
 
 Supply current of each block at 0.96 GHz after CLK_READY, from power_split at tt in the same run
 (extracted ring_core, other blocks schematic): VCO 821 uA, ILFD 836 uA, first, second and third
-dividers 217, 216 and 216 uA, buffer with its 2 pF 311 uA, bias 63 uA and sequencer 2.8 uA. The
+dividers 218, 216 and 216 uA, buffer with its 2 pF 312 uA, bias 63 uA and sequencer 2.8 uA. The
 rings draw about twice what they drew in the first design, whose stage missed 0.96 GHz once drawn
 (doc/design_notes.rst).
+
+## Views
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's pins, operating
+conditions and characteristics at every corner, with its plots.
+
+| View | Made from | By | Checked by |
+|---|---|---|---|
+| Schematic of each block (SPICE) | circuit/*.sp, hand-written | | every testbench of signoff/outpace_clock.toml |
+| Layout of ring_core (GDS) | layout/ring_core.tcl | `make layout` into build/layout/ | DRC and LVS in signoff/ring_core.toml |
+| Extracted ring_core (SPICE, capacitance only) | the GDS | signoff's extraction, in its run folders | every testbench that holds ring_core |
+| Sequencer RTL | rtl/wake_seq.sv, hand-written | | logic_bench, logic_reset |
+| Sequencer gate netlist (SPICE of kit cells) | rtl/wake_seq.sv | `make build` (Yosys, scripts/synth_wake_seq.tcl) into build/wake_seq.spice | wake, power, pd_current and the other whole-macro testbenches but divide |
+| Sequencer for co-simulation (shared library) | rtl/wake_seq.sv, benches/wake_seq_cosim.sv | `make build` (Verilator through ngspice's vlnggen) into build/cosim/ | divide |
+| Routed sequencer (ODB, GDS) | rtl/wake_seq.sv, flow/ | the flow bench (stock OpenROAD flow) in its run folder | flow |
+| Real-number model | model/outpace_clock.sv with rtl/wake_seq.sv | `make model` (Verilator) into build/model/ | model (against the transistors at every corner), tests/model.test |
+| Model parameters | block simulations at each corner | the model bench, as model.params in its run folder | model |
+| Datasheet plots (PNG) | tune at every corner, the model bench at tt, the GDS | `make datasheet` (scripts/datasheet.tcl, gnuplot) into doc/ | |
 
 ## Use
 
@@ -98,13 +123,30 @@ test`. It needs ngspice with d_cosim, Yosys, Magic, netgen, Icarus Verilog, Veri
 with its flow scripts under `$FLOW_HOME`, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`
 on the machine, and stops when one is missing.
 
-The clean-clone `.ci/run` of 6317a15 took 99.6 minutes on 8 cores, 69.6 over the 30 minute aim
-and inside CI's two-hour limit. The macro's testbenches took 94.6 of them, its two circuit faults
-2.8 and the whole of signoff/ring_core.toml about 2.3. Of the 722 core-minutes of testbench
-simulation, the 45 divide runs (5 corners and 2 x 20 mismatch samples) took 541, at 12.0 minutes
-each on average and 13.8 at most with eight runs at once, so divide is the costliest testbench.
-The 5 wake runs took 112 (24.9 at most), power_split 33, tune 11, ilfd_track 8.7, power 8.4,
-ilfd_lock 4.9, bias_start 1.9 and pd_current 0.2. Run times come from the run folders' file times.
+The clean-clone `.ci/run` of 43a7ecb took 35.5 minutes on 8 cores, 5.5 over the 30 minute aim:
+1.5 for the builds and the tcltest cases, 25.5 for the macro's testbenches, 7.5 for its four
+faults and 2.3 for signoff/ring_core.toml with its two faults. The macro's testbenches took 193
+core-minutes, from the run folders' file times:
+
+| Testbench | Runs | Core-minutes | Longest run (minutes) |
+|---|---|---|---|
+| divide | 45 | 108.6 | 2.8 |
+| wake | 5 | 42.7 | 9.9 |
+| power_split | 5 | 13.7 | 3.3 |
+| model | 5 | 11.7 | 2.7 |
+| tune | 5 | 5.5 | 1.3 |
+| ilfd_track | 5 | 4.1 | 0.9 |
+| power | 1 | 2.8 | 2.8 |
+| ilfd_lock | 1 | 1.7 | 1.7 |
+| flow | 1 | 1.2 | 1.2 |
+| bias_start | 5 | 0.8 | 0.2 |
+| logic_bench, pd_current, logic_reset | 1 each | 0.3 | 0.2 |
+
+The clean-clone run of 6317a15 had taken 99.6 minutes with 722 core-minutes, 541 of them in divide
+at 12.0 minutes a run. Co-simulating the sequencer took one divide run at ss_cold from 4.5 to 2.7
+minutes, one after the other on this machine, with the same Vctrl, f_VCO and ratio figures; the
+rest of the difference comes from the machine and its load, since CI's wall time varies about
+threefold from machine to machine.
 
 ## Sign-off
 
@@ -115,8 +157,8 @@ prints that list. CI runs two configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/outpace_clock.toml | models | The whole macro at five corners and in 2 x 20 mismatch samples, with the locked limits of signoff/outpace_clock.limits.toml, the project's own rows (wake_lock_096, ilfd_track_min, ilfd_track_max, ilfd_swing, ilfd_cost) and the two circuit faults |
-| signoff/ring_core.toml | analog | The drawn core alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction, the row core_divide at tt, ss_cold and ff_hot, and the layout fault |
+| signoff/outpace_clock.toml | models | The whole macro at five corners and in 2 x 20 mismatch samples, the real-number model against it at every corner, and the sequencer's bench, reset test and flow, with the locked limits of signoff/outpace_clock.limits.toml, the project's own rows (wake_lock_096, ilfd_track_min, ilfd_track_max, ilfd_swing, ilfd_cost, model_track_min, model_track_max) and four faults: the ILFD load left at a quarter (aimed at ilfd_track_max, and again at model_track_max through the model's parameters), the buffer's output PMOS at minimum length (pd_current) and READY set on a rising edge (logic_bench) |
+| signoff/ring_core.toml | analog | The drawn core alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction, the row core_divide at tt, ss_cold and ff_hot, and two faults in both views of the core: an ILFD unit capacitor left open (LVS) and the injection phases reversed (core_divide) |
 
 ring_core is the only listed cell of signoff/ring_core.toml, so its testbench (benches/core.sp)
 includes circuit/bias.sp and circuit/cml_div2.sp itself, as the core's real neighbours.
@@ -132,7 +174,7 @@ stage k facing stage k, each ring inside its own guard ring, with the ILFD's bia
 input dummies below. Each stage is one row of devices, its wide devices drawn as nf=1 pieces in
 parallel, and its two nodes run on metal3 straight into the array. The core measures
 160.76 x 138.45 um (22,296 um2 as signoff reports it), is DRC clean in both decks and matches LVS
-(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 6317a15, SIGNOFF PASS).
+(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 43a7ecb, SIGNOFF PASS).
 
 In the extraction of the same drawing (a `signoff run signoff/ring_core.toml` on this machine)
 each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
