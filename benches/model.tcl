@@ -254,15 +254,12 @@ set i_pd [lindex $pd_row 0]
 lassign $run_row t_start i_run_mid f_int_mhz
 
 # Running current at each grid point: the CML stages draw their tails whatever the clock, so only
-# the ring core's current and the output load's C V f move with Vctrl.
+# the ring core's current and the output load's C V f move with Vctrl. At a dead point the ring
+# core still draws its measured current and the load draws nothing.
 set c_load_pf 2
 set grid_run {}
 foreach v $grid_v f $grid_f i $grid_i {
-    if {$f > 0} {
-        set run [expr {$i_run_mid + ($i - $i_core_mid) + $c_load_pf * 1e-12 * $vdd * ($f - $f_mid) / 16 * 1e3}]
-    } else {
-        set run 0
-    }
+    set run [expr {$i_run_mid + ($i - $i_core_mid) + $c_load_pf * 1e-12 * $vdd * ($f - $f_mid) / 16 * 1e3}]
     lappend grid_run [fmt $run]
 }
 
