@@ -16,15 +16,7 @@ proc fail {message} {
     exit 1
 }
 
-proc tail_of {path} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    return [join [lrange $lines end-20 end] \n]
-}
+source [file join $root scripts files.tcl]
 
 # Built afresh at every run, so that the sequencer in this tree is the one simulated
 file delete -force $build
@@ -34,13 +26,11 @@ if {[catch {exec [info nameofexecutable] [file join $root scripts build_model.tc
 }
 
 if {[catch {exec $binary +params=$params >$log 2>@1} message]} {
-    puts stderr [tail_of $log]
+    puts stderr [tail_text $log 20]
     fail "the testbench did not run to its end ($message)"
 }
 
-set channel [open $log r]
-set text [read $channel]
-close $channel
+set text [read_text $log]
 foreach line [split $text \n] {
     if {[string match "FAIL *" $line]} {
         puts stderr $line
@@ -48,7 +38,7 @@ foreach line [split $text \n] {
 }
 foreach name {failures checks} {
     if {![regexp -line "^$name = (\\d+)\$" $text -> value]} {
-        puts stderr [tail_of $log]
+        puts stderr [tail_text $log 20]
         fail "the testbench printed no $name"
     }
     puts "$name = $value"

@@ -1,5 +1,6 @@
-* one map point: PD released at 2 ns, five periods timed from map_from until map_to, at step map_step
-* The point is live when stage 0 swings 0.3 V or more and still crosses in the last 3 ns.
+* one map point: PD released at 2 ns, five periods timed from map_from until map_to, at step map_step,
+* of the differential pair named by vco_p and vco_n
+* The point is live when vco_p swings 0.3 V or more and the pair still crosses in the last 3 ns.
 let map_late_from = map_to - 3n
 tran $map_step $&map_to
 let map_vd = v($vco_p) - v($vco_n)
@@ -12,5 +13,10 @@ meas tran map_lo min v($vco_p) from=$&map_from to=$&map_to
 let point_f = 0
 if (map_per > 0) & (map_late > 0) & (map_hi - map_lo >= 0.3)
   let point_f = 5/map_per
+end
+* A bench that names a supply source in map_supply also gets its average current over the window.
+if $?map_supply
+  meas tran map_avg avg i($map_supply) from=$&map_from to=$&map_to
+  let point_i = map_avg
 end
 destroy all

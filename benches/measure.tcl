@@ -8,15 +8,7 @@ namespace eval measure {
 
 # Reading
 
-proc measure::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. scripts files.tcl]
 
 # Columns of a wrdata table, as lists, for the names asked for. We check the field count of the
 # whole body at once and let the sum over each column reject anything that is not a number,

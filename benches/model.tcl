@@ -27,20 +27,10 @@ if {![file executable $model_run]} {
     fail "$model_run is not built (make model)"
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root scripts files.tcl]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ngspice on one deck of benches/, with the corner's header and cells
+# ngspice on one deck of benches/, with the corner's header and cells. Each deck may take a point
+# of the Vctrl map (benches/map_point.inc), so that file is copied beside it.
 proc spice {name includes {circuits {}}} {
     global dir root
     set lines [list "* $name at $::env(SIGNOFF_CORNER), run by benches/model.tcl" \
@@ -51,6 +41,7 @@ proc spice {name includes {circuits {}}} {
     set body [split [read_text [file join $root benches $name.sp]] \n]
     set deck [join [concat $lines [lrange $body 1 end]] \n]
     write_text [file join $dir $name.sp] $deck
+    write_text [file join $dir map_point.inc] [read_text [file join $root benches map_point.inc]]
     dict for {file text} $includes {
         write_text [file join $dir $file] $text
     }

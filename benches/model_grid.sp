@@ -28,66 +28,51 @@ CW4 q1n 0 8f
 let n = length(grid_v)
 let k = 0
 let dead = 0
-let per = 0
-let late = 0
-let hi = 0
-let lo = 0
-let icore = 0
+let point_v = 0
+let point_f = 0
+let point_i = 0
+let map_from = 15n
+let map_to = 30n
+set map_step = 50p
 
-* VCO over the grid, up to the first dead point above a live one
-* A point is live when stage 0 swings 0.3 V or more and still crosses in the last 3 ns.
+* VCO over the grid, up to the first dead point above a live one, each point timed and judged live
+* by the Vctrl map's own rule (map_point.inc), with the ring core's current over the same window
+set vco_p = xcore.p0
+set vco_n = xcore.n0
+set map_supply = vcore
 while (k < n) & (dead = 0)
   let point_v = grid_v[k]
   alterparam vcv = $&point_v
   alterparam vci = $&point_v
   reset
-  tran 50p 30n
-  let vd = v(xcore.p0) - v(xcore.n0)
-  let per = 0
-  let late = 0
-  meas tran per trig vd val=0 rise=1 td=15n targ vd val=0 rise=6 td=15n
-  meas tran late when vd=0 cross=1 td=27n
-  meas tran hi max v(xcore.p0) from=15n to=30n
-  meas tran lo min v(xcore.p0) from=15n to=30n
-  meas tran icore avg i(Vcore) from=15n to=30n
-  let f = 0
-  if (per > 0) & (late > 0) & (hi - lo >= 0.3)
-    let f = 5/per
-  end
-  let i_ma = icore*1e3
-  echo "vco_point $&point_v $&f $&i_ma"
-  if f = 0
+  .include map_point.inc
+  let i_ma = point_i*1e3
+  echo "vco_point $&point_v $&point_f $&i_ma"
+  if point_f = 0
     let dead = 1
   end
-  destroy all
   let k = k + 1
 end
 
-* free-running ILFD at every point where the VCO was live
+* free-running ILFD at every point where the VCO was live, by the same rule on its output pair,
+* timed from 30 ns
 let last = k - 1
 if dead = 1
   let last = k - 2
 end
+set vco_p = il_p
+set vco_n = il_n
+unset map_supply
+let map_from = 30n
+let map_to = 60n
 let k = 0
 while k <= last
   let point_v = grid_v[k]
   alterparam vcv = $&vddv
   alterparam vci = $&point_v
   reset
-  tran 50p 60n
-  let id = v(il_p) - v(il_n)
-  let per = 0
-  let late = 0
-  meas tran per trig id val=0 rise=1 td=30n targ id val=0 rise=4 td=30n
-  meas tran late when id=0 cross=1 td=54n
-  meas tran hi max v(il_p) from=30n to=60n
-  meas tran lo min v(il_p) from=30n to=60n
-  let f = 0
-  if (per > 0) & (late > 0) & (hi - lo >= 0.3)
-    let f = 3/per
-  end
-  echo "free_point $&point_v $&f"
-  destroy all
+  .include map_point.inc
+  echo "free_point $&point_v $&point_f"
   let k = k + 1
 end
 echo "grid_done"

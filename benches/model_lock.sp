@@ -31,19 +31,17 @@ let per_il = 0
 let f_test = 0
 let locked = 0
 
-* free-running ILFD at the centre
+* free-running ILFD at the centre, timed and judged live as model_grid's points are
+let point_f = 0
+let map_from = 30n
+let map_to = 60n
+set map_step = 50p
+set vco_p = il_p
+set vco_n = il_n
 alterparam vcv = $&vddv
 reset
-tran 50p 60n
-let id = v(il_p) - v(il_n)
-let per_il = 0
-meas tran per_il trig id val=0 rise=1 td=30n targ id val=0 rise=4 td=30n
-let f_free = 0
-if per_il > 0
-  let f_free = 3/per_il
-end
-echo "free_centre $&f_free"
-destroy all
+.include map_point.inc
+echo "free_centre $&point_f"
 
 * lower and upper ends of the search, then bisection from the centre towards each end
 let side = 0

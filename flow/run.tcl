@@ -12,22 +12,14 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root scripts files.tcl]
 
 # Runs a command with its output in a log, and stops on a non-zero exit
 proc run_logged {log args} {
     try {
         exec {*}$args >& $log
     } trap CHILDSTATUS {- options} {
-        puts stderr [join [lrange [split [read_text $log] \n] end-30 end] \n]
+        puts stderr [tail_text $log 30]
         fail "[lindex $args 0] exited with [lindex [dict get $options -errorcode] 2], see $log"
     } trap CHILDKILLED {} {
         fail "[lindex $args 0] was killed, see $log"
@@ -135,9 +127,7 @@ foreach corner $corners {
         "report_worst_slack -min -digits 4" \
         "report_checks -path_delay min_max -format full_clock_expanded -digits 3"
     set report [file join $run timing_$corner.tcl]
-    set channel [open $report w]
-    puts $channel [join $lines \n]
-    close $channel
+    write_text $report "[join $lines \n]\n"
 
     set log [file join $run timing_$corner.log]
     run_logged $log openroad -no_init -no_splash -exit $report

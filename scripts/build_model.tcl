@@ -13,6 +13,7 @@ if {$argc == 2} {
     set top_source [file join $root model model_run.sv]
 }
 set top [file rootname [file tail $top_source]]
+source [file join $root scripts files.tcl]
 set verilator [expr {[info exists ::env(VERILATOR)] ? $::env(VERILATOR) : "verilator"}]
 
 set sources [list [file join $root rtl wake_seq.sv] [file join $root model outpace_clock.sv] $top_source]
@@ -38,12 +39,7 @@ file mkdir $outdir
 set log [file join $outdir $top.build.log]
 set start [clock milliseconds]
 if {[catch {exec {*}$command >$log 2>@1} message]} {
-    if {[file exists $log]} {
-        set channel [open $log r]
-        set lines [split [string trimright [read $channel]] \n]
-        close $channel
-        puts stderr [join [lrange $lines end-30 end] \n]
-    }
+    puts stderr [tail_text $log 30]
     puts stderr "build_model: Verilator failed to build $top ($message)"
     exit 1
 }

@@ -64,20 +64,14 @@ file mkdir $output
 
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-proc read_text {path what} {
+source [file join $root scripts files.tcl]
+
+# The text of a file that a run must have left, or a failure naming what is missing
+proc run_text {path what} {
     if {![file isfile $path]} {
         fail "no $what: $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    return [read_text $path]
 }
 
 # One "name = value" line that ngspice printed, exactly once (or repeated with the same value)
@@ -95,7 +89,7 @@ proc scalar {text name path} {
 
 # Netlists of a run, from the cell headers that signoff writes into its cells.spice
 proc netlists {path} {
-    set text [read_text $path "cell netlist"]
+    set text [run_text $path "cell netlist"]
     set extracted {}
     set schematic {}
     foreach {line cell tool} [regexp -all -line -inline {^\* ([A-Za-z_]\w*)(?:, extracted by (\w+))?\s*$} $text] {
@@ -199,7 +193,7 @@ if {$run_model} {
 # A corner's map from the tune bench's log: the grid, its dead edge and the points plotted
 proc tune_corner {path corner} {
     global number
-    set text [read_text $path "tune log"]
+    set text [run_text $path "tune log"]
 
     if {![regexp -line "^Circuit: \\* run at (\\w+), ($number) v, ($number) c" $text -> process vdd temp]} {
         fail "$path: no title line 'run at <process>, <vdd> v, <temp> c'"
@@ -327,7 +321,7 @@ write_text [file join $output window.dat] "[join $lines \n]\n"
 # Wake-up
 
 set data_path [file join $model_dir model_macro.data]
-set text [read_text $data_path "wake-up table of the model bench"]
+set text [run_text $data_path "wake-up table of the model bench"]
 set lines [lmap line [split $text \n] {
     if {[string trim $line] eq ""} continue
     set line
@@ -370,7 +364,7 @@ if {[llength $rows] < 100} {
     fail "$data_path: only [llength $rows] samples"
 }
 
-set macro [read_text [file join $model_dir macro.inc] "model bench settings"]
+set macro [run_text [file join $model_dir macro.inc] "model bench settings"]
 set vdd [scalar [regsub -all -line {^let } $macro ""] vddv [file join $model_dir macro.inc]]
 set vctrl [scalar [regsub -all -line {^let } $macro ""] vc_mid [file join $model_dir macro.inc]]
 if {abs([lindex $rows 0 1] - $vdd) > 0.05*$vdd} {
