@@ -27,6 +27,7 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xcore.p0
 set vco_n = xcore.n0
+set map_goals = ( 0 2 )
 .include vctrl_map.inc
 
 if (map_vt[0] = 0) | (map_vt[2] = 0)

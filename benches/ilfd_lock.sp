@@ -34,6 +34,7 @@ alterparam hold = 0
 set vco_p = xcore.p0
 set vco_n = xcore.n0
 set map_sources = ( rctl rcti )
+set map_goals = ( 1 )
 .include vctrl_map.inc
 if map_vt[1] = 0
   echo "ilfd_lock: no live map point brackets 0.80 GHz, so nothing is measured"

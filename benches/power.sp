@@ -22,6 +22,7 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xdut.xcore.p0
 set vco_n = xdut.xcore.n0
+set map_goals = ( 2 )
 .include vctrl_map.inc
 
 if map_vt[2] = 0
@@ -35,6 +36,15 @@ alterparam vc2 = $&vctrl_096
 alterparam vc3 = $&vctrl_096
 reset
 tran 50p 1.2u
+
+* the sequencer's own current over eight CLK_OUT periods, since power_split does not simulate its gates
+let half = vddv/2
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_first when v(clk_out)=$&half rise=1 td=$&t_ready
+meas tran t_last when v(clk_out)=$&half rise=9 td=$&t_ready
+meas tran a_seq avg i(VDDD) from=$&t_first to=$&t_last
+let i_seq_ua = -a_seq*1e6
+print i_seq_ua
 
 let idd = -i(VDDA) - i(VDDD)
 let clk_out = v(clk_out)

@@ -1,4 +1,4 @@
-* power_split: supply current of each block at 0.96 GHz after CLK_READY, blocks wired as the top level
+* power_split: supply current of each block at 0.96 GHz after CLK_READY, blocks wired as the top level, the sequencer co-simulated from its RTL
 .param vc1=0.5 vc2=0.5 vc3=0.5 ts2=10u ts3=10u
 
 VDDA vdda 0 {vdd}
@@ -25,7 +25,10 @@ XDIV1 s_div1 0 pd il_p il_n q1p q1n nb_cml vcm_ck cml_div2
 XDIV2 s_div2 0 pd q1p q1n q2p q2n nb_cml vcm_ck cml_div2
 XDIV3 s_div3 0 pd q2p q2n q3p q3n nb_cml vcm_ck cml_div2
 XBUF s_buf 0 pd q3p q3n nb_buf ready vcm_ck clk_int clk_out cml2cmos
-XSEQ clk_int pd ready s_seq 0 wake_seq
+* The sequencer's own gates are not simulated here, so Vseq carries only the kit cells at its pins.
+* Its whole current is in the power bench's total, which keeps the kit cells.
+.include wake_seq_rtl.inc
+XSEQ clk_int pd ready s_seq 0 wake_seq_rtl
 
 * the top level's wiring estimates
 CW1 il_p 0 8f
@@ -47,6 +50,10 @@ CW15 vcm_ck 0 20f
 .save v(vdda) v(xcore.p0) v(xcore.n0) v(clk_out) v(ready) i(Vbias) i(Vvco) i(Vilfd) i(Vdiv1) i(Vdiv2) i(Vdiv3) i(Vbuf) i(Vseq)
 
 .control
+* ngspice drops trtol to 1 when a circuit holds XSPICE devices. We keep the default of 7, so that
+* the analog blocks step as they did with the sequencer's kit cells.
+set xtrtol = 7
+
 tran 1p 2p
 let vdd_now = v(vdda)[0]
 setplot const
@@ -54,6 +61,7 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xcore.p0
 set vco_n = xcore.n0
+set map_goals = ( 2 )
 .include vctrl_map.inc
 
 if map_vt[2] = 0

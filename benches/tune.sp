@@ -29,6 +29,7 @@ set vco_n = xcore.n0
 * f_low and f_high come from the grid itself, so its points drive Vctrl through 10 kOhm and are timed
 * after it has settled.
 set map_settled
+set map_goals = ( 1 )
 .include vctrl_map.inc
 
 * highest live frequency, and the dead edge found by bisection

@@ -5,7 +5,9 @@
 * correcting run measured at the interpolated Vctrl (the goal itself where that run found the ring dead,
 * as the interpolation gives it there). A bench whose main run steps at other than 50 ps sets that step
 * in the variable tran_step, and the correcting runs use it too, so that they read f_VCO as that run will.
-* A bench whose Vctrl series resistors are not the one Rctl names them in the list map_sources.
+* A bench whose Vctrl series resistors are not the one Rctl names them in the list map_sources, and a
+* bench that needs only some of the three targets lists their indices in map_goals, for example
+* ( 0 2 ).
 
 setplot const
 let map_n = floor((vddv - 0.4)/0.1 + 1.5)
@@ -23,15 +25,25 @@ set map_step = 50p
 
 * Releasing PD moves the ring loads' gate charge onto the Vctrl pin. Through the bench's 10 kOhm and
 * 2 pF this lifts Vctrl by up to 0.17 V (core bench, tt, 0.5 V, extracted core), which takes about
-* 100 ns to settle. The grid reads the static curve f_VCO(Vctrl), so each grid point holds Vctrl
-* through 10 Ohm, set on the series resistors after each reset, and is timed from 15 ns. Every run
-* after the grid, the correcting runs included, drives Vctrl through the bench's own resistance.
-* tune, which judges the grid's own figures, sets map_settled: its grid keeps the bench's resistance
-* and is timed from 85 ns.
+* 100 ns to settle. The map reads the static curve f_VCO(Vctrl), so each of its runs holds Vctrl
+* through 10 Ohm, set on the series resistors after each reset (map_held.inc). The grid is timed from
+* 15 ns. tune, which judges the grid's own figures, sets map_settled: its runs keep the bench's
+* resistance, and its grid is timed from 85 ns and runs on to the dead edge.
 if $?map_sources
   set map_hold = ( $map_sources )
 else
   set map_hold = ( rctl )
+end
+if $?map_goals
+  set map_correct = ( $map_goals )
+else
+  set map_correct = ( 0 1 2 )
+end
+let map_floor = map_goal[2]
+foreach map_j $map_correct
+  if map_goal[$map_j] < map_floor
+    let map_floor = map_goal[$map_j]
+  end
 end
 let map_from = 15n
 let map_to = 30n
@@ -41,8 +53,9 @@ if $?map_settled
 end
 
 * grid over the window
-* The grid stops at the first dead point above a live one and leaves map_f at 0 above it. In tune's
-* full map the ring stayed dead above that point at every corner (signoff sim tune, schematic).
+* The grid stops at the first dead point above a live one, or at the first live point below every
+* target, and leaves map_f at 0 above it. f_VCO falls as Vctrl rises, and in tune's full map the ring
+* stayed dead above the first dead point at every corner (signoff sim tune, schematic).
 * The grid keeps 50 ps, because at 60 and 70 ps the ring's period locks to a whole number of steps
 * above about 2 GHz (tune at ff_cold read 2.78 GHz at 0.2 V with 60 ps, against 2.62 GHz with 50 ps).
 let map_live = 0
@@ -52,19 +65,13 @@ while k < map_n
   let point_v = 0.2 + k*(vddv - 0.4)/(map_n - 1)
   let map_v[k] = point_v
   if map_edge = 0
-    alterparam vc1 = $&point_v
-    alterparam vc2 = $&point_v
-    alterparam vc3 = $&point_v
-    reset
-    if $?map_settled = 0
-      foreach map_r $map_hold
-        alter $map_r = 10
-      end
-    end
-    .include map_point.inc
+    .include map_held.inc
     let map_f[k] = point_f
     if point_f > 0
       let map_live = 1
+      if (point_f < map_floor) & ($?map_settled = 0)
+        let map_edge = 1
+      end
     else
       let map_edge = map_live
     end
@@ -74,7 +81,7 @@ end
 
 * refine at the dead edge
 * Near the dead edge f_VCO falls steeply, so the last live grid point can lie above the lowest goal
-* while the ring still reaches that goal before it stops (wake at ss, 1.98 V, -40 C read 0.66 GHz at
+* asked for while the ring still reaches that goal before it stops (wake at ss, 1.98 V, -40 C read 0.66 GHz at
 * 0.7 V and a dead ring at 0.8 V). Up to three points, held and timed as the grid's are, then bisect
 * between the last live and the first dead grid point for a live point at or below that goal. The
 * interpolation takes its pairs from the grid with these points inserted after its last live one;
@@ -96,24 +103,15 @@ if map_last >= 0
   let map_lv = map_v[map_last]
   let map_lf = map_f[map_last]
 end
-if (map_last >= 0) & (map_last < map_n - 1) & (map_lf > map_goal[0])
+if (map_last >= 0) & (map_last < map_n - 1) & (map_lf > map_floor)
   let k = map_last + 1
   let v_dead = map_v[k]
   let step = 0
   while (step < 3) & (map_ef = 0)
     let point_v = (map_lv + v_dead)/2
-    alterparam vc1 = $&point_v
-    alterparam vc2 = $&point_v
-    alterparam vc3 = $&point_v
-    reset
-    if $?map_settled = 0
-      foreach map_r $map_hold
-        alter $map_r = 10
-      end
-    end
-    .include map_point.inc
+    .include map_held.inc
     if point_f > 0
-      if point_f <= map_goal[0]
+      if point_f <= map_floor
         let map_ev = point_v
         let map_ef = point_f
       else
@@ -154,18 +152,22 @@ if map_last >= 0
   end
 end
 
-* interpolate between live neighbours, then correct once from a longer run at the estimate
-* The correcting runs drive Vctrl through the bench's own resistance, as the runs after them do, and
-* wait 150 ns for it to settle from the release of PD: the lift decays with about 24 ns, and at
-* 100 ns its last 3 mV still put f_VCO 1% under its settled value (divide at tt read 0.972 GHz
-* where the map aimed at 0.96).
-let map_from = 150n
-let map_to = 165n
+* interpolate between live neighbours, then correct once from a run at the estimate
+* The correcting runs are timed from 40 ns. Over 15 to 30 ns f_VCO still reads up to 0.4% above the
+* main runs' value as the ring settles from its release, and from 40 ns it reads within 0.12% of it
+* at every corner (divide, extracted core). tune's correcting runs drive Vctrl through the bench's
+* resistance and wait 150 ns for the lift to decay.
+let map_from = 40n
+let map_to = 55n
+if $?map_settled
+  let map_from = 150n
+  let map_to = 165n
+end
 if $?tran_step
   set map_step = $tran_step
 end
-let j = 0
-while j < 3
+foreach map_j $map_correct
+  let j = $map_j
   let goal = map_goal[j]
   let i = 0
   while i < map_pn - 1
@@ -175,11 +177,7 @@ while j < 3
     if (f_a > 0) & (f_b > 0) & ((f_a - goal)*(f_b - goal) <= 0) & (map_vt[j] = 0)
       let slope = (f_b - f_a)/(map_pv[next] - map_pv[i])
       let point_v = map_pv[i] + (goal - f_a)/slope
-      alterparam vc1 = $&point_v
-      alterparam vc2 = $&point_v
-      alterparam vc3 = $&point_v
-      reset
-      .include map_point.inc
+      .include map_held.inc
       let map_ft[j] = goal
       if point_f > 0
         let map_ft[j] = point_f
@@ -189,5 +187,4 @@ while j < 3
     end
     let i = i + 1
   end
-  let j = j + 1
 end

@@ -1,27 +1,39 @@
-* wake: PD release to CLK_READY, and CLK_OUT duty, over four releases and one cut count
+* wake: PD release to CLK_READY, and CLK_OUT duty, over four releases and one cut count, PD timed from CLK_READY and CLK_OUT by a co-simulated stimulus
 .include ../circuit/outpace_clock.sp
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=4.025u ts3=10u
+.param vc1=0.5 vc2=0.5 vc3=0.5
 
-* PD schedule: settled release, a 40 ns PD, a release cut 150 ns in, a 40 ns PD, then 0.96 GHz
-.param t1=5n t2=1.295u t3=2.585u t4=2.775u t5=4.175u
-
+* PD schedule
+* benches/wake_stim.sv releases PD at 5 ns, holds each release until CLK_READY and ten CLK_OUT
+* rises, and enters PD for 40 ns (a short power-down), again for 40 ns with a release cut 150 ns
+* in, and for 150 ns while Vctrl steps from the 0.64 GHz value (vc1) to the 0.96 GHz one (vc2).
+* Its bridges read CLK_READY and CLK_OUT without load and drive only the bench's own sources: PD
+* through 200 Ohm with 0.5 ns edges, and Vctrl's step, 1 ns long. The sequencer stays in kit cells.
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Bctl vsrc 0 v={vc1} + ({vc2} - {vc1})*v(fast)
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
-Vpd pdsrc 0 pwl(0 {vdd} {t1} {vdd} {t1+0.5n} 0
-+ {t2-40n} 0 {t2-39.5n} {vdd} {t2} {vdd} {t2+0.5n} 0
-+ {t3-40n} 0 {t3-39.5n} {vdd} {t3} {vdd} {t3+0.5n} 0
-+ {t3+150n} 0 {t3+150.5n} {vdd} {t4} {vdd} {t4+0.5n} 0
-+ {t5-150n} 0 {t5-149.5n} {vdd} {t5} {vdd} {t5+0.5n} 0)
 Rpd pdsrc pd 200
 XDUT vdda vddd 0 vctrl pd clk_out ready outpace_clock
 Cload clk_out 0 2p
 
-.save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready) v(pd)
+Astim_in [ready clk_out] [ready_bit clk_bit] stim_in
+Astim [ready_bit clk_bit] [run_bit fast_bit done_bit] stim
+Astim_pd [run_bit] [pdsrc] stim_pd
+Astim_out [fast_bit done_bit] [fast done] stim_out
+.model stim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model stim d_cosim(simulation="$ROOT/build/cosim/wake_stim/wake_stim.so" delay=1p)
+* run is PD inverted, because the operating point is taken with every bridge output low
+.model stim_pd dac_bridge(out_low={vdd} out_high=0 t_rise=0.5n t_fall=0.5n)
+.model stim_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+
+.save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready) v(pd) v(done)
 
 .control
+* ngspice drops trtol to 1 when a circuit holds XSPICE devices. We keep the default of 7, so that
+* the analog blocks step as they did with a source for PD.
+set xtrtol = 7
+
 tran 1p 2p
 let vdd_now = v(vdda)[0]
 setplot const
@@ -29,6 +41,11 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xdut.xcore.p0
 set vco_n = xdut.xcore.n0
+* The main run and the map's correcting runs step at 60 ps. Against 50 ps every t_ready_ns moved by
+* under 0.1 ns and every duty by under 0.02% at ss_cold, and the run took 10% less time (signoff sim
+* wake --corner ss_cold, both side by side).
+set tran_step = 60p
+set map_goals = ( 0 2 )
 .include vctrl_map.inc
 
 if (map_vt[0] = 0) | (map_vt[2] = 0)
@@ -42,7 +59,10 @@ alterparam vc1 = $&vctrl_064
 alterparam vc2 = $&vctrl_096
 alterparam vc3 = $&vctrl_096
 reset
-tran 50p 5.75u
+
+* The stimulus ends the run. 7 us holds every release with CLK_READY at the 1000 ns limit.
+stop when v(done) > 0.5
+tran $tran_step 7u
 
 let vco = v(xdut.xcore.p0) - v(xdut.xcore.n0)
 let pd = v(pd)
@@ -51,11 +71,21 @@ let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.data pd ready clk_out vco
+
+* each release marked 1 ns before its PD fall
+let half = vddv/2
 echo "vdd = $&vddv" > wake.marks
-echo "t_settled = 5e-9" >> wake.marks
-echo "t_short = 1.295e-6" >> wake.marks
-echo "t_cut = 2.585e-6" >> wake.marks
-echo "t_after_cut = 2.775e-6" >> wake.marks
-echo "t_fast = 4.175e-6" >> wake.marks
+let k = 1
+foreach release settled short cut after_cut fast
+  let t_pd = 0
+  meas tran t_pd when v(pd)=$&half fall=$&k
+  if t_pd > 0
+    let mark = t_pd - 1n
+    echo "t_$release = $&mark" >> wake.marks
+  else
+    echo "wake: PD does not fall for the $release release"
+  end
+  let k = k + 1
+end
 .endc
 .end

@@ -629,8 +629,8 @@ vlnggen hid a failed Verilator build
 ------------------------------------
 
 ngspice's vlnggen script ends with quit and exits 0 even when Verilator fails, so make saw a
-broken RTL file as built. The Makefile rule now removes build/cosim first and fails unless the
-shared library exists afterwards.
+broken RTL file as built. The Makefile rule now empties the library's folder under build/cosim
+first and fails unless the shared library exists afterwards.
 
 logic_bench missed a READY cleared only by a clock edge
 -------------------------------------------------------
@@ -646,3 +646,43 @@ Stock flow stopped without /usr/bin/time
 
 The stock OpenROAD flow runs every step through ``env time -f``, and stops at its first step where
 Debian's time package is missing, as on a new machine. ``.ci/run`` now installs it.
+
+The Vctrl map's correcting runs read f_VCO low
+----------------------------------------------
+
+Each correcting run drove Vctrl through the bench's 10 kOhm and timed f_VCO from 150 to 165 ns
+after the release. The rings were still settling then, and the runs read 0.1 to 0.3% below what
+the main run later measured at the same Vctrl, so divide's f_VCO landed up to 0.27% above its
+target (clean-clone CI run of 43a7ecb). A scratch testbench timed the same points both ways at all
+five corners. Held through 10 Ohm and timed from 40 to 55 ns, a point reads within 0.12% of the
+main run, and from 15 ns still up to 0.4% high. The correcting runs now hold Vctrl as the grid
+does and are timed from 40 ns, which also makes them a third as long. divide's f_VCO then came
+within 0.13% of every target at all five corners (``signoff sim signoff/outpace_clock.toml divide
+--samples 0``). tune keeps its settled runs, since it judges the curve through the bench's own
+resistance.
+
+bypass moved f_VCO by a percent
+-------------------------------
+
+``.option bypass=1`` took divide at ss_cold from 81 to 71 s and wake from 158 to 141 s, but
+divide's f_VCO came out 1.0 to 1.3% above its targets and wake's CLK_READY came 5 to 9 ns earlier
+(``signoff sim`` at ss_cold, both versions side by side). The figures left their tolerance, so
+bypass is not used. A 70 ps step in divide saved 8% and put f_VCO at 0.80 GHz 0.4% low at
+ff_cold, so divide keeps 60 ps.
+
+Two d_cosim instances crashed ngspice
+-------------------------------------
+
+divide's first self-timed version had its Vctrl stimulus in a d_cosim library of its own, beside
+the sequencer's. ngspice printed "Duplicate value 1 in cm_irreversible()" and stopped with a
+segmentation fault at the first time step. It did the same with two copies of one library and
+with both libraries linked -Bsymbolic. The sequencer and the stimulus now share one library
+(benches/divide_cosim.sv), and wake, whose sequencer stays in kit cells, has the only d_cosim
+instance of its circuit.
+
+Verilator refused a delay passed as an argument
+-----------------------------------------------
+
+The stimuli wait a number of nanoseconds passed to a task. Verilator stopped the build with its
+ZERODLY warning, since it cannot show that such a delay is never zero. None is, so the stimulus
+libraries are built with ``--no-sched-zero-delay``.

@@ -259,16 +259,34 @@ measured the blocks one by one.
      - CI ran at 84 to 92 of its 120 minutes before the model bench, its faults and the logic rows
        were added, and the sequencer's kit cells cost about half of every whole-macro transient.
      - serious
-     - divide, which takes 45 of the runs, simulates rtl/wake_seq.sv through ngspice's d_cosim with
-       Verilator. Benches that judge the sequencer, the total power or the power-down current keep
-       the kit cells. One divide run at ss_cold took 2.7 minutes against 4.5 with the kit cells, with
-       the same Vctrl, f_VCO and ratio figures.
-     - the README's CI minutes
+     - divide and power_split simulate rtl/wake_seq.sv through ngspice's d_cosim with Verilator.
+       Benches that judge the sequencer, the total power or the power-down current (wake, power,
+       pd_current, the logic rows) keep the kit cells. wake and divide are timed from CLK_READY
+       and CLK_OUT by co-simulated stimuli, so each run ends once its windows are measured. The
+       Vctrl map's correcting runs are a third as long and run only for the targets a bench uses,
+       and wake steps at 60 ps.
+     - the README's side-by-side timing and CI minutes
+   * - R36
+     - vctrl_map.inc wrote the held grid point twice, for the grid and for the edge bisection.
+     - minor
+     - Once, in map_held.inc, which the correcting runs now use as well.
+     - every testbench that includes the map
+   * - R39
+     - Half the CI work lay in divide, wake and power_split, and a timing of divide alone could not
+       show the total.
+     - serious
+     - One run each of divide, wake and power_split at ss_cold on the drawn core's landing
+       (e7b1b8f) and on the new benches, one after the other on one machine, weighted by their
+       45, 5 and 5 runs in CI. ``.option bypass=1`` was tried and left out, because it moved
+       f_VCO by a percent (design notes).
+     - the README's side-by-side timing
    * - R40
      - d_cosim's bridges are ideal sources, which would drive CLK_READY and load CLK_INT unlike the
        sequencer.
      - serious
      - CLK_INT enters through five kit buf_2 and PD through a kit clkinv_1, which load them as the
-       synthesised sequencer's pins do, and READY leaves through a kit buf_1. The bridges touch
-       only those cells, all simulated at transistor level.
-     - divide
+       synthesised sequencer's pins do, and READY leaves through a kit buf_1, in one subcircuit
+       (wake_seq_pins in benches/wake_seq_rtl.inc). The bridges touch only those cells, all
+       simulated at transistor level. The stimuli's bridges read CLK_READY and CLK_OUT without
+       load and drive only the testbench's own PD and Vctrl sources.
+     - divide, power_split, wake

@@ -29,9 +29,12 @@ configuration of kind models; its notes in the same run say that bias, cml_div2,
 wake_seq and the kit cells around the co-simulated sequencer were simulated from their SPICE
 netlists with no layout, and ring_core, which has a layout key, was simulated from its extraction
 (capacitance only) in every testbench that holds it. The top level keeps its estimated wire loads
-between the blocks. The divide testbench runs the sequencer from its RTL (Verilator through
-ngspice's d_cosim), behind kit cells that load CLK_INT and PD as the synthesised netlist does;
-every other testbench simulates the sequencer's kit cells. ilfd_track_min, model_track_min and
+between the blocks. The divide and power_split testbenches run the sequencer from its RTL
+(Verilator through ngspice's d_cosim), behind kit cells that load CLK_INT and PD as the
+synthesised netlist does; every other testbench simulates the sequencer's kit cells. divide and
+wake are timed by co-simulated stimuli that read CLK_READY and CLK_OUT: each Vctrl step and each
+PD entry comes a set number of CLK_OUT periods after CLK_READY, so that a run ends once its
+windows are measured. ilfd_track_min, model_track_min and
 ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the figures at every corner.
 
@@ -97,8 +100,8 @@ conditions and characteristics at every corner, with its plots.
 | Layout of ring_core (GDS) | layout/ring_core.tcl | `make layout` into build/layout/ | DRC and LVS in signoff/ring_core.toml |
 | Extracted ring_core (SPICE, capacitance only) | the GDS | signoff's extraction, in its run folders | every testbench that holds ring_core |
 | Sequencer RTL | rtl/wake_seq.sv, hand-written | | logic_bench, logic_reset |
-| Sequencer gate netlist (SPICE of kit cells) | rtl/wake_seq.sv | `make build` (Yosys, scripts/synth_wake_seq.tcl) into build/wake_seq.spice | wake, power, pd_current and the other whole-macro testbenches but divide |
-| Sequencer for co-simulation (shared library) | rtl/wake_seq.sv, benches/wake_seq_cosim.sv | `make build` (Verilator through ngspice's vlnggen) into build/cosim/ | divide |
+| Sequencer gate netlist (SPICE of kit cells) | rtl/wake_seq.sv | `make build` (Yosys, scripts/synth_wake_seq.tcl) into build/wake_seq.spice | wake, power, pd_current |
+| Sequencer for co-simulation (shared libraries) | rtl/wake_seq.sv with benches/wake_seq_cosim.sv, and with benches/divide_cosim.sv, which adds divide's Vctrl steps | `make build` (Verilator through ngspice's vlnggen) into build/cosim/ | power_split, divide |
 | Routed sequencer (ODB, GDS) | rtl/wake_seq.sv, flow/ | the flow bench (stock OpenROAD flow) in its run folder | flow |
 | Real-number model | model/outpace_clock.sv with rtl/wake_seq.sv | `make model` (Verilator) into build/model/ | model (against the transistors at every corner), tests/model.test |
 | Model parameters | block simulations at each corner | the model bench, as model.params in its run folder | model |
@@ -196,7 +199,7 @@ by scripts/layout_png.py.
 | flow/ | The sequencer's stock OpenROAD flow on sky130_fd_sc_hd: run.tcl, config.mk and the SDC |
 | layout/ | The Magic script that draws ring_core |
 | scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd (writes build/wake_seq.spice), the model's Verilator build, the crossings run and the datasheet's plots |
-| benches/ | ngspice testbenches and the measurement script (measure.tcl) |
+| benches/ | ngspice testbenches, the measurement script (measure.tcl), the Vctrl map they share, and the co-simulated parts of wake, divide and power_split (SystemVerilog) |
 | tests/ | tcltest cases of the measurement and of the model, the model's known-answer table under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | doc/ | The datasheet with its plots (made by `make datasheet`), design review, design notes and the crossings |
