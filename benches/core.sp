@@ -2,10 +2,9 @@
 * ring_core is the one listed cell of its configuration, so its real neighbours come in here.
 .include ../circuit/bias.sp
 .include ../circuit/cml_div2.sp
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1
 
 VDDA vdda 0 {vdd}
-Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Vctl vsrc 0 0.5
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
@@ -51,8 +50,7 @@ let n = 0
 while n < 2
   let g = goal_index[n]
   let vctrl = map_vt[g]
-  alterparam vc1 = $&vctrl
-  reset
+  alter vctl dc = $&vctrl
   tran 50p 320n
 
   * VCO rising crossings inside 64 ILFD periods, found from the period estimate and checked edge by edge

@@ -4,7 +4,11 @@
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-Bctl vsrc 0 v={vc1} + ({vc2} - {vc1})*v(step_080) + ({vc3} - {vc2})*v(step_096)
+* Vctrl for each target, and the stimulus's steps between them
+Vc064 level_064 0 {vc1}
+Vc080 level_080 0 {vc2}
+Vc096 level_096 0 {vc3}
+Bctl vsrc 0 v=v(level_064) + (v(level_080) - v(level_064))*v(step_080) + (v(level_096) - v(level_080))*v(step_096)
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
@@ -46,6 +50,7 @@ set vco_n = xdut.xcore.n0
 * below a 50 ps run (900 ns of the macro at tt), and the correcting runs take that up. At 70 ps
 * f_VCO at 0.80 GHz came out 0.4% low at ff_cold, against at most 0.09% off at 60 ps.
 set tran_step = 60p
+set map_levels = ( vc064 vc080 vc096 )
 .include vctrl_map.inc
 
 if (map_vt[0] = 0) | (map_vt[1] = 0) | (map_vt[2] = 0)
@@ -56,6 +61,7 @@ let vctrl_064 = map_vt[0]
 let vctrl_080 = map_vt[1]
 let vctrl_096 = map_vt[2]
 print vctrl_064 vctrl_080 vctrl_096
+* d_cosim starts its library again only on reset, so the main run follows one.
 alterparam vc1 = $&vctrl_064
 alterparam vc2 = $&vctrl_080
 alterparam vc3 = $&vctrl_096

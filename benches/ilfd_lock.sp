@@ -1,12 +1,9 @@
 * ilfd_lock: ILFD Vctrl held at the 0.80 GHz value while the VCO's Vctrl is swept
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1 vci=0.5 hold=0
-
 VDDA vdda 0 {vdd}
-Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Vctl vsrc 0 0.5
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
-* VCTRL_I follows the VCO's Vctrl until hold is 1, then stays at vci.
-Vcti isrc 0 {vci*hold + vc1*(1 - hold)}
+Vcti isrc 0 0.5
 Rcti isrc vctrl_i 10k
 Ccti vctrl_i 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
@@ -29,10 +26,10 @@ setplot const
 let vddv = tran1.vdd_now
 destroy tran1
 
-* both rings on one Vctrl for the map
-alterparam hold = 0
+* both rings on one Vctrl for the map, then VCTRL_I held at the 0.80 GHz value
 set vco_p = xcore.p0
 set vco_n = xcore.n0
+set map_levels = ( vctl vcti )
 set map_sources = ( rctl rcti )
 set map_goals = ( 1 )
 .include vctrl_map.inc
@@ -41,8 +38,7 @@ if map_vt[1] = 0
   quit
 end
 let centre = map_vt[1]
-alterparam vci = $&centre
-alterparam hold = 1
+alter vcti dc = $&centre
 
 * VCO Vctrl from 0.3 V below to 0.3 V above, locked where f_VCO is exactly twice f_IL over 20 VCO periods
 let sweep_n = 21
@@ -53,10 +49,7 @@ let locked_point = 0
 let k = 0
 while k < sweep_n
   let point_v = centre - 0.3 + 0.03*k
-  alterparam vc1 = $&point_v
-  alterparam vc2 = $&point_v
-  alterparam vc3 = $&point_v
-  reset
+  alter vctl dc = $&point_v
   tran 50p 140n
   let vd = v(xcore.p0) - v(xcore.n0)
   let id = v(il_p) - v(il_n)

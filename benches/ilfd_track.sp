@@ -1,13 +1,11 @@
 * ilfd_track: free-running ILFD against half the VCO, at the Vctrl of 0.64, 0.80 and 0.96 GHz
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1 stopv=0
-
-* The VCO's Vctrl goes to vdd when stopv is 1, which turns its loads and replica off.
+* The VCO stops with its Vctrl at vdd, which turns its loads and replica off.
 VDDA vdda 0 {vdd}
 Vilfd vdda vddi 0
-Vctv vsrcv 0 {vc1*(1 - stopv) + vdd*stopv}
+Vctv vsrcv 0 0.5
 Rctv vsrcv vctrl_v 10k
 Cctv vctrl_v 0 2p
-Vcti vsrci 0 {vc1}
+Vcti vsrci 0 0.5
 Rcti vsrci vctrl_i 10k
 Ccti vctrl_i 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
@@ -31,6 +29,7 @@ let vddv = tran1.vdd_now
 destroy tran1
 set vco_p = xcore.p0
 set vco_n = xcore.n0
+set map_levels = ( vctv vcti )
 set map_sources = ( rctv rcti )
 .include vctrl_map.inc
 
@@ -57,9 +56,8 @@ let i_ilfd_ua = 0
 let j = 0
 while j < 3
   let point_v = map_vt[j]
-  alterparam vc1 = $&point_v
-  alterparam stopv = 0
-  reset
+  alter vctv dc = $&point_v
+  alter vcti dc = $&point_v
   tran 50p 140n
   let vd = v(xcore.p0) - v(xcore.n0)
   meas tran per_vco trig vd val=0 rise=1 td=100n targ vd val=0 rise=21 td=100n
@@ -68,8 +66,7 @@ while j < 3
   let i_ilfd_ua = a_ilfd*1e6
   destroy all
 
-  alterparam stopv = 1
-  reset
+  alter vctv dc = $&vddv
   tran 50p 160n
   let id = v(il_p) - v(il_n)
   meas tran per_free trig id val=0 rise=1 td=100n targ id val=0 rise=11 td=100n

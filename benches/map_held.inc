@@ -1,8 +1,8 @@
-* one Vctrl map point at point_v, held through 10 Ohm on the map's series resistors unless map_settled
-alterparam vc1 = $&point_v
-alterparam vc2 = $&point_v
-alterparam vc3 = $&point_v
-reset
+* one Vctrl map point at point_v on the sources of map_set, held through 10 Ohm on the map's series
+* resistors unless map_settled
+foreach map_s $map_set
+  alter $map_s dc = $&point_v
+end
 if $?map_settled = 0
   foreach map_r $map_hold
     alter $map_r = 10

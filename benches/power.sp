@@ -1,10 +1,8 @@
 * power: total supply power over 8 CLK_OUT cycles after CLK_READY at 0.96 GHz, 2 pF load
 .include ../circuit/outpace_clock.sp
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=10u ts3=10u
-
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Vctl vsrc 0 0.5
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
@@ -31,10 +29,7 @@ if map_vt[2] = 0
 end
 let vctrl_096 = map_vt[2]
 print vctrl_096
-alterparam vc1 = $&vctrl_096
-alterparam vc2 = $&vctrl_096
-alterparam vc3 = $&vctrl_096
-reset
+alter vctl dc = $&vctrl_096
 tran 50p 1.2u
 
 * the sequencer's own current over eight CLK_OUT periods, since power_split does not simulate its gates

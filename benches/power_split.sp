@@ -1,8 +1,8 @@
 * power_split: supply current of each block at 0.96 GHz after CLK_READY, blocks wired as the top level, the sequencer co-simulated from its RTL
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=10u ts3=10u
+.param vc=0.5
 
 VDDA vdda 0 {vdd}
-Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Vctl vsrc 0 {vc}
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
@@ -70,9 +70,8 @@ if map_vt[2] = 0
 end
 let vctrl_096 = map_vt[2]
 print vctrl_096
-alterparam vc1 = $&vctrl_096
-alterparam vc2 = $&vctrl_096
-alterparam vc3 = $&vctrl_096
+* d_cosim starts its library again only on reset, so the main run follows one.
+alterparam vc = $&vctrl_096
 reset
 tran 50p 1u
 

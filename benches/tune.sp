@@ -1,8 +1,6 @@
 * tune: VCO frequency range inside the Vctrl window, with the bias and the first divider as load
-.param vc1=0.5 vc2=0.5 vc3=0.5 ts2=1 ts3=1
-
 VDDA vdda 0 {vdd}
-Vctl vsrc 0 pwl(0 {vc1} {ts2} {vc1} {ts2+1n} {vc2} {ts3} {vc2} {ts3+1n} {vc3})
+Vctl vsrc 0 0.5
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
@@ -55,11 +53,7 @@ end
 let step = 0
 while (v_dead > v_live) & (step < 3) & (f_low > 0)
   let point_v = (v_live + v_dead)/2
-  alterparam vc1 = $&point_v
-  alterparam vc2 = $&point_v
-  alterparam vc3 = $&point_v
-  reset
-  .include map_point.inc
+  .include map_held.inc
   if point_f > 0
     let v_live = point_v
     let f_low = point_f
@@ -94,18 +88,10 @@ let f_plus = 0
 if map_vt[1] > 0
   let v_centre = map_vt[1]
   let point_v = v_centre - 0.01
-  alterparam vc1 = $&point_v
-  alterparam vc2 = $&point_v
-  alterparam vc3 = $&point_v
-  reset
-  .include map_point.inc
+  .include map_held.inc
   let f_minus = point_f
   let point_v = v_centre + 0.01
-  alterparam vc1 = $&point_v
-  alterparam vc2 = $&point_v
-  alterparam vc3 = $&point_v
-  reset
-  .include map_point.inc
+  .include map_held.inc
   let f_plus = point_f
 end
 if (f_minus > 0) & (f_plus > 0)

@@ -1,25 +1,33 @@
 * wake: PD release to CLK_READY, and CLK_OUT duty, over four releases and one cut count, PD timed from CLK_READY and CLK_OUT by a co-simulated stimulus
 .include ../circuit/outpace_clock.sp
-.param vc1=0.5 vc2=0.5 vc3=0.5
 
 * PD schedule
 * benches/wake_stim.sv releases PD at 5 ns, holds each release until CLK_READY and ten CLK_OUT
 * rises, and enters PD for 40 ns (a short power-down), again for 40 ns with a release cut 150 ns
-* in, and for 150 ns while Vctrl steps from the 0.64 GHz value (vc1) to the 0.96 GHz one (vc2).
+* in, and for 150 ns while Vctrl steps from the 0.64 GHz value to the 0.96 GHz one.
 * Its bridges read CLK_READY and CLK_OUT without load and drive only the bench's own sources: PD
 * through 200 Ohm with 0.5 ns edges, and Vctrl's step, 1 ns long. The sequencer stays in kit cells.
+.param vc1=0.5 vc2=0.5
+
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-Bctl vsrc 0 v={vc1} + ({vc2} - {vc1})*v(fast)
+Vc064 level_064 0 {vc1}
+Vc096 level_096 0 {vc2}
+Bctl vsrc 0 v=v(level_064) + (v(level_096) - v(level_064))*v(fast)
 Rctl vsrc vctrl 10k
 Cctl vctrl 0 2p
 Rpd pdsrc pd 200
+Bpd pdsrc 0 v=v(map_mode)*v(pd_map) + (1 - v(map_mode))*v(pd_stim)
+* The map's runs follow one another without a reset, and d_cosim starts the stimulus again only on
+* one, so during the map PD comes from this source, released at 5 ns as the stimulus does.
+Vpd_map pd_map 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
+Vmap_mode map_mode 0 0
 XDUT vdda vddd 0 vctrl pd clk_out ready outpace_clock
 Cload clk_out 0 2p
 
 Astim_in [ready clk_out] [ready_bit clk_bit] stim_in
 Astim [ready_bit clk_bit] [run_bit fast_bit done_bit] stim
-Astim_pd [run_bit] [pdsrc] stim_pd
+Astim_pd [run_bit] [pd_stim] stim_pd
 Astim_out [fast_bit done_bit] [fast done] stim_out
 .model stim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model stim d_cosim(simulation="$ROOT/build/cosim/wake_stim/wake_stim.so" delay=1p)
@@ -46,6 +54,8 @@ set vco_n = xdut.xcore.n0
 * wake --corner ss_cold, both side by side).
 set tran_step = 60p
 set map_goals = ( 0 2 )
+set map_levels = ( vc064 vc096 )
+alter vmap_mode dc = 1
 .include vctrl_map.inc
 
 if (map_vt[0] = 0) | (map_vt[2] = 0)
@@ -55,9 +65,10 @@ end
 let vctrl_064 = map_vt[0]
 let vctrl_096 = map_vt[2]
 print vctrl_064 vctrl_096
+* d_cosim starts its library again only on reset, so the main run follows one, which also gives PD
+* back to the stimulus.
 alterparam vc1 = $&vctrl_064
 alterparam vc2 = $&vctrl_096
-alterparam vc3 = $&vctrl_096
 reset
 
 * The stimulus ends the run. 7 us holds every release with CLK_READY at the 1000 ns limit.

@@ -111,7 +111,7 @@ outside CI (doc/crossings.rst).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the clean-clone ``.ci/run`` of commit 43a7ecb (``signoff
+Every figure in this section comes from the clean-clone ``.ci/run`` of commit 9ae125c (``signoff
 run signoff/outpace_clock.toml``, whose table is spec/table.md and spec/values.csv, and the run
 logs of its benches), unless it names another run. ring_core is simulated from its extracted
 layout (capacitance only) in every testbench that holds it. bias, cml_div2, cml2cmos and the
@@ -162,27 +162,27 @@ blocks. Model figures are marked as such.
      - at least 0.96
      - GHz
    * - PD release to CLK_READY, worst of four releases
-     - 401.8
-     - 478.9
-     - 438.8
-     - 344.9
-     - 333.5
+     - 402.1
+     - 479.4
+     - 439.6
+     - 345.5
+     - 333.9
      - at most 1000
      - ns
    * - CLK_OUT duty into 2 pF, least
-     - 49.21
-     - 47.18
+     - 49.19
+     - 47.20
      - 50.15
-     - 48.62
-     - 50.24
+     - 48.63
+     - 50.25
      - at least 45
      - %
    * - CLK_OUT duty into 2 pF, greatest
-     - 49.54
+     - 49.55
      - 48.44
-     - 50.27
-     - 49.08
-     - 50.41
+     - 50.28
+     - 49.11
+     - 50.40
      - at most 55
      - %
    * - Bias start-up to within 10%, worst
@@ -269,8 +269,8 @@ The live span and Kvco come from the tune bench (transistors).
      - -2.97 GHz/V
 
 The VCTRL for each target, from the divide bench's map at each corner, shows how narrow the range
-is: at tt 0.690 V gives 0.64 GHz and 0.606 V gives 0.96 GHz, at ss_cold 0.377 and 0.304 V, and
-at ff_hot 1.091 and 0.983 V.
+is: at tt 0.691 V gives 0.64 GHz and 0.606 V gives 0.96 GHz, at ss_cold 0.377 and 0.304 V, and
+at ff_hot 1.092 and 0.983 V.
 
 .. figure:: tuning.png
 
@@ -304,7 +304,7 @@ All at 0.96 GHz for the currents.
    * - Free-running ILFD over f_VCO / 2, less 1, at 0.64 / 0.80 / 0.96 GHz (%)
      - -8.5 / -6.7 / -4.7
      - -8.9 / -5.7 / -2.7
-     - -3.5 / +0.1 / +3.2
+     - -3.5 / +0.0 / +3.1
      - -12.4 / -11.1 / -10.2
      - -5.3 / -3.7 / -2.0
      - ilfd_track, transistors
@@ -316,7 +316,7 @@ All at 0.96 GHz for the currents.
      - 0.90
      - ilfd_track, transistors
    * - Locking range, half the locked span over its centre (%)
-     - 60.7
+     - 60.8
      -
      -
      -
@@ -324,17 +324,17 @@ All at 0.96 GHz for the currents.
      - ilfd_lock, transistors (sweep of +-0.3 V ends locked, so a lower bound)
    * - Lock edges, f_VCO / (2 f_free) - 1, at mid-range VCTRL (%)
      - -17 to +103
-     - -25 to +97
+     - -25 to +96
      - -49 to +83
      - -37 to +120
      - -37 to +96
      - model bench, transistor block runs (an edge at the end of the VCO's live span is a bound)
    * - ILFD current (uA)
-     - 836
-     - 640
+     - 835
+     - 638
      - 761
-     - 950
-     - 996
+     - 949
+     - 995
      - power_split, transistors
    * - First CML divider's current (uA)
      - 218
@@ -345,9 +345,9 @@ All at 0.96 GHz for the currents.
      - power_split, transistors
    * - ILFD over first divider
      - 3.84
-     - 3.93
+     - 3.91
      - 3.48
-     - 4.39
+     - 4.38
      - 3.08
      - power_split, transistors
 
@@ -378,7 +378,7 @@ one, and then raises CLK_READY on the next falling edge, so the output gate open
 low and the first CLK_OUT pulse is whole. The count starts before the ILFD has locked. PD must be
 high while the supply ramps, because the sequencer has no power-on reset.
 
-Transistors, wake bench (four releases at fixed moments).
+Transistors, wake bench (four releases, each power-down entered ten CLK_OUT periods after CLK_READY).
 
 .. list-table::
    :header-rows: 1
@@ -391,39 +391,39 @@ Transistors, wake bench (four releases at fixed moments).
      - ff_hot
      - Unit
    * - PD release to CLK_READY, settled PD, 0.64 GHz
-     - 401.8
-     - 478.9
-     - 438.8
-     - 344.9
-     - 333.5
+     - 402.1
+     - 479.4
+     - 439.6
+     - 345.5
+     - 333.9
      - ns
    * - After a 40 ns PD, 0.64 GHz
-     - 323.4
-     - 342.4
-     - 301.5
-     - 317.4
-     - 313.4
+     - 323.6
+     - 338.0
+     - 328.6
+     - 318.0
+     - 312.1
      - ns
    * - After a PD that cut a count, 0.64 GHz
-     - 323.4
-     - 337.7
-     - 328.1
-     - 317.4
-     - 311.8
+     - 322.0
+     - 338.0
+     - 328.6
+     - 318.0
+     - 312.2
      - ns
    * - After a 150 ns PD, 0.96 GHz
-     - 239.9
-     - 260.0
-     - 258.8
-     - 230.0
-     - 231.4
+     - 240.1
+     - 264.5
+     - 258.7
+     - 230.3
+     - 231.5
      - ns
    * - Shortest CLK_OUT pulse at PD entry
-     - 11.90
-     - 1.46
-     - 1.42
-     - 12.23
-     - 1.29
+     - 2.30
+     - 2.71
+     - 2.84
+     - 1.93
+     - 2.17
      - ns
 
 .. figure:: wake.png
@@ -432,11 +432,11 @@ Transistors, wake bench (four releases at fixed moments).
    other blocks schematic, made by ``make datasheet``).
 
 PD entry clears CLK_READY and stops the analog blocks at once, so a CLK_OUT pulse in flight is cut
-short. The wake bench enters power-down three times with CLK_READY high at fixed moments and
-prints the shortest CLK_OUT high pulse that ends after a PD rise, down to 1.29 ns at ff_hot
-(table above). These entries do
-not cover every phase, so a pulse can be cut to a fraction of a nanosecond. A sensor that needs
-whole pulses to the end must stop using CLK_OUT before it raises PD.
+short. The wake bench enters power-down three times with CLK_READY high, 1, 8 and 17 ns after a
+CLK_OUT rise, and prints the shortest CLK_OUT high pulse that ends after a PD rise (table above).
+The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.93 ns at
+ff_cold. An entry closer to the rise cuts the pulse to a fraction of a nanosecond. A sensor that
+needs whole pulses to the end must stop using CLK_OUT before it raises PD.
 
 Power
 -----
@@ -462,17 +462,17 @@ leakage is greatest; the model bench reads 0.0013 uA at tt and 0.00017 uA at ss_
      - 70
      - 88
    * - VCO with its replica
-     - 821
-     - 627
+     - 820
+     - 625
      - 753
-     - 923
-     - 984
+     - 921
+     - 983
    * - ILFD with its replica
-     - 836
-     - 640
+     - 835
+     - 638
      - 761
-     - 950
-     - 996
+     - 949
+     - 995
    * - first CML divider
      - 218
      - 163
@@ -492,17 +492,23 @@ leakage is greatest; the model bench reads 0.0013 uA at tt and 0.00017 uA at ss_
      - 215
      - 324
    * - buffer with its 2 pF load
-     - 312
-     - 258
+     - 310
+     - 257
      - 272
-     - 346
+     - 345
      - 380
-   * - sequencer (VDDD)
+   * - sequencer (VDDD), kit cells, clean-clone CI run of 43a7ecb
      - 2.8
      - 2.3
      - 2.4
      - 3.2
      - 3.7
+
+power_split now runs the sequencer from its RTL, so its VDDD source carries only the kit cells at
+the sequencer's pins: 3.4 uA at tt and 2.8 to 5.1 uA over the corners, more than the whole
+sequencer, because the five buf_2 on CLK_INT switch their own output stages. The sequencer row
+above therefore comes from the last run that simulated its kit cells in power_split. The power
+bench, which keeps them, prints the sequencer's own current at tt: 2.80 uA in the run of 9ae125c.
 
 Over a frame
 ~~~~~~~~~~~~
@@ -662,16 +668,16 @@ between the VCTRL for 0.64 and for 0.96 GHz) at every corner in the same CI run:
      - 6.09
      - macro on transistors
    * - track_pct, model (%)
-     - -7.0
-     - -7.9
-     - +0.8
+     - -6.9
+     - -7.6
+     - +0.7
      - -11.3
-     - -2.6
+     - -2.7
      - model
 
-The model's wake-up time runs 1 to 6% long against the transistors. Its delay to the first CLK_INT
+The model's wake-up time runs 4 to 7% long against the transistors, and 1% short at ff_hot. Its delay to the first CLK_INT
 edge is taken from the chain without the sequencer, and the count then runs on the settled
 frequency. The specification judges only the output frequency. The model's tracking figure
 follows the circuit's, so a slip in the ILFD's load reaches it: with the ILFD's load units planted
-at a quarter of their area, the model's track_pct rose to +8.1% at tt and +17.6% at ss_hot, and
+at a quarter of their area, the model's track_pct rose to +8.2% at tt and +17.5% at ss_hot, and
 model_track_max failed, as it must.

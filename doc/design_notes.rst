@@ -686,3 +686,18 @@ Verilator refused a delay passed as an argument
 The stimuli wait a number of nanoseconds passed to a task. Verilator stopped the build with its
 ZERODLY warning, since it cannot show that such a delay is never zero. None is, so the stimulus
 libraries are built with ``--no-sched-zero-delay``.
+
+Each map point read the circuit again
+-------------------------------------
+
+The map set each point through parameters, which take effect only after a reset, and a reset
+reads the whole circuit again with the kit's model files: about 1 s at ss_cold, as long as a 30 ns
+grid point, and ilfd_lock's sweep made 21 of them. The map and the testbenches now set Vctrl on DC
+sources with alter, and each tran starts from a new operating point without a reset. Without one,
+though, d_cosim does not start its library again. In the first try wake's stimulus never released
+PD in the map's runs, and divide's stimulus never stepped Vctrl in the main run. The three
+testbenches with d_cosim now take the map's runs from plain sources (wake's PD comes from a PWL
+source while the map runs) and reset once, before their main run. tune, ilfd_track, ilfd_lock and
+core read the same to five digits as before (``signoff sim`` at every corner), and divide and
+power_split to every printed digit. wake's Vctrl moved by up to 0.25 mV, t_ready_ns by up to 0.3 ns
+and the duty by up to 0.07%.

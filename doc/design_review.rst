@@ -182,10 +182,10 @@ measured the blocks one by one.
        stops at the ring's dead edge and steps at 60 ps, and the map's grid holds Vctrl so that
        its points need not wait for it to settle (design notes). With the extracted core in every
        row the clean-clone CI run of 6317a15 took 99.6 minutes, with divide at 541 of 722
-       core-minutes. divide now co-simulates the sequencer (R32), and the clean-clone CI run of
-       43a7ecb took 35.5 minutes with the model bench, its fault and the logic rows added, still
-       over the 30 minute aim, so the run-time row stays on the pending list with those minutes.
-     - the README's run times (pending)
+       core-minutes. divide and power_split now co-simulate the sequencer, and wake and divide
+       end once their windows are measured (R32). The clean-clone CI run of 9ae125c took 18.5
+       minutes with the model bench, its faults and the logic rows, within the 30 minute aim.
+     - the README's run times
    * - R20
      - The specification asks for two planted circuit faults, and only one existed.
      - serious

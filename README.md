@@ -23,7 +23,7 @@ VCTRL ─┬──────────────────────�
 ## Results
 
 The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
-made on a clean clone of commit 43a7ecb (signoff 1.6c, 8 cores), with its Status column shortened
+made on a clean clone of commit 9ae125c (signoff 1.6c, 8 cores), with its Status column shortened
 and a Netlist column added. signoff's own table says "on the schematic" for every analog row of a
 configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos,
 wake_seq and the kit cells around the co-simulated sequencer were simulated from their SPICE
@@ -49,11 +49,11 @@ ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The da
 | Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.39581 | GHz | ss_cold | 0.35421 | 0.39581 | met | extracted ring_core, other blocks schematic |
 | Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.4129 | GHz | ss_cold | 1.4129 | 3.8801 | met | extracted ring_core, other blocks schematic |
-| Power-down release to CLK_READY | at most 1000 | 478.95 | ns | ss_cold | 229.97 | 478.95 | met | extracted ring_core, other blocks schematic |
-| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.178 | % | ss_cold | 47.178 | 50.369 | met | extracted ring_core, other blocks schematic |
-| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.408 | % | ff_hot | 47.393 | 50.408 | met | extracted ring_core, other blocks schematic |
+| Power-down release to CLK_READY | at most 1000 | 479.38 | ns | ss_cold | 230.31 | 479.38 | met | extracted ring_core, other blocks schematic |
+| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.204 | % | ss_cold | 47.204 | 50.391 | met | extracted ring_core, other blocks schematic |
+| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.405 | % | ff_hot | 47.391 | 50.405 | met | extracted ring_core, other blocks schematic |
 | Power-down supply current of the analog blocks | at most 5 | 1.2818 | uA | ff_hot | 1.2818 | 1.2818 | met | extracted ring_core, other blocks schematic |
-| Total power at 0.96 GHz, 2 pF load | at most 6 | 4.8323 | mW | tt | 4.8323 | 4.8323 | met | extracted ring_core, other blocks schematic |
+| Total power at 0.96 GHz, 2 pF load | at most 6 | 4.8292 | mW | tt | 4.8292 | 4.8292 | met | extracted ring_core, other blocks schematic |
 | Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met | schematic (no ring_core in the testbench) |
 | Model output frequency against transistors, mid-range Vctrl | at most 3 | 0.24686 | % | ss_hot | 0.058504 | 0.24686 | met | model against extracted ring_core, other blocks schematic |
 | Sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL around the model (Verilator) |
@@ -63,14 +63,14 @@ ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The da
 | Sequencer setup slack, worst of slow and fast | at least 0 | 0.9883 | ns | tt | 0.9883 | 0.9883 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | Sequencer hold slack, worst of slow and fast | at least 0 | 0.1956 | ns | tt | 0.1956 | 0.1956 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | Sequencer routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
-| ILFD locking range about its centre, typical, extracted | at least 15 | 60.702 | % | tt | 60.702 | 60.702 | met (stretch) | extracted ring_core, other blocks schematic |
+| ILFD locking range about its centre, typical, extracted | at least 15 | 60.83 | % | tt | 60.83 | 60.83 | met (stretch) | extracted ring_core, other blocks schematic |
 | Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -12.429 | % | ff_cold | -12.429 | 3.1514 | missed | extracted ring_core, other blocks schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.1514 | % | ss_hot | -12.429 | 3.1514 | met | extracted ring_core, other blocks schematic |
-| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.49053 | V | ss_cold | 0.49053 | 0.98445 | met | extracted ring_core, other blocks schematic |
-| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 4.3878 |  | ff_cold | 3.0776 | 4.3878 | missed | extracted ring_core, other blocks schematic |
-| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.316 | % | ff_cold | -11.316 | 0.78494 | missed | model, from block runs on extracted ring_core |
-| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 0.78494 | % | ss_hot | -11.316 | 0.78494 | met | model, from block runs on extracted ring_core |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -12.429 | % | ff_cold | -12.429 | 3.1304 | missed | extracted ring_core, other blocks schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.1304 | % | ss_hot | -12.429 | 3.1304 | met | extracted ring_core, other blocks schematic |
+| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.49038 | V | ss_cold | 0.49038 | 0.98351 | met | extracted ring_core, other blocks schematic |
+| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 4.3815 |  | ff_cold | 3.0752 | 4.3815 | missed | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.264 | % | ff_cold | -11.264 | 0.6582 | missed | model, from block runs on extracted ring_core |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 0.6582 | % | ss_hot | -11.264 | 0.6582 | met | model, from block runs on extracted ring_core |
 
 The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`, SIGNOFF PASS),
 on its extracted netlist. DRC and LVS passed, both faults of the core were caught (an ILFD unit
@@ -84,10 +84,12 @@ core_divide), and core_divide read:
 | ff_hot | 1.092 V | 0.983 V | 2 and 2 | met, extracted |
 
 Supply current of each block at 0.96 GHz after CLK_READY, from power_split at tt in the same run
-(extracted ring_core, other blocks schematic): VCO 821 uA, ILFD 836 uA, first, second and third
-dividers 218, 216 and 216 uA, buffer with its 2 pF 312 uA, bias 63 uA and sequencer 2.8 uA. The
-rings draw about twice what they drew in the first design, whose stage missed 0.96 GHz once drawn
-(doc/design_notes.rst).
+(extracted ring_core, other blocks schematic): VCO 820 uA, ILFD 835 uA, first, second and third
+dividers 218, 216 and 216 uA, buffer with its 2 pF 310 uA and bias 63 uA. The sequencer draws
+2.80 uA, from the power bench at tt in the same run, which simulates its kit cells and prints
+their current alone. power_split co-simulates the sequencer, so its sequencer source carries only
+the kit cells at the sequencer's pins (3.4 uA). The rings draw about twice what they drew in the
+first design, whose stage missed 0.96 GHz once drawn (doc/design_notes.rst).
 
 ## Views
 
@@ -177,7 +179,7 @@ stage k facing stage k, each ring inside its own guard ring, with the ILFD's bia
 input dummies below. Each stage is one row of devices, its wide devices drawn as nf=1 pieces in
 parallel, and its two nodes run on metal3 straight into the array. The core measures
 160.76 x 138.45 um (22,296 um2 as signoff reports it), is DRC clean in both decks and matches LVS
-(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 43a7ecb, SIGNOFF PASS).
+(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 9ae125c, SIGNOFF PASS).
 
 In the extraction of the same drawing (a `signoff run signoff/ring_core.toml` on this machine)
 each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
