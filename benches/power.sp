@@ -1,5 +1,6 @@
 * power: total supply power over 8 CLK_OUT cycles after CLK_READY at 0.96 GHz, 2 pF load
 .include ../circuit/outpace_clock.sp
+
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 Vctl vsrc 0 0.5

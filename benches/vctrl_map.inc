@@ -1,16 +1,16 @@
 * Vctrl map, shared by the benches that need a VCO frequency
-* Needs Vctrl from DC sources, each point set on them with alter, so that no point reloads the
-* circuit (a reset took about 1 s at ss_cold, as long as a 30 ns grid point). They are vctl unless
-* the list map_levels names others. Needs too the variables vco_p and vco_n naming the VCO's stage 0
-* outputs, and the vector vddv. Leaves map_v and map_f (0 where the ring is dead), map_vt, the Vctrl found
-* for 0.64, 0.80 and 0.96 GHz (0 where the live map misses a target), and map_ft, the f_VCO that the
-* correcting run measured at the interpolated Vctrl (the goal itself where that run found the ring dead,
-* as the interpolation gives it there). A bench whose main run steps at other than 50 ps sets that step
-* in the variable tran_step, and the correcting runs use it too, so that they read f_VCO as that run will.
-* A bench whose Vctrl series resistors are not the one Rctl names them in the list map_sources, and a
-* bench that needs only some of the three targets lists their indices in map_goals, for example
-* ( 0 2 ). The map leaves the series resistors at 10 kOhm, the characterised source resistance, and
-* the DC sources at the last point it ran.
+* Needs Vctrl from DC sources, vctl unless the list map_levels names others, the variables vco_p and
+* vco_n naming the VCO's stage 0 outputs, and the vector vddv. Each point is set on the sources with
+* alter, because a reset reads the whole circuit again (about 1 s at ss_cold, as long as a 30 ns grid
+* point). Leaves map_v and map_f (0 where the ring is dead), map_vt, the Vctrl found for 0.64, 0.80
+* and 0.96 GHz (0 where the live map misses a target), and map_ft, the f_VCO that the correcting run
+* measured at the interpolated Vctrl (the goal itself where that run found the ring dead, as the
+* interpolation gives it there). A bench whose main run steps at other than 50 ps sets that step in
+* the variable tran_step, and the correcting runs use it too, so that they read f_VCO as that run
+* will. A bench whose Vctrl series resistors are not the one Rctl names them in the list
+* map_sources, and a bench that needs only some of the three targets lists their indices in
+* map_goals, for example ( 0 2 ). The map leaves the series resistors at 10 kOhm, the characterised
+* source resistance, and the DC sources at the last point it ran.
 
 setplot const
 let map_n = floor((vddv - 0.4)/0.1 + 1.5)
@@ -29,8 +29,9 @@ set map_step = 50p
 * Releasing PD moves the ring loads' gate charge onto the Vctrl pin. Through the bench's 10 kOhm and
 * 2 pF this lifts Vctrl by up to 0.17 V (core bench, tt, 0.5 V, extracted core), which takes about
 * 100 ns to settle. The map reads the static curve f_VCO(Vctrl), so each of its runs holds Vctrl
-* through 10 Ohm on the series resistors (map_held.inc). The grid is timed from 15 ns. tune, which judges the grid's own figures, sets map_settled: its runs keep the bench's
-* resistance, and its grid is timed from 85 ns and runs on to the dead edge.
+* through 10 Ohm on the series resistors (map_held.inc). The grid is timed from 15 ns. tune, which
+* judges the grid's own figures, sets map_settled: its runs keep the bench's resistance, and its
+* grid is timed from 85 ns and runs on to the dead edge.
 if $?map_levels
   set map_set = ( $map_levels )
 else
