@@ -111,7 +111,7 @@ outside CI (doc/crossings.rst).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the clean-clone ``.ci/run`` of commit 9ae125c (``signoff
+Every figure in this section comes from the clean-clone ``.ci/run`` of commit 1a39c52 (``signoff
 run signoff/outpace_clock.toml``, whose table is spec/table.md and spec/values.csv, and the run
 logs of its benches), unless it names another run. ring_core is simulated from its extracted
 layout (capacitance only) in every testbench that holds it. bias, cml_div2, cml2cmos and the
@@ -162,15 +162,15 @@ blocks. Model figures are marked as such.
      - at least 0.96
      - GHz
    * - PD release to CLK_READY, worst of four releases
-     - 402.1
+     - 402.4
      - 479.4
-     - 439.6
-     - 345.5
+     - 438.9
+     - 345.6
      - 333.9
      - at most 1000
      - ns
    * - CLK_OUT duty into 2 pF, least
-     - 49.19
+     - 49.26
      - 47.20
      - 50.15
      - 48.63
@@ -180,7 +180,7 @@ blocks. Model figures are marked as such.
    * - CLK_OUT duty into 2 pF, greatest
      - 49.55
      - 48.44
-     - 50.28
+     - 50.27
      - 49.11
      - 50.40
      - at most 55
@@ -391,39 +391,39 @@ Transistors, wake bench (four releases, each power-down entered ten CLK_OUT peri
      - ff_hot
      - Unit
    * - PD release to CLK_READY, settled PD, 0.64 GHz
-     - 402.1
+     - 402.4
      - 479.4
-     - 439.6
-     - 345.5
+     - 438.9
+     - 345.6
      - 333.9
      - ns
    * - After a 40 ns PD, 0.64 GHz
-     - 323.6
+     - 323.8
      - 338.0
-     - 328.6
-     - 318.0
+     - 328.0
+     - 318.1
      - 312.1
      - ns
    * - After a PD that cut a count, 0.64 GHz
-     - 322.0
+     - 322.3
      - 338.0
-     - 328.6
-     - 318.0
+     - 328.0
+     - 318.1
      - 312.2
      - ns
    * - After a 150 ns PD, 0.96 GHz
-     - 240.1
-     - 264.5
-     - 258.7
+     - 240.0
+     - 264.8
+     - 258.8
      - 230.3
      - 231.5
      - ns
    * - Shortest CLK_OUT pulse at PD entry
-     - 2.30
+     - 2.31
      - 2.71
      - 2.84
-     - 1.93
-     - 2.17
+     - 1.95
+     - 2.13
      - ns
 
 .. figure:: wake.png
@@ -434,7 +434,7 @@ Transistors, wake bench (four releases, each power-down entered ten CLK_OUT peri
 PD entry clears CLK_READY and stops the analog blocks at once, so a CLK_OUT pulse in flight is cut
 short. The wake bench enters power-down three times with CLK_READY high, 1, 8 and 17 ns after a
 CLK_OUT rise, and prints the shortest CLK_OUT high pulse that ends after a PD rise (table above).
-The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.93 ns at
+The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.95 ns at
 ff_cold. An entry closer to the rise cuts the pulse to a fraction of a nanosecond. A sensor that
 needs whole pulses to the end must stop using CLK_OUT before it raises PD.
 
@@ -508,7 +508,7 @@ power_split now runs the sequencer from its RTL, so its VDDD source carries only
 the sequencer's pins: 3.4 uA at tt and 2.8 to 5.1 uA over the corners, more than the whole
 sequencer, because the five buf_2 on CLK_INT switch their own output stages. The sequencer row
 above therefore comes from the last run that simulated its kit cells in power_split. The power
-bench, which keeps them, prints the sequencer's own current at tt: 2.80 uA in the run of 9ae125c.
+bench, which keeps them, prints the sequencer's own current at tt: 2.80 uA in the run of 1a39c52.
 
 Over a frame
 ~~~~~~~~~~~~

@@ -687,6 +687,17 @@ The stimuli wait a number of nanoseconds passed to a task. Verilator stopped the
 ZERODLY warning, since it cannot show that such a delay is never zero. None is, so the stimulus
 libraries are built with ``--no-sched-zero-delay``.
 
+The first side-by-side timing missed 60%
+----------------------------------------
+
+One run each of divide, wake and power_split at ss_cold, on e7b1b8f and then on 9ae125c, weighted
+by their 45, 5 and 5 runs in CI, read 64.7% of the old work. That divide run took 108 s, where the
+same deck had taken 87 s alone an hour before. This machine's speed drifts by up to 20% from hour
+to hour, and divide carries most of the weight, so the margin was too thin to show. The map then
+stopped reading the circuit again at each point (next note), which took divide, wake and
+power_split at ss_cold about 5, 6 and 15% shorter with eight runs sharing the machine. Two pairs on
+157bc3e, old and new alternating, read 50.3% and 52.2%.
+
 Each map point read the circuit again
 -------------------------------------
 
@@ -699,5 +710,5 @@ PD in the map's runs, and divide's stimulus never stepped Vctrl in the main run.
 testbenches with d_cosim now take the map's runs from plain sources (wake's PD comes from a PWL
 source while the map runs) and reset once, before their main run. tune, ilfd_track, ilfd_lock and
 core read the same to five digits as before (``signoff sim`` at every corner), and divide and
-power_split to every printed digit. wake's Vctrl moved by up to 0.25 mV, t_ready_ns by up to 0.3 ns
-and the duty by up to 0.07%.
+power_split to every printed digit. wake's Vctrl moved by up to 0.4 mV, t_ready_ns by up to 0.8 ns
+and the duty by up to 0.07% (clean-clone CI runs of 9ae125c and 1a39c52).

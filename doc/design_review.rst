@@ -183,7 +183,7 @@ measured the blocks one by one.
        its points need not wait for it to settle (design notes). With the extracted core in every
        row the clean-clone CI run of 6317a15 took 99.6 minutes, with divide at 541 of 722
        core-minutes. divide and power_split now co-simulate the sequencer, and wake and divide
-       end once their windows are measured (R32). The clean-clone CI run of 9ae125c took 18.5
+       end once their windows are measured (R32). The clean-clone CI run of 1a39c52 took 18.1
        minutes with the model bench, its faults and the logic rows, within the 30 minute aim.
      - the README's run times
    * - R20
@@ -264,7 +264,8 @@ measured the blocks one by one.
        pd_current, the logic rows) keep the kit cells. wake and divide are timed from CLK_READY
        and CLK_OUT by co-simulated stimuli, so each run ends once its windows are measured. The
        Vctrl map's correcting runs are a third as long and run only for the targets a bench uses,
-       and wake steps at 60 ps.
+       the map sets its points without reading the circuit again, and wake steps at 60 ps. No
+       planted fault aimed at divide or power_split, so none had to move.
      - the README's side-by-side timing and CI minutes
    * - R36
      - vctrl_map.inc wrote the held grid point twice, for the grid and for the edge bisection.
@@ -276,9 +277,10 @@ measured the blocks one by one.
        show the total.
      - serious
      - One run each of divide, wake and power_split at ss_cold on the drawn core's landing
-       (e7b1b8f) and on the new benches, one after the other on one machine, weighted by their
-       45, 5 and 5 runs in CI. ``.option bypass=1`` was tried and left out, because it moved
-       f_VCO by a percent (design notes).
+       (e7b1b8f) and on the new benches (157bc3e), one after the other on one machine, weighted
+       by their 45, 5 and 5 runs in CI: 50.3% and 52.2% of the old work in two pairs. A first
+       pair on 9ae125c read 64.7% and led to the map's points without a reset (design notes).
+       ``.option bypass=1`` was tried and left out, because it moved f_VCO by a percent.
      - the README's side-by-side timing
    * - R40
      - d_cosim's bridges are ideal sources, which would drive CLK_READY and load CLK_INT unlike the

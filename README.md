@@ -23,7 +23,7 @@ VCTRL ─┬──────────────────────�
 ## Results
 
 The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
-made on a clean clone of commit 9ae125c (signoff 1.6c, 8 cores), with its Status column shortened
+made on a clean clone of commit 1a39c52 (signoff 1.6c, 8 cores), with its Status column shortened
 and a Netlist column added. signoff's own table says "on the schematic" for every analog row of a
 configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos,
 wake_seq and the kit cells around the co-simulated sequencer were simulated from their SPICE
@@ -49,9 +49,9 @@ ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The da
 | Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.39581 | GHz | ss_cold | 0.35421 | 0.39581 | met | extracted ring_core, other blocks schematic |
 | Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.4129 | GHz | ss_cold | 1.4129 | 3.8801 | met | extracted ring_core, other blocks schematic |
-| Power-down release to CLK_READY | at most 1000 | 479.38 | ns | ss_cold | 230.31 | 479.38 | met | extracted ring_core, other blocks schematic |
-| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.204 | % | ss_cold | 47.204 | 50.391 | met | extracted ring_core, other blocks schematic |
-| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.405 | % | ff_hot | 47.391 | 50.405 | met | extracted ring_core, other blocks schematic |
+| Power-down release to CLK_READY | at most 1000 | 479.36 | ns | ss_cold | 230.29 | 479.36 | met | extracted ring_core, other blocks schematic |
+| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.199 | % | ss_cold | 47.199 | 50.391 | met | extracted ring_core, other blocks schematic |
+| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.404 | % | ff_hot | 47.405 | 50.404 | met | extracted ring_core, other blocks schematic |
 | Power-down supply current of the analog blocks | at most 5 | 1.2818 | uA | ff_hot | 1.2818 | 1.2818 | met | extracted ring_core, other blocks schematic |
 | Total power at 0.96 GHz, 2 pF load | at most 6 | 4.8292 | mW | tt | 4.8292 | 4.8292 | met | extracted ring_core, other blocks schematic |
 | Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met | schematic (no ring_core in the testbench) |
@@ -113,7 +113,7 @@ conditions and characteristics at every corner, with its plots.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (2.5 minutes for `signoff sim signoff/outpace_clock.toml divide --corner tt --samples 0` on this machine at a load of about 2, extracted ring_core, sequencer co-simulated from its RTL). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (1.4 minutes at tt in the clean-clone CI run of 1a39c52, with eight runs sharing 8 cores, extracted ring_core, sequencer co-simulated from its RTL). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run took 28 minutes with 8, on the extracted core). |
 | `make model` | Builds the real-number model (model/outpace_clock.sv around rtl/wake_seq.sv) with Verilator into build/model/. |
@@ -128,30 +128,51 @@ test`. It needs ngspice with d_cosim, Yosys, Magic, netgen, Icarus Verilog, Veri
 with its flow scripts under `$FLOW_HOME`, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`
 on the machine, and stops when one is missing.
 
-The clean-clone `.ci/run` of 43a7ecb took 35.5 minutes on 8 cores, 5.5 over the 30 minute aim:
-1.5 for the builds and the tcltest cases, 25.5 for the macro's testbenches, 7.5 for its four
-faults and 2.3 for signoff/ring_core.toml with its two faults. The macro's testbenches took 193
-core-minutes, from the run folders' file times:
+The clean-clone `.ci/run` of 1a39c52 took 18.1 minutes on 8 cores and 104 core-minutes in all:
+12.0 minutes for the macro's testbenches, 4.6 for its four faults, and the rest for the builds, the
+tcltest cases and signoff/ring_core.toml with its two faults. The macro's testbenches took 92.4
+core-minutes, from the run folders' file times (minutes from a testbench's first start to its last
+end, core-minutes summed over its runs):
 
-| Testbench | Runs | Core-minutes | Longest run (minutes) |
-|---|---|---|---|
-| divide | 45 | 108.6 | 2.8 |
-| wake | 5 | 42.7 | 9.9 |
-| power_split | 5 | 13.7 | 3.3 |
-| model | 5 | 11.7 | 2.7 |
-| tune | 5 | 5.5 | 1.3 |
-| ilfd_track | 5 | 4.1 | 0.9 |
-| power | 1 | 2.8 | 2.8 |
-| ilfd_lock | 1 | 1.7 | 1.7 |
-| flow | 1 | 1.2 | 1.2 |
-| bias_start | 5 | 0.8 | 0.2 |
-| logic_bench, pd_current, logic_reset | 1 each | 0.3 | 0.2 |
+| Testbench | Runs | Minutes | Core-minutes | Longest run (minutes) |
+|---|---|---|---|---|
+| divide | 45 | 8.1 | 60.6 | 1.6 |
+| wake | 5 | 3.4 | 12.7 | 2.8 |
+| model | 5 | 3.1 | 7.3 | 1.7 |
+| power_split | 5 | 1.0 | 3.0 | 0.7 |
+| tune | 5 | 1.3 | 2.9 | 0.7 |
+| ilfd_track | 5 | 1.1 | 2.0 | 0.4 |
+| power | 1 | 1.4 | 1.4 | 1.4 |
+| ilfd_lock | 1 | 1.0 | 1.0 | 1.0 |
+| flow | 1 | 0.9 | 0.9 | 0.9 |
+| bias_start | 5 | 0.3 | 0.5 | 0.1 |
+| logic_bench, pd_current, logic_reset | 1 each | 0.2 | 0.2 | 0.2 |
 
-The clean-clone run of 6317a15 had taken 99.6 minutes with 722 core-minutes, 541 of them in divide
-at 12.0 minutes a run. Co-simulating the sequencer took one divide run at ss_cold from 4.5 to 2.7
-minutes, one after the other on this machine, with the same Vctrl, f_VCO and ratio figures; the
-rest of the difference comes from the machine and its load, since CI's wall time varies about
-threefold from machine to machine.
+The clean-clone run of 43a7ecb had taken 35.5 minutes, with 193 core-minutes in the macro's
+testbenches (divide 108.6, wake 42.7, power_split 13.7), and that of 6317a15 99.6 minutes with
+722. Since then divide and power_split run the sequencer from its RTL, divide and wake end once
+their windows are measured, the Vctrl map's correcting runs are a third as long and run only for
+the targets a testbench uses, the map sets its points without reading the circuit again, and wake
+steps at 60 ps (doc/design_notes.rst). No planted fault aimed at divide or power_split, so every
+fault stays on the testbench it had.
+
+The work against the drawn core's landing was measured as one run each of divide, wake and
+power_split at ss_cold (`signoff sim signoff/outpace_clock.toml BENCH --corner ss_cold --samples
+0`, wall seconds) on e7b1b8f and on 157bc3e, one after the other on this machine with nothing else
+running, and weighted by the runs each has in CI. Later commits change only comments and
+documents. The first pair ran old before new for each testbench, the second new before old.
+
+| Testbench | Runs in CI | e7b1b8f | 157bc3e | e7b1b8f | 157bc3e |
+|---|---|---|---|---|---|
+| divide | 45 | 130.3 | 67.2 | 131.4 | 71.8 |
+| wake | 5 | 280.5 | 130.4 | 269.8 | 120.3 |
+| power_split | 5 | 75.7 | 34.0 | 76.9 | 32.6 |
+| Weighted (minutes) | | 127.4 | 64.1 | 127.4 | 66.6 |
+| New over old | | | 50.3% | | 52.2% |
+
+The same run varies by up to 20% from hour to hour on this machine (e7b1b8f's divide read 130 to
+161 s within two hours), so neither pair is closer to the truth than the other. A first pair on
+9ae125c, before the map stopped reading the circuit again at each point, read 64.7%.
 
 ## Sign-off
 
@@ -179,7 +200,7 @@ stage k facing stage k, each ring inside its own guard ring, with the ILFD's bia
 input dummies below. Each stage is one row of devices, its wide devices drawn as nf=1 pieces in
 parallel, and its two nodes run on metal3 straight into the array. The core measures
 160.76 x 138.45 um (22,296 um2 as signoff reports it), is DRC clean in both decks and matches LVS
-(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 9ae125c, SIGNOFF PASS).
+(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 1a39c52, SIGNOFF PASS).
 
 In the extraction of the same drawing (a `signoff run signoff/ring_core.toml` on this machine)
 each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
