@@ -712,3 +712,18 @@ source while the map runs) and reset once, before their main run. tune, ilfd_tra
 core read the same to five digits as before (``signoff sim`` at every corner), and divide and
 power_split to every printed digit. wake's Vctrl moved by up to 0.4 mV, t_ready_ns by up to 0.8 ns
 and the duty by up to 0.07% (clean-clone CI runs of 9ae125c and 1a39c52).
+
+The flow stalled in ABC with no terminal named
+----------------------------------------------
+
+A clean-clone ``.ci/run`` of 9dfae89, started with only PATH, HOME and the tool paths set, ended
+SIGNOFF FAIL: the flow bench had not finished after its 3 minutes, and its synthesis log stopped at
+the first ABC pass, with ABC's output already written. yosys-abc reads its commands through
+readline. With TERM unset or dumb, a command wider than 80 columns stalled it every time: the flow's
+synthesis alone in the CI run folder stopped at the 60 s limit of the trial, where it takes 5 s
+with TERM=xterm, with COLUMNS=1000, or under a run folder short enough to keep the command narrow.
+The run folder's temporary path makes the command that wide. The earlier clean-clone runs had
+passed because their shell had named a terminal, and the sequencer's own synthesis because its
+TMPDIR is /tmp (its comment had blamed the mount). The flow and the sequencer's synthesis now name
+xterm and a wide COLUMNS for ABC, and ``.ci/run`` unsets TERM and COLUMNS, so that CI runs as a batch
+machine does and a return of the stall fails the flow bench.

@@ -69,6 +69,12 @@ file attributes [file join $run runtime] -permissions 0700
 # The flow keeps its temporary files and the GUI's runtime folder in the run folder too
 set ::env(TMPDIR) [file join $run tmp]
 set ::env(XDG_RUNTIME_DIR) [file join $run runtime]
+# yosys-abc reads its commands through readline. With no terminal named, or a dumb one, a command
+# wider than 80 columns left yosys waiting on ABC past 3 minutes, where the synthesis takes 5 s; a
+# temporary path under a deep run folder makes the command that wide. Named xterm, or given a wide
+# COLUMNS, it finishes.
+set ::env(TERM) xterm
+set ::env(COLUMNS) 4096
 set make [list make -f $makefile DESIGN_CONFIG=$config WORK_HOME=$run FLOW_VARIANT=base]
 cd $run
 

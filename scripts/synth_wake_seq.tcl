@@ -13,10 +13,16 @@ set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 set liberty [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 set kit_spice [file join $kit spice sky130_fd_sc_hd.spice]
 
-# abc leaves temporary folders under TMPDIR and can stall on some mounts
+# abc leaves temporary folders under TMPDIR
 if {![info exists ::env(TMPDIR)]} {
     set ::env(TMPDIR) /tmp
 }
+# yosys-abc reads its commands through readline. With no terminal named, or a dumb one, a command
+# wider than 80 columns left yosys waiting on ABC past a minute, where this synthesis takes
+# seconds; a long TMPDIR makes the command that wide. Named xterm, or given a wide COLUMNS, it
+# finishes.
+set ::env(TERM) xterm
+set ::env(COLUMNS) 4096
 
 set rails {VPWR VDDD VPB VDDD VGND VSS VNB VSS}
 
