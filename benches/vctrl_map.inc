@@ -9,8 +9,8 @@
 * the variable tran_step, and the correcting runs use it too, so that they read f_VCO as that run
 * will. A bench whose Vctrl series resistors are not the one Rctl names them in the list
 * map_sources, and a bench that needs only some of the three targets lists their indices in
-* map_goals, for example ( 0 2 ). The map leaves the series resistors at 10 kOhm, the characterised
-* source resistance, and the DC sources at the last point it ran.
+* map_goals, for example ( 0 2 ). The map leaves the series resistors at the bench's own values and
+* the DC sources at the last point it ran.
 
 setplot const
 let map_n = floor((vddv - 0.4)/0.1 + 1.5)
@@ -41,6 +41,13 @@ if $?map_sources
   set map_hold = ( $map_sources )
 else
   set map_hold = ( rctl )
+end
+* the bench's own series resistances, given back after the map
+let map_rkeep = vector($#map_hold)
+let map_k = 0
+foreach map_r $map_hold
+  let map_rkeep[map_k] = @$map_r[resistance]
+  let map_k = map_k + 1
 end
 if $?map_goals
   set map_correct = ( $map_goals )
@@ -199,7 +206,10 @@ end
 
 * back to the bench's own source resistance
 if $?map_settled = 0
+  let map_k = 0
   foreach map_r $map_hold
-    alter $map_r = 10k
+    let map_rk = map_rkeep[map_k]
+    alter $map_r = $&map_rk
+    let map_k = map_k + 1
   end
 end
