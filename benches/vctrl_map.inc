@@ -42,12 +42,10 @@ if $?map_sources
 else
   set map_hold = ( rctl )
 end
-* the bench's own series resistances, given back after the map
-let map_rkeep = vector($#map_hold)
-let map_k = 0
+* the bench's own series resistances, given back after the map, one vector a resistor (a vector of
+* one element cannot be indexed)
 foreach map_r $map_hold
-  let map_rkeep[map_k] = @$map_r[resistance]
-  let map_k = map_k + 1
+  let map_keep_$map_r = @$map_r[resistance]
 end
 if $?map_goals
   set map_correct = ( $map_goals )
@@ -206,10 +204,8 @@ end
 
 * back to the bench's own source resistance
 if $?map_settled = 0
-  let map_k = 0
   foreach map_r $map_hold
-    let map_rk = map_rkeep[map_k]
+    let map_rk = map_keep_$map_r
     alter $map_r = $&map_rk
-    let map_k = map_k + 1
   end
 end

@@ -727,3 +727,14 @@ passed because their shell had named a terminal, and the sequencer's own synthes
 TMPDIR is /tmp (its comment had blamed the mount). The flow and the sequencer's synthesis now name
 xterm and a wide COLUMNS for ABC, and ``.ci/run`` unsets TERM and COLUMNS, so that CI runs as a batch
 machine does and a return of the stall fails the flow bench.
+
+The map's kept resistances failed with one resistor
+---------------------------------------------------
+
+The Vctrl map had given its series resistors back as a typed 10 kOhm, right only while every
+testbench used that value. The first change kept each bench's value in one vector indexed by the
+resistor's place in the list. ilfd_track, with two resistors, read the same as before at tt, but
+the clean-clone CI run of eac7cec failed every testbench with one: ngspice makes a vector of one
+element a scalar and will not index it. Each resistor now has a vector of its own, named after it.
+power (one resistor) and ilfd_track (two) at tt print every figure as in the clean-clone CI run of
+b9405bf.
