@@ -2,13 +2,13 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/outpace_clock.toml
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/compare.toml,$(wildcard signoff/*.toml))
 YOSYS ?= yosys
 TCLSH ?= tclsh
 NGSPICE ?= ngspice
 VLNGGEN ?= vlnggen
 
-.PHONY: all build sim test test-measure signoff crossings datasheet clean
+.PHONY: all build sim test test-measure signoff crossings compare datasheet clean
 
 all: build
 
@@ -60,6 +60,11 @@ test: build test-measure test-model signoff
 # Outside CI: each block's shortest bench at the crossings of signoff/crossings.toml
 crossings: build
 	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/crossings.tcl
+
+# Outside CI: each block's supply current at tt, ss_cold and ff_hot, the macro's chain against one with
+# a plain cml_div2 in the ILFD's place (signoff/compare.toml), with COMPARE_JOBS cores (2 unless set)
+compare: build/cosim/wake_seq/wake_seq_cosim.so
+	SIGNOFF=$(SIGNOFF) $(TCLSH) scripts/compare.tcl
 
 # Core layout, drawn by the Magic script from the kit's device generators
 MAGIC ?= magic

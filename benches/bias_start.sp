@@ -9,9 +9,9 @@ Vpd pdsrc 0 pwl(0 {vdd} 5n {vdd} 5.5n 0 505n 0 505.5n {vdd} 545n {vdd} 545.5n 0)
 Rpd pdsrc pd 200
 Ven en 0 0
 XBIAS vbias 0 pd nb_cml nb_buf vcm_ck bias
-XDIV1 vdda 0 pd vdda vdda q1p q1n nb_cml vcm_ck cml_div2
-XDIV2 vdda 0 pd q1p q1n q2p q2n nb_cml vcm_ck cml_div2
-XDIV3 vdda 0 pd q2p q2n q3p q3n nb_cml vcm_ck cml_div2
+XDIV1 vdda 0 pd vdda vdda q1p q1n nb_cml vcm_ck cml_div2 scale=1 load=16 couple=3.5
+XDIV2 vdda 0 pd q1p q1n q2p q2n nb_cml vcm_ck cml_div2 scale=0.5 load=33 couple=7
+XDIV3 vdda 0 pd q2p q2n q3p q3n nb_cml vcm_ck cml_div2 scale=0.5 load=33 couple=10
 XBUF vdda 0 pd q3p q3n nb_buf en vcm_ck clk_int clk_out cml2cmos
 Cload clk_out 0 2p
 CW1 clk_int 0 30f

@@ -320,7 +320,7 @@ proc measure::divide {dir} {
 
 proc measure::wake {dir} {
     set releases {settled short cut after_cut fast}
-    lassign [load $dir wake {pd ready clk_out vco} [lmap release $releases {string cat t_ $release}]] columns marks
+    lassign [load $dir wake {pd ready clk_out vco vctrl ictl} [lmap release $releases {string cat t_ $release}]] columns marks
     set data_end [lindex [dict get $columns time] end]
     set pd [edges $columns $marks pd]
     set ready_edges [edges $columns $marks ready]
@@ -342,6 +342,9 @@ proc measure::wake {dir} {
             continue
         }
         set rise [ready_rise $ready $fall $limit $what]
+        if {$release eq "settled"} {
+            set kick [kick $columns [dict get $marks t_$release] $rise $what]
+        }
         set edges [window $clock_rises $rise 8 $limit $what]
         lassign [duty_range $clock_falls $edges $what] duty_min duty_max
         lappend figures t_ready_ns [expr {($rise - $fall) * 1e9}] \
@@ -354,7 +357,35 @@ proc measure::wake {dir} {
     lappend figures ratio_096 $ratio
     set shortest [entry_pulse_min $pd $ready_edges [list $clock_rises $clock_falls] "wake entry"]
     lappend figures last_pulse_min_ns [expr {$shortest * 1e9}]
+    lassign $kick lift charge
+    lappend figures vctrl_kick_mv [expr {$lift * 1e3}] vctrl_kick_fc [expr {$charge * 1e15}]
     return $figures
+}
+
+# Lift of the Vctrl pin at a release and the charge behind it, from the mark before pd falls to
+# the ready rise. We take the charge as what the pin returns through its source resistor (ictl).
+# That holds all of it only once vctrl is back near its value at the mark, so a pin still lifted
+# by more than 5% of the lift when ready rises fails.
+proc measure::kick {columns mark end what} {
+    set times [dict get $columns time]
+    set vctrl [dict get $columns vctrl]
+    set before [value_at $times $vctrl $mark]
+    set after [value_at $times $vctrl $end]
+    set first [expr {[lsearch -sorted -real -bisect $times $mark] + 1}]
+    set last [lsearch -sorted -real -bisect $times $end]
+    set peak [tcl::mathfunc::max $before $after {*}[lrange $vctrl $first $last]]
+    set lift [expr {$peak - $before}]
+    if {$lift <= 0} {
+        error "$what: vctrl does not rise after the mark at [format %.4g $mark] s"
+    }
+    if {abs($after - $before) > 0.05 * $lift} {
+        error "$what: vctrl is still [format %.3g [expr {($after - $before) * 1e3}]] mV off its value before the release when ready rises"
+    }
+    set charge [expr {[mean $times [dict get $columns ictl] $mark $end] * ($end - $mark)}]
+    if {$charge <= 0} {
+        error "$what: vctrl returns [format %.4g $charge] C through its source after the release, not a kick"
+    }
+    return [list $lift $charge]
 }
 
 # Shortest clk_out high pulse at the pd rises made while ready is high. At each such entry we take

@@ -1,4 +1,4 @@
-* wake: PD release to CLK_READY, and CLK_OUT duty, over four releases and one cut count, PD timed from CLK_READY and CLK_OUT by a co-simulated stimulus
+* wake: PD release to CLK_READY, CLK_OUT duty and the Vctrl pin's lift at release, over four releases and one cut count, PD timed from CLK_READY and CLK_OUT by a co-simulated stimulus
 .include ../circuit/outpace_clock.sp
 
 * PD schedule
@@ -35,7 +35,7 @@ Astim_out [fast_bit done_bit] [fast done] stim_out
 .model stim_pd dac_bridge(out_low={vdd} out_high=0 t_rise=0.5n t_fall=0.5n)
 .model stim_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-.save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready) v(pd) v(done)
+.save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready) v(pd) v(done) v(vctrl) v(vsrc)
 
 .control
 * ngspice drops trtol to 1 when a circuit holds XSPICE devices. We keep the default of 7, so that
@@ -79,9 +79,13 @@ let vco = v(xdut.xcore.p0) - v(xdut.xcore.n0)
 let pd = v(pd)
 let clk_out = v(clk_out)
 let ready = v(ready)
+* Vctrl pin and the current it returns through Rctl, for the lift at release
+let vctrl = v(vctrl)
+let r_ctl = @rctl[resistance]
+let ictl = (v(vctrl) - v(vsrc))/r_ctl
 set wr_singlescale
 set wr_vecnames
-wrdata wake.data pd ready clk_out vco
+wrdata wake.data pd ready clk_out vco vctrl ictl
 
 * each release marked 1 ns before its PD fall
 let half = vddv/2

@@ -19,7 +19,7 @@ XRO6 VO5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRIN VCMO GIN VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ 70k from the tap
 
 * pair with mirror load
-XM1 D GIP TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as a divider's clock-pair device, slews M with the 80 uA tail
+XM1 D GIP TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ loads the last divider at least as a divider's clock input does, slews M with the 80 uA tail
 XM2 M GIN TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
 XMT TB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8x the reference, 80 uA; at 40 uA M's slow edges cost 2.5% of duty at ss_cold
 XMP1 D D VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long enough to keep the mirror leakage low

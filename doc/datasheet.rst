@@ -546,12 +546,12 @@ Layout
 ------
 
 ring_core, the VCO and the ILFD with their replicas, is drawn in Magic from the kit's device
-generators (layout/ring_core.tcl, ``make layout``). It measures 160.76 x 138.45 um (22,296 um2 as
-signoff reports it), is DRC clean in KLayout's and Magic's decks and matches its schematic in
-netgen (``signoff run signoff/ring_core.toml`` in the same CI run, SIGNOFF PASS). One MIM array
-sits in the centre, the VCO on its left and the ILFD mirrored on its right, stage k facing stage
-k. Each VCO node carries 19.5 to 20.4 fF of extracted wiring (an earlier ``signoff run
-signoff/ring_core.toml`` of the same drawing, given in the README). The other blocks are not drawn.
+generators (layout/ring_core.tcl, ``make layout``). It measures 74.92 x 82.52 um (6,182 um2 as
+signoff reports it), is DRC clean in KLayout's and Magic's decks and matches its schematic
+(``signoff run signoff/ring_core.toml``, SIGNOFF PASS). The VCO is on the left and the ILFD
+mirrored on its right, stage k facing stage k, with the ILFD's tail-gate resistors and dummy clock
+inputs below them. Each VCO node carries 4.9 to 6.9 fF of extracted wiring (the README gives each
+node). The other blocks are not drawn.
 
 .. figure:: ring_core_layout.png
 

@@ -738,3 +738,134 @@ the clean-clone CI run of eac7cec failed every testbench with one: ngspice makes
 element a scalar and will not index it. Each resistor now has a vector of its own, named after it.
 power (one resistor) and ilfd_track (two) at tt print every figure as in the clean-clone CI run of
 b9405bf.
+
+Core redrawn for the smaller stage
+----------------------------------
+
+The drawing of the faster stage, with its wide devices in nf=1 pieces and each VCO node carrying
+19.5 to 20.4 fF, was made for a ring that drew 0.82 mA. layout/ring_core.tcl now draws each stage
+in two rows of multi-finger devices, runs each node down a column beside its own input device, and
+keeps each node's MIM unit in a column beside it (README, Core layout). The wire from stage 2 back
+to stage 0 runs in metal4, since in metal3 over the presets it carried 8.0 to 8.2 fF. With the
+stage as built (next note) each VCO node carries 4.9 fF of extracted wiring, and P2 and N2 6.9 fF.
+The core is 6,182 um2 against 22,296 um2, and in ``signoff run signoff/ring_core.toml`` on this
+machine core_divide gives 2 at both points at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vctrl for 0.64 GHz
+     - Vctrl for 0.96 GHz
+   * - tt
+     - 0.669 V
+     - 0.565 V
+   * - ss_cold
+     - 0.345 V
+     - 0.249 V
+   * - ff_hot
+     - 1.057 V
+     - 0.934 V
+
+The ILFD's tail gates carry 14.1 to 15.4 fF of wiring. They first ran on adjacent tracks, and two
+of them coupled 3.8 fF to each other, so the tracks now lie between VSS shields and the ILFD's
+replica node.
+
+Drawing slips met on the way:
+
+- The generator alternates the gate heads of 0.15 um fingers top and bottom, since heads side by
+  side would break the poly spacing. A poly bar over the channel ends joins the fingers, and the
+  bottom heads lose their contacts, because a source strip's tie to the guard ring met them and
+  shorted the replica load's gate to VDDA.
+- Magic extracts a high_po snake 4.16 um short over its two ends and 0.13 um long at each bend
+  (measured with 3 and 15 fingers), so the old allowance of 0.33 um a bend left the 42 um resistors
+  at 38.76 um. The fingers are now drawn to that rule.
+- The ground via of an ILFD load unit sat on the PD_B feed at the same height and shorted PD_B to
+  VSS. The units now sit level with the VGL line, which stays inside the stage.
+- The rail under the tail-gate resistors first reached down across the dummy inputs' resistors and
+  shorted one dummy input's gates to VSS. Each row of resistors now has its own rail.
+- MIM units stacked at their own height plus 1.2 um came inside the 1.34 um spacing to unrelated
+  metal3 of the next stage's units once the units grew. They now sit at a third of the stage pitch,
+  which holds units up to 2 um a side (``make layout`` stays DRC clean from 1.46 to 2.0 um for the
+  injection unit and 1.0 to 1.9 um for the load unit).
+
+Stage sized for 15% over 0.96 GHz on the drawn core
+---------------------------------------------------
+
+The first cut of the leaner stage took every ring device to about a fifth (input pair two 1.68 um
+fingers, loads 2 and 1.26 um, tails three 0.64 um fingers, replica diode four). On the schematic with
+7 fF added to each VCO node it reached 1.22 GHz at ss_cold and Vctrl 0.2 V. Drawn and extracted,
+tune read 1.21 GHz at ss_cold, 26% over 0.96 GHz, and power_split read ilfd_over_div1 from 0.74
+(ff_hot) to 1.09 (ss_cold), with VCO 196 uA and ILFD 198 uA at tt. Both figures asked for a smaller
+stage, because at a fixed 0.96 GHz the rings' current goes with their node capacitance, and the
+devices were still more than half of it.
+
+The stage is now the next width bins down: input pair two 1.26 um fingers, loads 1.68 and 1 um,
+tails three 0.55 um fingers, and the replica two fingers of each load device on four 0.55 um
+fingers, so each ratio stays in equal fingers of one width. The injection units shrink with the
+tail gate to 1.54 um. On the extracted core (``signoff sim signoff/outpace_clock.toml tune
+--corner ss_cold --samples 0``) tune_high reads 1.117 GHz, 16% over 0.96 GHz, and power_split reads
+ilfd_over_div1 0.64 to 0.98 over the five corners (VCO 173 uA and ILFD 174 uA at tt), so ilfd_cost
+is met at every corner for the first time.
+
+The ILFD ran slow when the ring shrank alone
+--------------------------------------------
+
+With the smaller stage and the first divider's clock input left at two 1.68 um fingers behind
+5 um coupling units, the ILFD's fixed load grew against the ring, and ilfd_track read -20.2%
+(ff_cold) to -6.5% (ss_hot) on the extracted core, against -13.6% to +1.4% with the first cut.
+The first divider's clock input, and the four dummies of it on the ILFD, shrink with the ring
+while its tail stays.
+
+The first try took the clock pair to two 1.26 um fingers behind 4.3 um units. ilfd_track read
+-12.1% (ff_cold) to +1.6% (ss_hot), but the narrower pair needs more gate voltage, and at ss_cold
+it pushed the first divider's tail towards triode: the divider drew 137 uA where it had drawn
+146 uA, and ilfd_over_div1 rose to 1.04 there. 3.8 um units read the same tracking within 0.2%,
+because the gates dominate the series load. The pair therefore keeps its two 1.68 um fingers and
+only the coupling units shrink, to 3.5 um, which puts about the same series load on the node.
+ilfd_track reads -11.9% (ff_cold) to +3.1% (ss_hot), the first divider draws 144 uA at ss_cold,
+and ilfd_over_div1 reads 0.65 to 0.99 over the corners. Each input's corner stays below 23 MHz,
+under a tenth of its lowest clock of 0.32 GHz, and divide at ss_cold with two mismatch samples
+reads 16 everywhere.
+
+The ILFD's load units are the smallest the kit draws (1 um), and each is worth about 10% of the
+ILFD's frequency. With the six units left out (the load fault), ilfd_track read +18.9% at ss_hot
+and +6.0% at tt on the extracted core.
+
+Half-size clock pair starved the tail at ss_cold
+------------------------------------------------
+
+Halving the second and third dividers' clock pair with their tails (one 1.68 um finger at 55 uA)
+put the tail node at 0.10 V at ss_cold, so the tail fell to 66.5 uA and the swing to 0.39 V. The
+half stages keep two 1.68 um fingers, which puts the tail node at 0.13 V and gives 74.7 uA and a
+0.45 V swing, and the lower overdrive steers harder on the bias offset. Their tails, data and hold
+pairs are half the first divider's, with 11.1k loads for the same drop, and their coupling units
+(7 and 10 um) set each input's corner below a tenth of its lowest clock. The third divider at half
+its former tail costs CLK_OUT about 0.25% of duty at ss_cold (wake on the schematic, with the
+former and the new cell), so it was not taken lower.
+
+Schematic-only mismatch runs of the smaller ring
+------------------------------------------------
+
+Run on the schematic with no wiring, the smaller ring's ILFD carried the first divider's input and
+its dummies against bare VCO nodes and ran 31% slow at tt. In divide at ss_cold with six mismatch
+samples, one sample locked its ILFD at a quarter of the VCO, so CLK_OUT ran at 20 MHz and no window
+was measured, and another found no live map point. Both were read again on the extracted core,
+which is what every row simulates (next entries and the README).
+
+Comparison chain
+----------------
+
+``make compare`` sets the macro against the same chain with a cml_div2 on the VCO in the ILFD's
+place. Its first runs met these:
+
+- signoff supplies only the cells a deck instantiates, and the compare deck has no ring_core, so it
+  found no vco subcircuit. The deck includes the VCO's own files.
+- The former divider's clock input (0.24 pF into two 16 um gates) put about 44 fF on each VCO node
+  against 3.5 fF from the ILFD's injection, and the smaller ring reached only 0.87 GHz at tt. The
+  chain now uses the first divider as built.
+- At ff_hot the divider's clock bias settled after the map's runs, which read f_VCO 4% high, and
+  CLK_OUT came out at 58.75 MHz. The deck makes two more held runs timed from 300 ns and corrects
+  Vctrl once more from them.
+- scripts/compare.tcl first took any "Error:" in a run log for a failed run, but the map's
+  expected measure failures print exactly that. Each run is judged by signoff's own line.

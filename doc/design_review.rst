@@ -255,6 +255,21 @@ measured the blocks one by one.
      - Confirmed by the variants in the design notes. The pending row gives the analysis with the
        measured figures.
      - power_split, ilfd_track
+   * - R30
+     - The drawn wiring doubled the rings' current: each VCO node carried 19.8 to 20.4 fF, the
+       stage that reached 0.96 GHz at ss_cold through it drew 0.82 mA a ring at tt, and the macro
+       took 4.83 mW.
+     - serious
+     - ring_core drawn again in two rows of multi-finger devices a stage, each node running only to
+       the next stage's input with its unit beside it: 4.9 to 6.9 fF a VCO node, 6,182 um2. The
+       stage is sized again on the extraction (R34).
+     - power_goal, tune_high at ss_cold, core_divide, the node table in the README
+   * - R31
+     - The second and third dividers drew 216 uA each at a half and a quarter of the first's clock.
+     - serious
+     - Both run at half the first's tail with 11.1k loads for the same swing, and coupling units of
+       7 and 10 um for their own lowest clocks. Each undriven stage still holds still.
+     - divide rows at every corner and in mismatch, power_split
    * - R32
      - CI ran at 84 to 92 of its 120 minutes before the model bench, its faults and the logic rows
        were added, and the sequencer's kit cells cost about half of every whole-macro transient.
@@ -267,11 +282,42 @@ measured the blocks one by one.
        the map sets its points without reading the circuit again, and wake steps at 60 ps. No
        planted fault aimed at divide or power_split, so none had to move.
      - the README's side-by-side timing and CI minutes
+   * - R33
+     - PD release connected 120 um of load gate a ring to its Vctrl pin, lifting it 0.17 V.
+     - moderate
+     - The leaner stage carries a fifth of that gate. wake prints the lift at the first release
+       from a settled PD (vctrl_kick_mv) and the charge returned through the 10 kOhm
+       (vctrl_kick_fc), and the datasheet gives both.
+     - wake's vctrl_kick_mv
+   * - R34
+     - The VCO reached 1.54 to 1.58 GHz at the window floor at ss_cold, 60% over 0.96 GHz.
+     - minor
+     - The stage is sized on the extracted core for 16% (1.117 GHz at ss_cold), each ratio in equal
+       fingers of one width bin.
+     - tune_high at ss_cold
+   * - R35
+     - The layout script ran to 1,200 lines and fifty procedures for one core.
+     - minor
+     - The compact drawing's script is 796 lines and draws this core only.
+     - reading
    * - R36
      - vctrl_map.inc wrote the held grid point twice, for the grid and for the edge bisection.
      - minor
      - Once, in map_held.inc, which the correcting runs now use as well.
      - every testbench that includes the map
+   * - R37
+     - If the VCO node shrank alone, the ILFD would carry more than twice it before any load unit.
+     - serious
+     - The first divider's coupling units, and the four dummies of its clock input on the ILFD,
+       shrink with the ring to 3.5 um while its tail stays. Its clock pair keeps two 1.68 um
+       fingers, because narrower ones starved the tail at ss_cold. Each ILFD node keeps a 1 um load
+       unit, worth about 10% of its frequency, which the load fault removes.
+     - ilfd_track_min and ilfd_track_max, the load fault
+   * - R38
+     - The ring allocation of power_goal assumed the VCO node alone shrinks.
+     - serious
+     - Allocation of 0.60 mW a ring with the ILFD's fixed load shrunk as in R37.
+     - power_goal
    * - R39
      - Half the CI work lay in divide, wake and power_split, and a timing of divide alone could not
        show the total.
@@ -292,3 +338,26 @@ measured the blocks one by one.
        simulated at transistor level. The stimuli's bridges read CLK_READY and CLK_OUT without
        load and drive only the testbench's own PD and Vctrl sources.
      - divide, power_split, wake
+   * - R41
+     - A quarter-tail third divider would cost CLK_OUT duty at ss_cold, where wake_duty_min had
+       2.2% in hand.
+     - serious
+     - The third divider runs at half the first's tail, which cost 0.25% of duty at ss_cold against
+       the former cell, and goes no lower.
+     - wake_duty_min at ss_cold
+   * - R42
+     - Layout details: matched units need their dummies wherever they sit, the node figure must
+       count a capacitor's fringe, and both layout fault patches were written against the old
+       script.
+     - minor
+     - Each unit column keeps a dummy above and below every unit, the node table sums every
+       capacitor on the net, and the two core faults and the ILFD load fault are written again on
+       the new script, each still caught.
+     - the node table, the faults of both configurations
+   * - R43
+     - A smaller stage under mismatch: 4 of 40 ss_cold samples once lost their live map point with a
+       small replica.
+     - minor
+     - Each current ratio is equal fingers of one width, and divide was run with mismatch samples
+       at ss_cold on the extraction before the whole run.
+     - divide mismatch rows

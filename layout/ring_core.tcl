@@ -1,151 +1,85 @@
 # ring_core layout from the sky130A device generators (run by `make layout`)
 
-# Device sizes in um, one entry per schematic device. A key names the instance path in
-# ring_core.sp, vco.sp, ilfd.sp and their subcircuits; one entry covers a matched set.
-# A device with pieces is drawn as that many equal nf=1 devices in parallel, so that it keeps the
-# row height of the narrower ones. LVS merges the pieces back into the schematic's one device.
-array set size {
-    XP0                     {w 0.84 l 0.15}
-    XM0                     {w 0.42 l 0.15}
-    XMV1                    {w 1 l 0.15}
-    XPV1                    {w 1 l 0.15}
-    XPV2                    {w 0.42 l 0.15}
-    XMI1                    {w 1 l 0.15}
-    XPI1                    {w 1 l 0.15}
-    XPI2                    {w 0.42 l 0.15}
-
-    ilfd.XCI                {w 3.55 l 3.55}
-    ilfd.XCD                {w 3.55 l 3.55}
-    ilfd.XC                 {w 2.85 l 2.85}
-    ilfd.XR                 {w 0.35 l 21}
-    ilfd.XRD                {w 0.35 l 21}
-    ilfd.XMD                {w 8.8 l 0.5}
-
-    cml_input_dummy.XCP     {w 11 l 11}
-    cml_input_dummy.XRP     {w 0.35 l 300 fingers 10}
-    cml_input_dummy.XMP1    {w 16 l 0.15}
+# MIM units, side in um. The drawing follows a change here without other edits.
+array set unit {
+    injection   1.54
+    load        1.0
+    coupling    3.5
 }
 
-# The ILFD is the VCO's ring again, so both rings take one set of stage, replica and preset sizes.
-foreach ring {vco ilfd} {
-    foreach {key dims} {
-        ring_stage.XM1      {w 16 l 0.15 pieces 2}
-        ring_stage.XP1A     {w 9 l 0.15}
-        ring_stage.XP1B     {w 6 l 0.15}
-        ring_stage.XM3      {w 8.8 l 0.5 pieces 2}
-        replica.XP1A        {w 18 l 0.15 pieces 2}
-        replica.XP1B        {w 12 l 0.15 pieces 2}
-        replica.XM1         {w 11.6 l 0.5 pieces 2}
-        replica.XM2         {w 0.42 l 0.15}
-        ring_preset         {w 0.42 l 0.5}
-    } {
-        set size($ring.$key) $dims
-    }
-}
+# Device sizes in um as the schematic gives them, w being the total of nf fingers. A key names
+# the instance in ring_core.sp or its subcircuits, and one entry covers a matched set.
+array set size [list \
+    XP0                     {w 0.84 l 0.15} \
+    XM0                     {w 0.42 l 0.15} \
+    pass.n                  {w 1 l 0.15} \
+    pass.p                  {w 1 l 0.15} \
+    clamp                   {w 0.42 l 0.15} \
+    ring_stage.XM1          {w 2.52 l 0.15 nf 2} \
+    ring_stage.XP1A         {w 1.68 l 0.15} \
+    ring_stage.XP1B         {w 1 l 0.15} \
+    ring_stage.XM3          {w 1.65 l 0.5 nf 3} \
+    replica.XP1A            {w 3.36 l 0.15 nf 2} \
+    replica.XP1B            {w 2 l 0.15 nf 2} \
+    replica.XM1             {w 2.2 l 0.5 nf 4} \
+    replica.XM2             {w 0.42 l 0.15} \
+    ring_preset             {w 0.42 l 0.5} \
+    ilfd.XCI                [list w $unit(injection) l $unit(injection)] \
+    ilfd.XC                 [list w $unit(load) l $unit(load)] \
+    ilfd.XR                 {w 0.35 l 42 fingers 5} \
+    ilfd.XMD                {w 1.65 l 0.5 nf 3} \
+    cml_input_dummy.XCP     [list w $unit(coupling) l $unit(coupling)] \
+    cml_input_dummy.XRP     {w 0.35 l 300 fingers 17} \
+    cml_input_dummy.XMP1    {w 3.36 l 0.15 nf 2} \
+]
 
-# Floor plan in um. Outward distances (d) count from the centre line of the MIM array, leftwards
-# for the VCO and rightwards for the ILFD; heights (y) count from the bottom of stage 0.
-set stage_pitch 15.0
-set row_start [dict create -1 23.05 1 29.05]
-set frame_inner [dict create -1 22.35 1 28.35]
-set feedback_offset 2.5
-set injection_channel 22.05
-set injection_pitch 1.0
-set array_edge 21.05
-set unit_pitch 6.65
+# VCO node, and the ILFD input that its injection unit feeds: tails 0, 1 and 2 take P0, P2 and
+# N1, and the other three phases feed dummy tails.
+set injection {P0 TG0 N0 TD0 P1 TD1 N1 TG2 P2 TG1 N2 TD2}
 
-# Heights inside a stage row, from the bottom of its cells. Node A (the M1 side) and node B
-# (the M2 side) leave on metal3 at y_a and y_b, which are also the array's tracks below and
-# above the stage's row of MIM units.
-set y_a 0.95
-set y_b [expr {$y_a + 4.9}]
-set y_tail 3.0
-# The load gates meet VGL above the row, since the supply-side load is taller than the others.
-set y_vgl 11.0
-set y_nt 7.0
-set y_tg [expr {$y_b + 2.0}]
-set y_pd 8.6
-set y_pdb 9.3
-set y_in_a 10.2
-set y_in_b 12.2
-set y_vss -0.55
-set y_vdd -1.25
-
-# Magic extracts a snake about 0.33 um short for every bend, so each finger is drawn that much longer.
-set snake_bend 0.332
+# Magic extracts a snake 4.16 um short over its two ends and 0.13 um long at every bend, so the
+# fingers are drawn to make up the schematic's length.
+set snake_ends 4.16
+set snake_bend 0.13
 
 set out build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
 file mkdir $out
 foreach old [glob -nocomplain $out/*.mag $out/*.gds] {file delete $old}
 cd $out
-
 units internal
 snap internal
 drc off
 
 # ---------------------------------------------------------------------------------------------
-# Geometry helpers, all in Magic's internal units (5 nm)
+# Geometry in Magic's internal units (5 nm)
 
 proc u {um} {return [expr {int(round($um * 200.0))}]}
 
-proc paint_rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box $x0 $y0 $x1 $y1
+proc paint_rect {layer x0 y0 x1 y1 {half 0}} {
+    box [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
     paint $layer
 }
 
-proc pad {layer x y half} {
-    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc pad {layer x y half} {paint_rect $layer $x $y $x $y $half}
+proc hwire {layer x0 x1 y {half 30}} {paint_rect $layer $x0 $y $x1 $y $half}
+proc vwire {layer x y0 y1 {half 30}} {paint_rect $layer $x $y0 $x $y1 $half}
+
+# Via from one metal level to the next. A stack on its own gets third-metal pads of 0.5 um for
+# the minimum area.
+proc via {level x y} {
+    foreach {layer half} [lindex {{} {metal1 36 metal2 36 via1 26} {metal2 38 metal3 50 via2 28}
+                                  {metal3 50 metal4 38 via3 32}} $level] {pad $layer $x $y $half}
 }
 
-# Wires are counted per net, for the equal-length groups
-proc hwire {net layer x0 x1 y half} {
-    global wire_length
-    paint_rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-    dict incr wire_length $net [expr {abs($x1 - $x0)}]
+proc stack {x y to {from 1}} {
+    for {set level $from} {$level < $to} {incr level} {via $level $x $y}
 }
-
-proc vwire {net layer x y0 y1 half} {
-    global wire_length
-    paint_rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-    dict incr wire_length $net [expr {abs($y1 - $y0)}]
-}
-
-proc via1_at {x y} {
-    pad metal1 $x $y 36
-    pad metal2 $x $y 36
-    pad via1 $x $y 26
-}
-
-proc via2_at {x y} {
-    pad metal2 $x $y 38
-    pad metal3 $x $y 38
-    pad via2 $x $y 28
-}
-
-proc via3_at {x y} {
-    pad metal3 $x $y 42
-    pad metal4 $x $y 38
-    pad via3 $x $y 32
-}
-
-proc stack12 {x y} {via1_at $x $y; via2_at $x $y}
 
 proc bbox {rects} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
-proc center {r} {
-    lassign $r x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+    foreach i {0 1 2 3} {set edge($i) [lmap r $rects {lindex $r $i}]}
+    return [list [lindex [span $edge(0)] 0] [lindex [span $edge(1)] 0] [lindex [span $edge(2)] 1] [lindex [span $edge(3)] 1]]
 }
 
 proc grow {r dx dy} {
@@ -153,54 +87,36 @@ proc grow {r dx dy} {
     return [list [expr {$x0 - $dx}] [expr {$y0 - $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
+proc mid_x {r} {return [expr {([lindex $r 0] + [lindex $r 2]) / 2}]}
+proc mid_y {r} {return [expr {([lindex $r 1] + [lindex $r 3]) / 2}]}
+proc span {values} {return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]}
+
 # Rectangles of each layer in a saved cell
 proc mag_layers {file} {
     set layers [dict create]
-    set layer ""
     set channel [open $file]
-    while {[gets $channel line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend layers $layer [list $a $b $c $d]
-        }
+    foreach line [split [read $channel] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {dict lappend layers $layer [list $a $b $c $d]}
     }
     close $channel
     return $layers
 }
 
 proc layer_rects {layers args} {
-    set rects {}
-    foreach name $args {
-        if {[dict exists $layers $name]} {lappend rects {*}[dict get $layers $name]}
-    }
-    return $rects
+    return [concat {*}[lmap name $args {expr {[dict exists $layers $name] ? [dict get $layers $name] : {}}}]]
 }
 
 # ---------------------------------------------------------------------------------------------
 # Device cells from the generators, with their terminals read back from the saved cell
 
-proc tag {value} {return [string map {. p} [format %g $value]]}
-
-proc pieces {dims} {
-    if {[dict exists $dims pieces]} {return [dict get $dims pieces]}
-    return 1
-}
-
 proc device_cell {kind dims} {
-    global cell_info snake_bend top_cell
-    set w [expr {[dict get $dims w] / double([pieces $dims])}]
+    global cell_info snake_ends snake_bend top_cell
+    set nf [expr {[dict exists $dims nf] ? [dict get $dims nf] : 1}]
+    set fingers [expr {[dict exists $dims fingers] ? [dict get $dims fingers] : 1}]
+    set w [expr {[dict get $dims w] / double($nf)}]
     set l [dict get $dims l]
-    set fingers 1
-    if {[dict exists $dims fingers]} {set fingers [dict get $dims fingers]}
-    set name ${kind}_w[tag $w]_l[tag $l]
-    if {$fingers > 1} {append name _f$fingers}
-    # first metal on the left and right strips, in the generator's signed percent (+ from the
-    # bottom, - from the top)
-    set cover {100 100}
-    if {[dict exists $dims cover]} {
-        set cover [dict get $dims cover]
-        append name _m[string map {+ b - t} [join $cover _]]
-    }
+    set name [string map {. p} [format %s_w%g_l%g_nf%d_f%d $kind $w $l $nf $fingers]]
     if {[info exists cell_info($name)]} {return $name}
 
     load $name -silent
@@ -208,35 +124,50 @@ proc device_cell {kind dims} {
     switch $kind {
         nfet - pfet {
             set generator sky130::sky130_fd_pr__${kind}_01v8
-            set params [dict merge [${generator}_defaults] \
-                [dict create w $w l $l nf 1 guard 1 topc 1 botc 0 viagb 100 \
-                    viadrn [lindex $cover 0] viasrc [lindex $cover 1]]]
+            set params [dict create w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 100]
         }
         res {
             set generator sky130::sky130_fd_pr__res_high_po_0p35
-            set params [dict merge [${generator}_defaults] [dict create w $w l $l guard 1 viagb 100]]
-            if {$fingers > 1} {
-                set finger [expr {($l + ($fingers - 1) * $snake_bend) / $fingers}]
-                dict set params l [format %.3f $finger]
-                dict set params nx $fingers
-                dict set params snake 1
-            }
+            set finger [expr {($l + $snake_ends - ($fingers - 1) * $snake_bend) / $fingers}]
+            set params [dict create w $w l [format %.3f $finger] nx $fingers snake 1 guard 1 viagb 100]
         }
         cap {
             set generator sky130::sky130_fd_pr__cap_mim_m3_1
-            set params [dict merge [${generator}_defaults] [dict create w $w l $l]]
+            set params [dict create w $w l $l]
         }
     }
-    ${generator}_draw $params
+    ${generator}_draw [dict merge [${generator}_defaults] $params]
+    save $name
+    set layers [mag_layers $name.mag]
 
     # Snake ends come without metal, so every resistor end gets its contact and first metal here.
-    if {$kind eq "res"} {
-        save $name
-        set layers [mag_layers $name.mag]
-        foreach end [layer_rects $layers xpolycontact] {
-            lassign $end x0 y0 x1 y1
-            paint_rect viali [expr {$x0 + 16}] [expr {$y0 + 16}] [expr {$x1 - 16}] [expr {$y1 - 16}]
-            paint_rect metal1 [expr {$x0 + 10}] [expr {$y0 + 4}] [expr {$x1 - 10}] [expr {$y1 - 4}]
+    foreach end [layer_rects $layers xpolycontact] {
+        paint_rect viali {*}[grow $end -16 -16]
+        paint_rect metal1 {*}[grow $end -10 -4]
+    }
+
+    # Fingers share one gate. Long ones have all their heads on top, which poly and first metal
+    # join. Short ones alternate their heads top and bottom, since heads side by side would sit
+    # closer than the poly spacing, so a poly bar over the channel ends joins them and the top
+    # heads' first metal is stretched over every finger. The bottom heads lose their contacts,
+    # which would otherwise meet a source strip's tie to the guard ring.
+    if {$nf > 1} {
+        lassign [bbox [layer_rects $layers nmos pmos]] g0 d0 g1 d1
+        set top {}
+        foreach r [layer_rects $layers polycont] {if {[lindex $r 1] > $d1} {lappend top $r}}
+        if {[llength $top] == $nf} {
+            paint_rect poly {*}[grow [bbox $top] 16 16]
+            paint_rect metal1 {*}[grow [bbox $top] 12 6]
+        } else {
+            paint_rect poly $g0 [expr {$d1 + 18}] $g1 [expr {$d1 + 48}]
+            lassign [grow [bbox $top] 12 6] m0 m1 m2 m3
+            paint_rect metal1 [expr {min($m0, $g0 - 14)}] $m1 [expr {max($m2, $g1 + 14)}] $m3
+            foreach r [layer_rects $layers polycont] {
+                if {[lindex $r 3] > $d0} {continue}
+                box {*}[grow $r 20 10]
+                foreach layer {metal1 viali locali polycont} {erase $layer}
+                paint_rect poly {*}[grow $r 16 16]
+            }
         }
     }
     save $name
@@ -245,95 +176,70 @@ proc device_cell {kind dims} {
     return $name
 }
 
-# Terminals of a device cell in its own coordinates: the outline, the guard ring's bottom metal,
-# the two source/drain strips (metal1), the gate pad (metal1) and the resistor ends.
+# Terminals in the cell's own coordinates: the outline, the guard ring's bottom metal, the
+# source and drain strips from left to right, the gate pad, a resistor's ends and a MIM's plates.
 proc terminals {kind layers} {
-    set info [dict create kind $kind]
     set outline {}
     dict for {name rects} $layers {if {$name ne "checkpaint"} {lappend outline {*}$rects}}
-    dict set info box [bbox $outline]
+    set info [dict create kind $kind box [bbox $outline]]
     if {$kind eq "cap"} {
-        dict set info plate [bbox [layer_rects $layers metal3]]
-        dict set info capm [bbox [layer_rects $layers mimcap mimcapcontact]]
-        dict set info top [bbox [layer_rects $layers mimcapcontact]]
-        dict set info strip [bbox [layer_rects $layers via3]]
-        return $info
+        return [dict merge $info [dict create capm [bbox [layer_rects $layers mimcap mimcapcontact]] \
+            top [bbox [layer_rects $layers mimcapcontact]] strip [bbox [layer_rects $layers via3]]]]
     }
     set guard [bbox [layer_rects $layers psubdiff psubdiffcont nsubdiff nsubdiffcont]]
-    dict set info guard $guard
     set bottom {}
-    foreach r [layer_rects $layers viali] {
-        if {[lindex $r 3] <= [lindex $guard 1] + 80} {lappend bottom $r}
-    }
+    foreach r [layer_rects $layers viali] {if {[lindex $r 3] <= [lindex $guard 1] + 80} {lappend bottom $r}}
     dict set info guard_m1 [grow [bbox $bottom] 12 6]
     if {$kind eq "pfet"} {dict set info well [bbox [layer_rects $layers nwell]]}
     if {$kind eq "res"} {
-        set ends {}
-        foreach r [layer_rects $layers xpolycontact] {lappend ends [grow $r -10 -4]}
-        dict set info ends $ends
-    } else {
-        set strips [lsort -integer -index 0 [layer_rects $layers ndiffc pdiffc]]
-        dict set info left [grow [lindex $strips 0] 6 12]
-        dict set info right [grow [lindex $strips end] 6 12]
-        set gate [lindex [lsort -integer -index 3 [layer_rects $layers polycont]] end]
-        dict set info gate [grow $gate 12 6]
+        return [dict merge $info [dict create ends [lmap r [layer_rects $layers xpolycontact] {grow $r -10 -4}]]]
     }
+    dict set info strips [lmap r [lsort -integer -index 0 [layer_rects $layers ndiffc pdiffc]] {grow $r 6 12}]
+    lassign [bbox [layer_rects $layers nmos pmos]] g0 d0 g1 d1
+    set top {}
+    foreach r [layer_rects $layers polycont] {if {[lindex $r 1] > $d1} {lappend top $r}}
+    lassign [grow [bbox $top] 12 6] m0 m1 m2 m3
+    if {[llength [dict get $info strips]] > 2} {set m0 [expr {min($m0, $g0 - 14)}]; set m2 [expr {max($m2, $g1 + 14)}]}
+    dict set info gate [list $m0 $m1 $m2 $m3]
     return $info
 }
 
 # ---------------------------------------------------------------------------------------------
-# Placed devices: a cell centred on x with the bottom of its outline at y. Terminal boxes come
-# back in the parent's coordinates.
+# Placed devices: a cell centred on x with the bottom of its outline at y, mirrored left to right
+# on request. Terminal boxes come back in the parent's coordinates.
 
-proc place {cell x bottom} {
-    global cell_info
-    lassign [dict get $cell_info($cell) box] bx0 by0 bx1 by1
-    set y [expr {$bottom - $by0}]
+proc place {cell x bottom {mirror 0}} {
+    set y [expr {$bottom - [lindex [dict get $::cell_info($cell) box] 1]}]
     box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    return [dict create cell $cell x $x y $y]
+    if {$mirror} {getcell $cell h child 0 0 parent $x $y} else {getcell $cell child 0 0 parent $x $y}
+    return [dict create cell $cell x $x y $y mirror $mirror]
 }
 
 proc shifted {dev r} {
     lassign $r x0 y0 x1 y1
     set x [dict get $dev x]; set y [dict get $dev y]
+    if {[dict get $dev mirror]} {return [list [expr {$x - $x1}] [expr {$y + $y0}] [expr {$x - $x0}] [expr {$y + $y1}]]}
     return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
-proc at {dev key} {
-    global cell_info
-    return [shifted $dev [dict get $cell_info([dict get $dev cell]) $key]]
-}
+proc info_of {dev} {return $::cell_info([dict get $dev cell])}
+proc at {dev key} {return [shifted $dev [dict get [info_of $dev] $key]]}
+proc strip {dev index} {return [shifted $dev [lindex [dict get [info_of $dev] strips] $index]]}
+proc ends_of {dev} {return [lsort -integer -index 1 [lmap r [dict get [info_of $dev] ends] {shifted $dev $r}]]}
+proc width_of {cell} {lassign [dict get $::cell_info($cell) box] x0 y0 x1 y1; return [expr {$x1 - $x0}]}
+proc height_of {cell} {lassign [dict get $::cell_info($cell) box] x0 y0 x1 y1; return [expr {$y1 - $y0}]}
 
-proc ends_of {dev} {
-    global cell_info
-    set ends {}
-    foreach r [dict get $cell_info([dict get $dev cell]) ends] {lappend ends [shifted $dev $r]}
-    return $ends
-}
+# A ring is drawn for its own side of the centre line: side is -1 for the VCO (left) and 1 for
+# the ILFD (right). Positions across a ring are distances d outwards from the centre line, and
+# the VCO's cells are mirrored, so both rings are the same drawing turned over.
 
-proc kind_of {dev} {
-    global cell_info
-    return [dict get $cell_info([dict get $dev cell]) kind]
-}
-
-proc width_of {cell} {
-    global cell_info
-    lassign [dict get $cell_info($cell) box] x0 y0 x1 y1
-    return [expr {$x1 - $x0}]
-}
-
-# The strip on the inner (towards the array) or outer side; side is -1 for the VCO, 1 for the ILFD
-proc strip {dev which side} {
-    if {($which eq "in") == ($side > 0)} {return [at $dev left]}
-    return [at $dev right]
-}
+proc xd {d} {return [expr {$::side * $d}]}
+proc put {cell d bottom} {return [place $cell [xd $d] $bottom [expr {$::side < 0}]]}
 
 # Source strip down to the guard ring, which carries the same supply
 proc tie_down {dev strip} {
     lassign $strip x0 y0 x1 y1
-    lassign [at $dev guard_m1] g0 g1 g2 g3
-    paint_rect metal1 $x0 $g3 $x1 [expr {$y0 + 10}]
+    paint_rect metal1 $x0 [lindex [at $dev guard_m1] 3] $x1 [expr {$y0 + 10}]
 }
 
 # Gate of a dummy onto its source strip
@@ -345,865 +251,546 @@ proc tie_gate {dev strip} {
     paint_rect metal1 [expr {min($x0, $gx)}] $g1 [expr {max($x1, $gx)}] $g3
 }
 
-# Gate pad up to height y on metal1, ending in a via to metal2
-proc gate_riser {net dev y} {
-    lassign [center [at $dev gate]] gx gy
-    vwire $net metal1 $gx $gy $y 23
-    via1_at $gx $y
-    return $gx
+# Gate pad up to height y on first metal, ending in a via to the second
+proc gate_riser {dev y} {
+    set gate [at $dev gate]
+    vwire metal1 [mid_x $gate] [mid_y $gate] $y 23
+    via 1 [mid_x $gate] $y
+    return [mid_x $gate]
 }
 
-proc strip_x {strip} {return [lindex [center $strip] 0]}
-proc strip_y {strip} {return [lindex [center $strip] 1]}
-
-# ---------------------------------------------------------------------------------------------
-# Rows of devices. A row runs outwards from d0 with its cells bottom-aligned; side is -1 for the
-# VCO's half and 1 for the ILFD's. Straps and rails reaching a trunk are drawn once the trunks
-# are placed, from requests {net layer y x}.
-
-set strap_requests {}
-
-proc request {net layer y x side} {
-    global strap_requests
-    lappend strap_requests [list $net $layer $y $x $side]
-}
-
-proc place_row {side d0 bottom cells gap} {
-    set devices {}
-    set d $d0
-    foreach cell $cells {
-        set w [width_of $cell]
-        lappend devices [place $cell [expr {$side * ($d + $w / 2)}] $bottom]
-        set d [expr {$d + $w + $gap}]
-    }
-    return [list $devices [expr {$d - $gap}]]
-}
-
-proc gap_x {a b} {
-    lassign [at $a box] a0 a1 a2 a3
-    lassign [at $b box] b0 b1 b2 b3
-    return [expr {(max($a0, $b0) + min($a2, $b2)) / 2}]
-}
-
-# Guard rings down to the rails: nfets and resistors onto the VSS rail (metal1), pfets onto the
-# supply rail (metal2).
-proc rails {devices bottom supply side x_inner x_outer} {
-    global y_vss y_vdd row_start
-    set vss_y [expr {$bottom + [u $y_vss]}]
-    set vdd_y [expr {$bottom + [u $y_vdd]}]
-    set pfets 0
+# Guard rings down to the rails: nfets and resistors onto first metal, pfets through a via onto
+# the supply rail in second metal. The pfet guard's metal is filled up to the via pad, which
+# would otherwise leave a notch beside a source tie.
+proc rails {devices vss_y {vdd_y 0}} {
     foreach dev $devices {
         set x [dict get $dev x]
         lassign [at $dev guard_m1] g0 g1 g2 g3
-        if {[kind_of $dev] eq "pfet"} {
+        if {[dict get [info_of $dev] kind] eq "pfet"} {
             set gy [expr {($g1 + $g3) / 2}]
-            via1_at $x $gy
+            via 1 $x $gy
             paint_rect metal1 $g0 $g1 $g2 [expr {$gy + 36}]
-            vwire $supply metal2 $x $gy $vdd_y 30
-            incr pfets
+            vwire metal2 $x $gy $vdd_y
         } else {
             paint_rect metal1 [expr {$x - 50}] [expr {$vss_y - 40}] [expr {$x + 50}] $g3
         }
     }
-    hwire VSS metal1 $x_inner $x_outer $vss_y 40
-    if {$pfets > 0} {request $supply metal2 $vdd_y [expr {$side * [u [dict get $row_start $side]]}] $side}
 }
 
-# Neighbouring pfets share one well, to keep clear of the well spacing rule.
-proc merge_wells {args} {
-    set wells {}
-    foreach dev $args {lappend wells [at $dev well]}
-    paint_rect nwell {*}[bbox $wells]
-}
-
-proc ring_net {ring net} {
-    if {$ring eq "vco"} {return $net}
-    if {$net eq "P0"} {return IL_P}
-    if {$net eq "N0"} {return IL_N}
-    return IL_$net
-}
+proc merge_wells {args} {paint_rect nwell {*}[bbox [lmap dev $args {at $dev well}]]}
 
 # ---------------------------------------------------------------------------------------------
-# One ring stage, from the array outwards: the two presets of node A, the load stack and input
-# device of node A, the tail, then node B's input device, presets and load stack. Node A is the M1
-# drain (OUTN), node B the M2 drain (OUTP). Node B's presets sit inside its load stack, which ends
-# that node's line two cells earlier. Each load stack puts its node-side device next to the node's
-# drains, so that the internal node only crosses the gap between the two loads. The input devices
-# and the tail are drawn in two pieces each, and the two pieces of a device turn their sources
-# towards each other. Returns where the node, input and tail-gate wires end.
+# One ring stage. The upper row holds the input devices either side of the tail with a preset
+# nfet at each end; the lower row holds the two load stacks back to back with a preset pfet at
+# each end. Cluster B is the inner half, cluster A the outer. Each node runs down the column
+# between the preset and the input device of its cluster, which lines up with the gap between
+# the preset pfet and the node-side load below. Stage k's drains on a cluster feed stage k+1's
+# input device on the same cluster, so the input devices change places from stage to stage.
 
-proc stage {ring k side base} {
-    global size row_start y_a y_b y_tail y_vgl y_nt y_tg y_pd y_pdb y_in_a y_in_b frame_inner
-    lassign [lindex {{N2 P2} {P0 N0} {P1 N1}} $k] inp inn
+set gap [u 0.6]
+set y_row [u 0.9]
+
+proc stage {ring k centre top} {
+    global size gap y_row
     lassign [lindex {{P0 N0} {P1 N1} {P2 N2}} $k] outp outn
-    if {$ring eq "vco"} {set supply VDDA_V; set vgl VGL_V} else {set supply VDDA_I; set vgl VGL_I}
-    foreach key {XM1 XM3} {
-        if {[pieces $size($ring.ring_stage.$key)] != 2} {error "the stage row expects $key in two pieces"}
-    }
-    foreach key {XP1A XP1B} {
-        if {[pieces $size($ring.ring_stage.$key)] != 1} {error "the stage row expects $key in one piece"}
+    foreach {name kind key} {input nfet ring_stage.XM1 tail nfet ring_stage.XM3 supply_load pfet ring_stage.XP1A
+                             node_load pfet ring_stage.XP1B preset_n nfet ring_preset preset_p pfet ring_preset} {
+        set cell($name) [device_cell $kind $size($key)]
+        set w($name) [width_of $cell($name)]
     }
 
-    set preset_n [device_cell nfet $size($ring.ring_preset)]
-    set preset_p [device_cell pfet $size($ring.ring_preset)]
-    set supply_load [device_cell pfet $size($ring.ring_stage.XP1A)]
-    set node_load [device_cell pfet $size($ring.ring_stage.XP1B)]
-    set tail [device_cell nfet $size($ring.ring_stage.XM3)]
-
-    # Input pieces carry first metal on their strips only where a wire lands: node A at the
-    # bottom, node B at the top, and the tail on the other part, which keeps each node's strip
-    # off the tail strip beside it.
-    set inputs {}
-    foreach cover {{+20 -85} {-85 +20} {-45 +40} {+40 -45}} {
-        lassign $cover inner outer
-        if {$side < 0} {lassign [list $outer $inner] inner outer}
-        lappend inputs [device_cell nfet [dict merge $size($ring.ring_stage.XM1) [dict create cover [list $inner $outer]]]]
+    # upper row, top-aligned
+    set y_n [expr {$top - $y_row}]
+    set d_input [expr {$w(tail) / 2 + $gap + $w(input) / 2}]
+    set column [expr {$d_input + $w(input) / 2 + $gap / 2}]
+    set mt [put $cell(tail) $centre [expr {$y_n - [height_of $cell(tail)]}]]
+    foreach c {B A} sign {-1 1} {
+        set m($c) [put $cell(input) [expr {$centre + $sign * $d_input}] [expr {$y_n - [height_of $cell(input)]}]]
+        set rn($c) [put $cell(preset_n) [expr {$centre + $sign * ($column + $gap / 2 + $w(preset_n) / 2)}] \
+            [expr {$y_n - [height_of $cell(preset_n)]}]]
     }
-    lassign $inputs ma1_cell ma2_cell mb1_cell mb2_cell
-    lassign [place_row $side [u [dict get $row_start $side]] $base \
-        [list $preset_n $preset_p $supply_load $node_load $ma1_cell $ma2_cell $tail $tail \
-            $mb1_cell $mb2_cell $preset_n $preset_p $node_load $supply_load] \
-        [u 0.8]] devices row_end
-    lassign $devices an ap la_supply la_node ma1 ma2 mt1 mt2 mb1 mb2 bn bp lb_node lb_supply
-    merge_wells $ap $la_supply $la_node
-    merge_wells $bp $lb_node $lb_supply
 
-    set node_a [ring_net $ring $outn]
-    set node_b [ring_net $ring $outp]
-    set ya [expr {$base + [u $y_a]}]
-    set yb [expr {$base + [u $y_b]}]
+    # lower row, bottom-aligned, its middle gap sized so that the preset gaps meet the columns
+    set y_vss [expr {$y_n - [height_of $cell(input)] - [u 0.3]}]
+    set y_vgl [expr {$y_vss - [u 0.55]}]
+    set y_pdb [expr {$y_vgl - [u 0.45]}]
+    set y_p [expr {$y_pdb - [u 0.4] - [height_of $cell(supply_load)]}]
+    set half [expr {$column - $gap / 2 - $w(node_load) - $gap - $w(supply_load)}]
+    foreach c {B A} sign {-1 1} {
+        set ps($c) [put $cell(supply_load) [expr {$centre + $sign * ($half + $w(supply_load) / 2)}] $y_p]
+        set pn($c) [put $cell(node_load) [expr {$centre + $sign * ($half + $w(supply_load) + $gap + $w(node_load) / 2)}] $y_p]
+        set rp($c) [put $cell(preset_p) [expr {$centre + $sign * ($column + $gap / 2 + $w(preset_p) / 2)}] $y_p]
+    }
+    merge_wells $rp(B) $pn(B) $ps(B) $ps(A) $pn(A) $rp(A)
 
-    # node A: drains joined in pairs on metal1, then the outer input piece's drain alone, all on
-    # the metal3 line at ya
-    hwire $node_a metal1 [strip_x [strip $an out $side]] [strip_x [strip $ap in $side]] $ya 23
-    hwire $node_a metal1 [strip_x [strip $la_node out $side]] [strip_x [strip $ma1 in $side]] $ya 23
-    stack12 [gap_x $an $ap] $ya
-    stack12 [gap_x $la_node $ma1] $ya
-    set a_end [strip_x [strip $ma2 out $side]]
-    stack12 $a_end $ya
-
-    # node B: the input pieces' drain strips reach the line at yb themselves, the nfet preset
-    # and then the pfet preset with the load join on metal1 and rise in the gaps
-    set b_inner [strip_x [strip $mb1 in $side]]
-    set b_outer [strip_x [strip $mb2 out $side]]
-    stack12 $b_inner $yb
-    stack12 $b_outer $yb
-    set x [gap_x $mb2 $bn]
-    hwire $node_b metal1 $x [strip_x [strip $bn in $side]] $ya 23
-    vwire $node_b metal1 $x $ya $yb 23
-    hwire $node_b metal1 $b_outer $x $yb 23
-    set x [gap_x $bp $lb_node]
-    hwire $node_b metal1 [strip_x [strip $bp out $side]] [strip_x [strip $lb_node in $side]] $ya 23
-    vwire $node_b metal1 $x $ya $yb 23
-    stack12 $x $yb
-    set b_end $x
-
-    # load stacks' internal nodes
-    hwire ${ring}_xa$k metal1 [strip_x [strip $la_supply out $side]] [strip_x [strip $la_node in $side]] $ya 23
-    hwire ${ring}_xb$k metal1 [strip_x [strip $lb_node out $side]] [strip_x [strip $lb_supply in $side]] $ya 23
-
-    # sources on the guard rings
-    tie_down $an [strip $an in $side]
-    tie_down $ap [strip $ap out $side]
-    tie_down $la_supply [strip $la_supply in $side]
-    tie_down $mt1 [strip $mt1 out $side]
-    tie_down $mt2 [strip $mt2 in $side]
-    tie_down $lb_supply [strip $lb_supply out $side]
-    tie_down $bp [strip $bp in $side]
-    tie_down $bn [strip $bn out $side]
-
-    # tail
-    set yt [expr {$base + [u $y_tail]}]
-    set tail_net ${ring}_tail$k
+    # tail node, and the tail's sources
+    set y_tail [mid_y [strip $mt 0]]
     set xs {}
-    foreach s [list [strip $ma1 out $side] [strip $ma2 in $side] [strip $mt1 in $side] \
-            [strip $mt2 out $side] [strip $mb1 out $side] [strip $mb2 in $side]] {
-        lappend xs [strip_x $s]
-        via1_at [strip_x $s] $yt
-    }
-    hwire $tail_net metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yt 30
-
-    # loads on VGL
-    set yv [expr {$base + [u $y_vgl]}]
-    set x0 [gate_riser $vgl $la_supply $yv]
-    foreach dev [list $la_node $lb_node $lb_supply] {gate_riser $vgl $dev $yv}
-    request $vgl metal2 $yv $x0 $side
-
-    # tail gates: the replica's NT in the VCO, the tail bias and injection node TGk in the ILFD
-    set tg {}
-    if {$ring eq "vco"} {
-        set y [expr {$base + [u $y_nt]}]
-        set x [gate_riser VCO_NT $mt1 $y]
-        gate_riser VCO_NT $mt2 $y
-        request VCO_NT metal2 $y $x $side
-    } else {
-        set y [expr {$base + [u $y_tg]}]
-        set x [gate_riser TG$k $mt1 $y]
-        hwire TG$k metal2 $x [gate_riser TG$k $mt2 $y] $y 30
-        via2_at $x $y
-        set tg [list $x $y]
-    }
-
-    # presets: N0 has the pfet on PD_B, P0 and N2 the nfet on PD, the rest are dummies
-    foreach node [list $outn $outp] pfet [list $ap $bp] nfet [list $an $bn] \
-            pfet_source [list out in] nfet_source [list in out] {
-        if {$node eq "N0"} {
-            set y [expr {$base + [u $y_pdb]}]
-            request PD_B metal2 $y [gate_riser PD_B $pfet $y] $side
-        } else {
-            tie_gate $pfet [strip $pfet $pfet_source $side]
-        }
-        if {$node eq "P0" || $node eq "N2"} {
-            set y [expr {$base + [u $y_pd]}]
-            request PD metal2 $y [gate_riser PD $nfet $y] $side
-        } else {
-            tie_gate $nfet [strip $nfet $nfet_source $side]
+    foreach dev [list $m(B) $mt $m(A)] {
+        foreach i {0 2} {
+            lappend xs [mid_x [strip $dev $i]]
+            via 1 [lindex $xs end] $y_tail
         }
     }
+    hwire metal2 {*}[span $xs] $y_tail
+    foreach i {1 3} {tie_down $mt [strip $mt $i]}
 
-    # inputs: both pieces' gates joined on metal2, raised to metal3 over the inner piece of
-    # node A's input and the outer piece of node B's
-    set y_ia [expr {$base + [u $y_in_a]}]
-    set y_ib [expr {$base + [u $y_in_b]}]
-    set net_a [ring_net $ring $inp]
-    set net_b [ring_net $ring $inn]
-    set xa [gate_riser $net_a $ma1 $y_ia]
-    hwire $net_a metal2 $xa [gate_riser $net_a $ma2 $y_ia] $y_ia 30
-    via2_at $xa $y_ia
-    set xb [gate_riser $net_b $mb2 $y_ib]
-    hwire $net_b metal2 $xb [gate_riser $net_b $mb1 $y_ib] $y_ib 30
-    via2_at $xb $y_ib
+    # Nodes: the preset nfet's drain and the input drain in second metal, the preset pfet's drain
+    # and the node-side load's drain joined in first metal, each brought to its column. Strips
+    # are numbered outwards, so cluster B's strip roles are the reverse of cluster A's.
+    set y_drain [expr {[mid_y [strip $m(B) 1]] - [u 0.5]}]
+    set result [dict create]
+    foreach c {B A} sign {-1 1} first {0 1} last {1 0} {
+        set x [xd [expr {$centre + $sign * $column}]]
+        set own [expr {($c eq "A") == ($k % 2 == 0)}]
+        set node [expr {$own ? $outn : $outp}]
+        set drain [strip $rn($c) $last]
+        via 1 [mid_x $drain] [mid_y $drain]
+        hwire metal2 [mid_x $drain] $x [mid_y $drain]
+        vwire metal2 $x [mid_y $drain] $y_drain
+        via 1 [mid_x [strip $m($c) 1]] $y_drain
+        hwire metal2 $x [mid_x [strip $m($c) 1]] $y_drain
+        via 2 $x $y_drain
+        set a [strip $rp($c) $last]
+        set y_jumper [mid_y $a]
+        hwire metal1 [mid_x $a] [mid_x [strip $pn($c) $first]] $y_jumper 23
+        stack $x $y_jumper 3
 
-    rails $devices $base $supply $side [expr {$side * [u [dict get $frame_inner $side]]}] \
-        [expr {[dict get $lb_supply x] + $side * [u 1.5]}]
+        # load stack's inner node and supply
+        set a [strip $pn($c) $last]
+        hwire metal1 [mid_x $a] [mid_x [strip $ps($c) $first]] [mid_y $a] 23
+        tie_down $ps($c) [strip $ps($c) $last]
 
-    return [dict create \
-        drain [dict create $node_a [list $a_end $ya] $node_b [list $b_end $yb]] \
-        gate [dict create $net_a [list $xa $y_ia] $net_b [list $xb $y_ib]] \
-        tg $tg row_end $row_end columns [list $xa $xb]]
+        # presets: N0 has the pfet on PD_B, P0 and N2 the nfet on PD, the rest are dummies
+        set gates [dict create]
+        foreach dev [list $rn($c) $rp($c)] net {PD PD_B} y [list [expr {$top - $y_row / 2}] $y_pdb] \
+                real [list [expr {$node in {P0 N2}}] [expr {$node eq "N0"}]] {
+            tie_down $dev [strip $dev $first]
+            if {$real} {dict set gates $net [list [gate_riser $dev $y] $y]} else {tie_gate $dev [strip $dev $first]}
+        }
+
+        # input gate: its pad in first metal out to the column
+        set gate [at $m($c) gate]
+        set y_head [expr {[lindex $gate 3] - [u 0.1]}]
+        hwire metal1 $x [mid_x $gate] $y_head 17
+        if {$ring eq "ilfd"} {set node [dict get {P0 IL_P N0 IL_N P1 IL_P1 N1 IL_N1 P2 IL_P2 N2 IL_N2} $node]}
+        dict set result $c [dict create net $node x $x y_drain $y_drain y_jumper $y_jumper \
+            y_head $y_head gates $gates]
+    }
+
+    # load gates on VGL
+    hwire metal2 {*}[span [lmap dev [list $pn(B) $ps(B) $ps(A) $pn(A)] {gate_riser $dev $y_vgl}]] $y_vgl
+
+    set y_vdd [expr {$y_p - [u 0.35]}]
+    rails [list $mt $m(B) $m(A) $rn(B) $rn(A) $ps(B) $ps(A) $pn(B) $pn(A) $rp(B) $rp(A)] $y_vss $y_vdd
+    return [dict merge $result [dict create tail [at $mt gate] y_vss $y_vss y_vdd $y_vdd y_vgl $y_vgl \
+        bottom [expr {$y_vdd - [u 0.45]}]]]
 }
 
 # ---------------------------------------------------------------------------------------------
-# Rows on straps: every terminal rises to a horizontal strap of its net above the row. Gates rise
-# on metal1; source, drain and resistor ends leave sideways on metal1 to a lane in the gap beside
-# the cell and climb on the other layer from the strap's. An item is {kind size-key nets}: MOS
-# nets d g s, resistor nets top bottom (straight) or left right (snake).
+# Rows on straps: every terminal rises to a horizontal strap of its net above the row, on third
+# metal. A gate rises on first metal. The strips of a net join in second metal and leave to a lane
+# in the gap beside the cell, the first net inwards and the second outwards, and climb there.
+# An item is {kind size-key drain gate source}.
 
-proc lane_exit {net dev strip lane y_strap strap_layer} {
-    set y [strip_y $strip]
-    hwire $net metal1 [strip_x $strip] $lane $y 23
-    via1_at $lane $y
-    if {$strap_layer eq "metal2"} {
-        via2_at $lane $y
-        vwire $net metal3 $lane $y $y_strap 30
-        via2_at $lane $y_strap
-    } else {
-        vwire $net metal2 $lane $y $y_strap 30
-        via2_at $lane $y_strap
-    }
-    return $lane
-}
-
-proc strap_row {side d0 bottom gap items straps supply} {
+proc strap_row {d bottom items straps rail_n rail_p} {
     global size
-    set cells {}
-    foreach item $items {
-        lassign $item kind key
-        lappend cells [device_cell [expr {$kind eq "snake" ? "res" : $kind}] $size($key)]
-    }
-    lassign [place_row $side $d0 $bottom $cells $gap] devices row_end
     set points [dict create]
-    set lane [u 0.6]
-    foreach item $items dev $devices {
-        lassign $item kind key nets
-        lassign [at $dev box] b0 b1 b2 b3
-        set lane_in [expr {$side > 0 ? $b0 - $lane : $b2 + $lane}]
-        set lane_out [expr {$side > 0 ? $b2 + $lane : $b0 - $lane}]
-        switch $kind {
-            nfet - pfet {
-                lassign $nets d g s
-                set rail [expr {$kind eq "nfet" ? "VSS" : $supply}]
-                set s_strip [strip $dev in $side]
-                set d_strip [strip $dev out $side]
-                if {$s eq $rail} {tie_down $dev $s_strip} else {
-                    lassign [dict get $straps $s] y layer
-                    dict lappend points $s [lane_exit $s $dev $s_strip $lane_in $y $layer]
-                }
-                if {$d eq $rail} {tie_down $dev $d_strip} else {
-                    lassign [dict get $straps $d] y layer
-                    dict lappend points $d [lane_exit $d $dev $d_strip $lane_out $y $layer]
-                }
-                if {$g eq $s} {tie_gate $dev $s_strip} else {
-                    lassign [dict get $straps $g] y layer
-                    set x [gate_riser $g $dev $y]
-                    if {$layer eq "metal3"} {via2_at $x $y}
-                    dict lappend points $g $x
-                }
+    set devices {}
+    foreach item $items {
+        lassign $item kind key drain gate source
+        set cell [device_cell $kind $size($key)]
+        set w [width_of $cell]
+        set dev [put $cell [expr {$d + $w / 2}] $bottom]
+        if {$kind eq "pfet" && [llength $devices] && [dict get [info_of [lindex $devices end]] kind] eq "pfet"} {
+            merge_wells [lindex $devices end] $dev
+        }
+        lappend devices $dev
+        set lanes [list [xd [expr {$d - [u 0.25]}]] [xd [expr {$d + $w + [u 0.25]}]]]
+        set d [expr {$d + $w + [u 1.1]}]
+        set rail [expr {$kind eq "nfet" ? $rail_n : $rail_p}]
+        set nets [dict create]
+        set count [llength [dict get [info_of $dev] strips]]
+        for {set i 0} {$i < $count} {incr i} {dict lappend nets [expr {$i % 2 ? $drain : $source}] $i}
+        set wired [dict remove $nets $rail]
+        set shift [expr {[dict size $wired] > 1 ? [u 0.25] : 0}]
+        foreach {net indices} $wired lane $lanes offset [list $shift -$shift] {
+            if {$net eq ""} {continue}
+            set y [expr {[mid_y [strip $dev 0]] + $offset}]
+            set xs [list $lane]
+            foreach i $indices {
+                lappend xs [mid_x [strip $dev $i]]
+                via 1 [lindex $xs end] $y
             }
-            res {
-                lassign $nets top bottom_net
-                lassign [lsort -integer -index 1 [ends_of $dev]] low high
-                lassign [center $high] x y
-                lassign [dict get $straps $top] ys layer
-                vwire $top metal1 $x $y $ys 23
-                via1_at $x $ys
-                if {$layer eq "metal3"} {via2_at $x $ys}
-                dict lappend points $top $x
-                lassign [dict get $straps $bottom_net] ys layer
-                dict lappend points $bottom_net [lane_exit $bottom_net $dev $low $lane_out $ys $layer]
-            }
-            snake {
-                lassign [lsort -integer -index 0 [ends_of $dev]] left right
-                if {$side < 0} {lassign [list $right $left] left right}
-                foreach net $nets end [list $left $right] lane_x [list $lane_in $lane_out] {
-                    lassign [dict get $straps $net] ys layer
-                    dict lappend points $net [lane_exit $net $dev $end $lane_x $ys $layer]
-                }
-            }
+            hwire metal2 {*}[span $xs] $y 20
+            vwire metal2 $lane $y [dict get $straps $net] 20
+            via 2 $lane [dict get $straps $net]
+            dict lappend points $net $lane
         }
-    }
-    return [list $devices $row_end $points]
-}
-
-# Straps along the row's points and any outside ends
-proc draw_straps {straps points extra} {
-    dict for {net spec} $straps {
-        lassign $spec y layer
-        set xs {}
-        if {[dict exists $points $net]} {lappend xs {*}[dict get $points $net]}
-        if {[dict exists $extra $net]} {lappend xs {*}[dict get $extra $net]}
-        if {[llength $xs] == 0} {continue}
-        hwire $net $layer [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 30
-    }
-}
-
-# ---------------------------------------------------------------------------------------------
-# Floor plan
-
-load ring_core -silent
-box 0 0 0 0
-set top_cell ring_core
-
-# Rings: stage k of the VCO on the left faces stage k of the ILFD on the right
-set stages [dict create]
-foreach k {0 1 2} {
-    set base [u [expr {-$k * $stage_pitch}]]
-    dict set stages vco$k [stage vco $k -1 $base]
-    dict set stages ilfd$k [stage ilfd $k 1 $base]
-}
-
-# Control and replica devices, one row above stage 0 on each side
-set control_base [u $stage_pitch]
-# The replica's internal node NA shares the VCTRL track, beyond the end of the VCTRL strap.
-set control_straps {PD 0 PD_B 1 VGL 2 NT 3 VCTRL 4 NA 4}
-set control_rows [dict create \
-    -1 [list {nfet XM0 {PD_B PD VSS}} {pfet XP0 {PD_B PD VDDA}} {nfet XMV1 {VCTRL PD_B VGL}} \
-            {pfet XPV1 {VCTRL PD VGL}} {pfet XPV2 {VGL PD_B VDDA}} \
-            {pfet vco.replica.XP1A {NA VGL VDDA}} {pfet vco.replica.XP1B {NT VGL NA}} \
-            {nfet vco.replica.XM1 {NT NT VSS}} \
-            {nfet vco.replica.XM2 {NT PD VSS}}] \
-    1 [list {nfet XMI1 {VCTRL PD_B VGL}} {pfet XPI1 {VCTRL PD VGL}} {pfet XPI2 {VGL PD_B VDDA}} \
-            {pfet ilfd.replica.XP1A {NA VGL VDDA}} {pfet ilfd.replica.XP1B {NT VGL NA}} \
-            {nfet ilfd.replica.XM1 {NT NT VSS}} \
-            {nfet ilfd.replica.XM2 {NT PD VSS}}]]
-set control_names [dict create -1 {VDDA VDDA_V VGL VGL_V NT VCO_NT VCTRL VCTRL_V NA VCO_NA} \
-                               1 {VDDA VDDA_I VGL VGL_I NT IL_NT VCTRL VCTRL_I NA IL_NA}]
-proc renamed {names net} {
-    if {[dict exists $names $net]} {return [dict get $names $net]}
-    return $net
-}
-set row_ends [dict create -1 {} 1 {}]
-foreach k {0 1 2} {
-    dict lappend row_ends -1 [dict get $stages vco$k row_end]
-    dict lappend row_ends 1 [dict get $stages ilfd$k row_end]
-}
-# The replica's supply-side pieces are the tallest cells of the row.
-set control_top [expr {$control_base + [u 10.9]}]
-set control [dict create]
-foreach side {-1 1} {
-    set names [dict get $control_names $side]
-    set items {}
-    foreach item [dict get $control_rows $side] {
-        lassign $item kind key nets
-        set mapped {}
-        foreach net $nets {lappend mapped [renamed $names $net]}
-        for {set piece 0} {$piece < [pieces $size($key)]} {incr piece} {lappend items [list $kind $key $mapped]}
-    }
-    set straps [dict create]
-    foreach {net index} $control_straps {
-        dict set straps [renamed $names $net] [list [expr {$control_top + [u 1.0] * ($index + 1)}] metal2]
-    }
-    set supply [dict get $names VDDA]
-    set start [u [expr {[dict get $row_start $side] + 1.5}]]
-    lassign [strap_row $side $start $control_base [u 2.0] $items $straps $supply] devices row_end points
-    dict lappend row_ends $side $row_end
-    dict set control $side [dict create straps $straps points $points]
-    rails $devices $control_base $supply $side [expr {$side * [u [dict get $frame_inner $side]]}] \
-        [expr {[dict get [lindex $devices end] x] + $side * [u 1.5]}]
-}
-
-# ---------------------------------------------------------------------------------------------
-# MIM array in the centre column, one row of units per stage and a ring of dummies around it.
-# Row k holds the injection or dummy injection units fed by P_k and N_k, then the loads of the
-# ILFD's stage k. Top plates leave on metal4 between the rows towards their own ring, P-side nodes
-# above the row and N-side nodes below it, at the heights of the stage's node wires. Injection
-# bottom plates leave two tracks further out towards the ILFD, and load bottom plates drop to VSS.
-# The ILFD's P load is the outer one because its node's drains lie further out than the N node's,
-# and the node group is padded to its longest member.
-
-set unit_rows [dict create \
-    0 {{ilfd.XCI P0 TG0} {ilfd.XCD N0 TD0} {ilfd.XC IL_N VSS} {ilfd.XC IL_P VSS}} \
-    1 {{ilfd.XCD P1 TD1} {ilfd.XCI N1 TG2} {ilfd.XC IL_N1 VSS} {ilfd.XC IL_P1 VSS}} \
-    2 {{ilfd.XCI P2 TG1} {ilfd.XCD N2 TD2} {ilfd.XC IL_N2 VSS} {ilfd.XC IL_P2 VSS}}]
-set dummy [device_cell cap $size(ilfd.XCI)]
-set pitch [u $unit_pitch]
-set edge [u $array_edge]
-set array_lines [dict create]
-foreach r {-1 0 1 2 3} {
-    set base [u [expr {-$r * $stage_pitch}]]
-    set yc [expr {$base + ([u $y_a] + [u $y_b]) / 2}]
-    set tracks [dict create]
-    for {set c 0} {$c < 6} {incr c} {
-        set xc [expr {int(round(($c - 2.5) * $pitch))}]
-        set real [expr {$r >= 0 && $r <= 2 && $c >= 1 && $c <= 4}]
-        if {$real} {
-            lassign [lindex [dict get $unit_rows $r] [expr {$c - 1}]] key top_net bottom_net
-            set cell [device_cell cap $size($key)]
-        } else {
-            set cell $dummy
+        if {[dict exists $nets $rail]} {
+            foreach i [dict get $nets $rail] {tie_down $dev [strip $dev $i]}
         }
-        box $xc $yc $xc $yc
-        getcell $cell child 0 0 parent $xc $yc
-        set info $cell_info($cell)
-        lassign [shifted [dict create x $xc y $yc] [dict get $info top]] t0 t1 t2 t3
-        lassign [shifted [dict create x $xc y $yc] [dict get $info strip]] s0 s1 s2 s3
-        lassign [shifted [dict create x $xc y $yc] [dict get $info capm]] c0 c1 c2 c3
-        if {!$real} {
-            paint_rect metal4 [expr {$t2 - 10}] [expr {max($t1, $s1)}] [expr {$s0 + 10}] [expr {min($t3, $s3)}]
-            via2_at [expr {($c2 + $s0) / 2}] $yc
-            continue
-        }
-        # top plate, to the track above (P side) or below (N side)
-        set upper [regexp {^(IL_)?P} $top_net]
-        set tx [expr {($t0 + $t2) / 2}]
-        set ty [expr {($t1 + $t3) / 2}]
-        set y [expr {$base + [u [expr {$upper ? $y_b : $y_a}]]}]
-        vwire $top_net metal4 $tx $ty $y 30
-        set direction [expr {[string match IL* $top_net] ? 1 : -1}]
-        dict lappend tracks [list $top_net $y $direction] $tx
-        if {$bottom_net eq "VSS"} {
-            via2_at [expr {($c2 + $s0) / 2}] $yc
-            continue
-        }
-
-        # injection bottom plate, on metal4 from its via3 strip to the line two tracks out
-        set sx [expr {($s0 + $s2) / 2}]
-        set y [expr {$base + [u [expr {$upper ? $y_b + 2.0 : $y_a - 2.0}]]}]
-        vwire $bottom_net metal4 $sx $yc $y 30
-        dict lappend tracks [list $bottom_net $y 1] $sx
+        set x [gate_riser $dev [dict get $straps $gate]]
+        via 2 $x [dict get $straps $gate]
+        dict lappend points $gate $x
     }
-    dict for {track xs} $tracks {
-        lassign $track net y direction
-        set far [expr {$direction < 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
-        set x_edge [expr {$direction * $edge}]
-        hwire $net metal4 $far $x_edge $y 30
-        via3_at $x_edge $y
-        dict set array_lines $net [list $y $direction]
-    }
+    return [list $devices $points]
 }
 
-# Dummy and load bottom plates land on a metal2 sheet under the array, which reaches down to the
-# ILFD's guard ring below the array.
-set shoulder [u -44.2]
-set sheet_x [expr {int(round(2.5 * $pitch)) + [u 3.0]}]
-set sheet_top [expr {[u $stage_pitch] + ([u $y_a] + [u $y_b]) / 2 + [u 2.2]}]
-paint_rect metal2 [expr {-$sheet_x}] [expr {$shoulder - 29}] $sheet_x $sheet_top
-
-# ---------------------------------------------------------------------------------------------
-# Node wires. A node's metal3 line runs straight from the array over its drains, in the ILFD across
-# the injection channel; a metal4 vertical over the rows takes it down to the input device of the
-# next stage. The two wires back from stage 2 to stage 0 run beside those columns, so that no
-# column carries two nodes at once.
-
-set verticals [dict create]
-set line_start [dict create]
-foreach side {-1 1} {
-    set ring [expr {$side < 0 ? "vco" : "ilfd"}]
-    foreach k {0 1 2} {
-        set entry [dict get $stages $ring$k]
-        set next [dict get $stages $ring[expr {($k + 1) % 3}]]
-        dict for {net where} [dict get $entry drain] {
-            lassign $where x_end y
-            lassign [dict get $next gate $net] x_gate y_gate
-            set x $x_gate
-            if {$k == 2} {
-                lassign [dict get $next columns] column_a
-                set outward [expr {$x_gate == $column_a ? -1 : 1}]
-                set x [expr {$x_gate + $outward * $side * [u $feedback_offset]}]
-            }
-            set far [expr {$side > 0 ? max($x_end, $x) : min($x_end, $x)}]
-            set near [expr {$side * $edge}]
-            hwire $net metal3 $near $far $y 30
-            dict set line_start $net $near
-            dict set stages $ring$k drain $net [list $far $y]
-            via3_at $x $y
-            if {$x != $x_gate} {hwire $net metal3 $x $x_gate $y_gate 30}
-            via3_at $x $y_gate
-            pad metal3 $x $y_gate 50
-            dict set verticals $net [list $x [list $y $y_gate]]
-        }
-    }
-}
-
-# Injection and dummy injection nodes go down a channel of their own beside the array, on metal2
-set injection_order {TD0 TD1 TD2 TG0 TG1 TG2}
-foreach net $injection_order index {0 1 2 3 4 5} {
-    set x [u [expr {$injection_channel + $index * $injection_pitch}]]
-    lassign [dict get $array_lines $net] y
-    hwire $net metal3 $edge $x $y 30
-    via2_at $x $y
-    set ys [list $y]
-    if {[string match TG* $net]} {
-        lassign [dict get $stages ilfd[string index $net 2] tg] x_gate y
-        hwire $net metal3 $x $x_gate $y 30
-        via2_at $x $y
-        lappend ys $y
-    }
-    dict set verticals $net [list $x $ys]
-}
-
-# ---------------------------------------------------------------------------------------------
-# Below the array, inside the ILFD's guard ring: the tail-bias resistors and their dummies (left),
-# the input dummies' coupling capacitors (one row) and the input dummies' resistors and gates.
-
-set lower_straps [dict create IL_NT [list [u -45.2] metal3]]
-foreach net {TG0 TG1 TG2 TD0 TD1 TD2} index {1 2 3 4 5 6} {
-    dict set lower_straps $net [list [u [expr {-45.2 - $index}]] metal3]
-}
-set bias_items {}
-foreach k {0 1 2} {
-    lappend bias_items [list res ilfd.XR [list TG$k IL_NT]] [list res ilfd.XRD [list TD$k IL_NT]]
-}
-foreach k {0 1 2} {
-    lappend bias_items [list nfet ilfd.XMD [list VSS TD$k VSS]]
-}
-set bias_top [u -52.4]
-set resistor [device_cell res $size(ilfd.XR)]
-lassign [dict get $cell_info($resistor) box] b0 b1 b2 b3
-set bias_bottom [expr {$bias_top - ($b3 - $b1)}]
-lassign [strap_row 1 [u -37.1] $bias_bottom [u 1.6] $bias_items $lower_straps VDDA_I] devices bias_end points
-set frame_left [u -39.1]
-rails $devices $bias_bottom VDDA_I 1 $frame_left [expr {$bias_end + [u 1.5]}]
-set extra [dict create]
-foreach net $injection_order {dict set extra $net [lindex [dict get $verticals $net] 0]}
-draw_straps [dict remove $lower_straps IL_NT] $points $extra
-foreach net $injection_order {
-    dict set verticals $net [list [lindex [dict get $verticals $net] 0] \
-        [concat [lindex [dict get $verticals $net] 1] [lindex [dict get $lower_straps $net] 0]]]
-    via2_at [lindex [dict get $verticals $net] 0] [lindex [dict get $lower_straps $net] 0]
-}
-set il_nt_points [dict get $points IL_NT]
-hwire IL_NT metal3 [tcl::mathfunc::min {*}$il_nt_points] [tcl::mathfunc::max {*}$il_nt_points] [u -45.2] 30
-request IL_NT metal3 [u -45.2] [tcl::mathfunc::max {*}$il_nt_points] 1
-
-# Input dummies' coupling capacitors: top plates from the ILFD's node columns on metal4, bottom
-# plates down on metal3 to the straps of the row below. Each column turns towards its unit at its
-# own height, so that no turn crosses another column or riser.
-set coupling [device_cell cap $size(cml_input_dummy.XCP)]
-set coupling_y [u -58.6]
-set coupling_units {{IL_N2 GN2 26.4 -46.5} {IL_P1 GP1 41.4 -48.5} {IL_N1 GN1 56.4 -49.5} {IL_P2 GP2 71.4 -46.5}}
-set dummy_straps [dict create]
-foreach net {GP1 GN1 GP2 GN2 VDDA_I} index {0 1 2 3 4} {
-    dict set dummy_straps $net [list [u [expr {-66.0 - $index}]] metal2]
-}
-set drops [dict create]
-set turns [dict create]
-foreach unit $coupling_units {
-    lassign $unit top bottom x_um y_um
-    set xc [u $x_um]
-    box $xc $coupling_y $xc $coupling_y
-    getcell $coupling child 0 0 parent $xc $coupling_y
-    set info $cell_info($coupling)
-    set where [dict create x $xc y $coupling_y]
-    lassign [center [shifted $where [dict get $info top]]] tx ty
-    lassign [shifted $where [dict get $info plate]] p0 p1 p2 p3
-    set y [u $y_um]
-    lassign [dict get $verticals $top] x ys
-    set feed "$top feed"
-    hwire $feed metal4 $tx $x $y 30
-    vwire $feed metal4 $tx $ty $y 30
-    dict set turns $top [list $tx $x $y]
-    set lane [expr {$p2 + [u 0.7]}]
-    set strap_y [lindex [dict get $dummy_straps $bottom] 0]
-    hwire $bottom metal3 [expr {$p2 - 30}] $lane $coupling_y 30
-    vwire $bottom metal3 $lane $coupling_y $strap_y 30
-    via2_at $lane $strap_y
-    dict set drops $bottom $lane
-}
-
-set dummy_items {}
-foreach k {1 2} {
-    lappend dummy_items [list snake cml_input_dummy.XRP [list VDDA_I GP$k]]
-    lappend dummy_items [list snake cml_input_dummy.XRP [list VDDA_I GN$k]]
-}
-foreach k {1 2} {
-    foreach net [list GP$k GP$k GN$k GN$k] {
-        lappend dummy_items [list nfet cml_input_dummy.XMP1 [list VSS $net VSS]]
-    }
-}
-set snake [device_cell res $size(cml_input_dummy.XRP)]
-lassign [dict get $cell_info($snake) box] b0 b1 b2 b3
-set dummy_bottom [expr {[u -71.0] - ($b3 - $b1)}]
-lassign [strap_row 1 [u -3.1] $dummy_bottom [u 2.0] $dummy_items $dummy_straps VDDA_I] devices dummy_end points
-dict lappend row_ends 1 $dummy_end
-rails $devices $dummy_bottom VDDA_I 1 $frame_left [expr {$dummy_end + [u 1.5]}]
-draw_straps [dict remove $dummy_straps VDDA_I] $points $drops
-set vdd_points [dict get $points VDDA_I]
-hwire VDDA_I metal2 [tcl::mathfunc::min {*}$vdd_points] [tcl::mathfunc::max {*}$vdd_points] \
-    [lindex [dict get $dummy_straps VDDA_I] 0] 30
-request VDDA_I metal2 [lindex [dict get $dummy_straps VDDA_I] 0] [tcl::mathfunc::max {*}$vdd_points] 1
-
-# Control straps: PD and PD_B cross above the array to the other ring
-foreach side {-1 1} {
-    set straps [dict get $control $side straps]
-    set points [dict get $control $side points]
-    draw_straps $straps $points [dict create PD 0 PD_B 0]
-    dict for {net spec} $straps {
-        if {[string match VCTRL* $net] || [string match *_NA $net] || ![dict exists $points $net]} {continue}
-        set xs [dict get $points $net]
-        set x [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
-        request $net metal2 [lindex $spec 0] $x $side
-    }
-}
-
-# ---------------------------------------------------------------------------------------------
-# Equal wires within each group: a member shorter than the group's longest is lengthened, first
-# along its own line past its drains, then on its vertical, upwards and then downwards within the
-# stretch of its column that no other net uses.
-
-set trunk_start [dict create]
-foreach side {-1 1} {
-    dict set trunk_start $side [expr {[tcl::mathfunc::max {*}[dict get $row_ends $side]] + [u 1.5]}]
-}
-
-set groups [list {P0 N0 P1 N1 P2 N2} {IL_P IL_N IL_P1 IL_N1 IL_P2 IL_N2} {TG0 TG1 TG2} {TD0 TD1 TD2}]
-set floors [dict create vco [u -60.0] ilfd [u -44.5] injection [u -60.0]]
-# Node columns may climb over the control row to just below the top guard ring.
-set ceilings [dict create vco [expr {$control_top + [u 6.4]}] ilfd [expr {$control_top + [u 7.4]}] injection [u 22.5]]
-
-proc column_window {net floor ceiling} {
-    global verticals
-    lassign [dict get $verticals $net] x ys
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    dict for {other spec} $verticals {
-        lassign $spec other_x other_ys
-        if {$other eq $net || $other_x != $x} {continue}
-        set other_low [tcl::mathfunc::min {*}$other_ys]
-        set other_high [tcl::mathfunc::max {*}$other_ys]
-        if {$other_high < $low} {set floor [expr {max($floor, $other_high + [u 1.0])}]}
-        if {$other_low > $high} {set ceiling [expr {min($ceiling, $other_low - [u 1.0])}]}
-    }
-    return [list $floor $ceiling]
-}
-
-foreach group $groups {
-    set target 0
-    foreach net $group {
-        lassign [dict get $verticals $net] x ys
-        set natural [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
-        set target [expr {max($target, [dict get $wire_length $net] + $natural)}]
-    }
-    # columns turning to a coupling unit go first, to keep their feeds short
-    set order {}
-    foreach net $group {if {[dict exists $turns $net]} {lappend order $net}}
-    foreach net $group {if {![dict exists $turns $net]} {lappend order $net}}
-    foreach net $order {
-        lassign [dict get $verticals $net] x ys
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [tcl::mathfunc::max {*}$ys]
-        set extra [expr {$target - [dict get $wire_length $net] - ($high - $low)}]
-        foreach ring {vco ilfd} {
-            foreach k {0 1 2} {
-                set entry [dict get $stages $ring$k]
-                if {![dict exists $entry drain $net]} {continue}
-                lassign [dict get $entry drain $net] x_end y
-                set side [expr {$ring eq "vco" ? -1 : 1}]
-                set x_last [expr {$side * ([dict get $trunk_start $side] - [u 1.0])}]
-                set step [expr {min($extra, abs($x_last - $x_end))}]
-                set direction [expr {$x_last > $x_end ? 1 : -1}]
-                if {$step > 0} {hwire $net metal3 $x_end [expr {$x_end + $direction * $step}] $y 30}
-                set extra [expr {$extra - $step}]
-            }
-        }
-        if {[string match T* $net]} {
-            set kind injection
-        } elseif {[string match IL* $net]} {
-            set kind ilfd
-        } else {
-            set kind vco
-        }
-        lassign [column_window $net [dict get $floors $kind] [dict get $ceilings $kind]] floor ceiling
-        if {[dict exists $turns $net]} {set floor [expr {[lindex [dict get $turns $net] 2] + [u 1.0]}]}
-        set step [expr {min($extra, $ceiling - $high)}]
-        set high [expr {$high + $step}]
-        set low [expr {$low - ($extra - $step)}]
-        if {$low < $floor || $high > $ceiling} {error "no room to lengthen $net"}
-        vwire $net [expr {$kind eq "injection" ? "metal2" : "metal4"}] $x $low $high 30
-        dict set verticals $net [list $x [list $low $high]]
-        if {[dict exists $turns $net]} {vwire "$net feed" metal4 $x $low [lindex [dict get $turns $net] 2] 30}
-    }
-}
-
-# The feeds of the input dummies' coupling units are equal among themselves. A short one is
-# lengthened on its turn, first away from its column and then past it, up to the metal4 of the
-# other feeds.
-set feeds {IL_P1 IL_N1 IL_P2 IL_N2}
-set target 0
-foreach net $feeds {set target [expr {max($target, [dict get $wire_length "$net feed"])}]}
-set blocks {}
-foreach net $feeds {
-    lassign [dict get $turns $net] tx x y
-    lassign [dict get $verticals $net] column ys
-    lappend blocks [list $net $x $x [tcl::mathfunc::min {*}$ys] $y] [list $net $tx $tx $coupling_y $y] \
-        [list $net [expr {min($tx, $x)}] [expr {max($tx, $x)}] $y $y]
-}
-foreach net $feeds {
-    lassign [dict get $turns $net] tx x y
-    set x0 [expr {min($tx, $x)}]
-    set x1 [expr {max($tx, $x)}]
-    set left -1e9
-    set right 1e9
-    foreach block $blocks {
-        lassign $block other b0 b1 low high
-        if {$other eq $net || $y < min($low, $high) - [u 0.9] || $y > max($low, $high) + [u 0.9]} {continue}
-        if {$b1 < $x0} {set left [expr {max($left, $b1 + [u 0.9])}]}
-        if {$b0 > $x1} {set right [expr {min($right, $b0 - [u 0.9])}]}
-    }
-    set extra [expr {$target - [dict get $wire_length "$net feed"]}]
-    set away [expr {$tx > $x ? $right - $x1 : $x0 - $left}]
-    set step [expr {min($extra, $away)}]
-    set rest [expr {$extra - $step}]
-    if {$rest > ($tx > $x ? $x0 - $left : $right - $x1)} {error "no room to lengthen the feed of $net"}
-    if {$tx > $x} {
-        set segments [list [list $x1 [expr {$x1 + $step}]] [list [expr {$x0 - $rest}] $x0]]
-    } else {
-        set segments [list [list [expr {$x0 - $step}] $x0] [list $x1 [expr {$x1 + $rest}]]]
-    }
-    foreach segment $segments {
-        lassign $segment a b
-        if {$b > $a} {hwire "$net feed" metal4 $a $b $y 30}
-        set x0 [expr {min($x0, $a)}]
-        set x1 [expr {max($x1, $b)}]
-    }
-    lappend blocks [list $net $x0 $x1 $y $y]
-}
-
-foreach group [concat $groups [list {{IL_P1 feed} {IL_N1 feed} {IL_P2 feed} {IL_N2 feed}}]] {
-    set lengths {}
-    foreach net $group {lappend lengths "$net [format %.1f [expr {[dict get $wire_length $net] / 200.0}]]"}
-    puts "wire length in um: [join $lengths {, }]"
-}
-
-# ---------------------------------------------------------------------------------------------
-# Trunks on metal3 beyond the outer end of each ring, fed by the straps and rails on metal2
-
-set trunk_nets [dict create -1 {VGL_V VCO_NT PD PD_B VDDA_V} 1 {VGL_I IL_NT PD PD_B VDDA_I}]
-set trunk_ys [dict create]
-foreach req $strap_requests {
-    lassign $req net layer y x side
-    set index [lsearch [dict get $trunk_nets $side] $net]
-    if {$index < 0} {error "no trunk for $net"}
-    set x_trunk [expr {$side * ([dict get $trunk_start $side] + $index * [u 1.0])}]
-    hwire $net $layer $x $x_trunk $y 30
-    if {$layer eq "metal2"} {via2_at $x_trunk $y}
-    dict lappend trunk_ys "$side $net" $y
-}
-dict for {key ys} $trunk_ys {
-    lassign $key side net
-    set index [lsearch [dict get $trunk_nets $side] $net]
-    set x_trunk [expr {$side * ([dict get $trunk_start $side] + $index * [u 1.0])}]
-    set high [tcl::mathfunc::max {*}$ys]
-    vwire $net metal3 $x_trunk [tcl::mathfunc::min {*}$ys] $high 30
-    dict set trunk_top $net [list $x_trunk $high]
-}
-set vco_outer [expr {[dict get $trunk_start -1] + 4 * [u 1.0] + [u 1.6]}]
-set ilfd_outer [expr {[dict get $trunk_start 1] + 4 * [u 1.0] + [u 1.6]}]
-
-# ---------------------------------------------------------------------------------------------
-# Guard rings of the two rings, tapping the substrate for VSS, drawn along closed outlines
-
+# Guard ring tapping the substrate for VSS, along a closed outline
 proc frame {corners} {
-    set inset [u 0.5]
     foreach {x0 y0} $corners {x1 y1} [concat [lrange $corners 2 end] [lrange $corners 0 1]] {
-        if {$x0 == $x1} {
-            set low [expr {min($y0, $y1)}]; set high [expr {max($y0, $y1)}]
-            paint_rect psubdiff [expr {$x0 - 17}] [expr {$low - 17}] [expr {$x0 + 17}] [expr {$high + 17}]
-            paint_rect locali [expr {$x0 - 17}] [expr {$low - 17}] [expr {$x0 + 17}] [expr {$high + 17}]
-            paint_rect psubdiffcont [expr {$x0 - 17}] [expr {$low + $inset}] [expr {$x0 + 17}] [expr {$high - $inset}]
-            paint_rect viali [expr {$x0 - 17}] [expr {$low + $inset}] [expr {$x0 + 17}] [expr {$high - $inset}]
-            paint_rect metal1 [expr {$x0 - 29}] [expr {$low - 29}] [expr {$x0 + 29}] [expr {$high + 29}]
-        } else {
-            set low [expr {min($x0, $x1)}]; set high [expr {max($x0, $x1)}]
-            paint_rect psubdiff [expr {$low - 17}] [expr {$y0 - 17}] [expr {$high + 17}] [expr {$y0 + 17}]
-            paint_rect locali [expr {$low - 17}] [expr {$y0 - 17}] [expr {$high + 17}] [expr {$y0 + 17}]
-            paint_rect psubdiffcont [expr {$low + $inset}] [expr {$y0 - 17}] [expr {$high - $inset}] [expr {$y0 + 17}]
-            paint_rect viali [expr {$low + $inset}] [expr {$y0 - 17}] [expr {$high - $inset}] [expr {$y0 + 17}]
-            paint_rect metal1 [expr {$low - 29}] [expr {$y0 - 29}] [expr {$high + 29}] [expr {$y0 + 29}]
-        }
+        set r [grow [bbox [list [list $x0 $y0 $x0 $y0] [list $x1 $y1 $x1 $y1]]] 17 17]
+        paint_rect psubdiff {*}$r
+        paint_rect locali {*}$r
+        set inset [expr {$x0 == $x1 ? [list 0 -83] : [list -83 0]}]
+        paint_rect psubdiffcont {*}[grow $r {*}$inset]
+        paint_rect viali {*}[grow $r {*}$inset]
+        paint_rect metal1 {*}[grow $r 12 12]
     }
 }
-
-set top [expr {$control_top + [u 7.9]}]
-set vco_bottom [u -32.2]
-set bottom [expr {$dummy_bottom - [u 1.4]}]
-set vco_inner [u [dict get $frame_inner -1]]
-set ilfd_inner [u [dict get $frame_inner 1]]
-frame [list [expr {-$vco_outer}] $top [expr {-$vco_inner}] $top [expr {-$vco_inner}] $vco_bottom \
-            [expr {-$vco_outer}] $vco_bottom]
-frame [list $ilfd_inner $top $ilfd_outer $top $ilfd_outer $bottom $frame_left $bottom \
-            $frame_left $shoulder $ilfd_inner $shoulder]
-
-# One VSS net: the ILFD's ring under the sheet, and the VCO's ring to the sheet on metal3
-for {set x [expr {-$sheet_x + [u 1.0]}]} {$x < $sheet_x - [u 0.5]} {incr x [u 2.0]} {via1_at $x $shoulder}
-set bridge_x [expr {-$vco_inner - [u 1.7]}]
-stack12 $bridge_x $vco_bottom
-hwire VSS metal3 $bridge_x [expr {-$sheet_x + [u 0.2]}] $vco_bottom 30
-via2_at [expr {-$sheet_x + [u 0.2]}] $vco_bottom
-
-# ---------------------------------------------------------------------------------------------
-# Port labels
 
 proc label_at {net x y layer} {
     box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     label $net c $layer
 }
 
-foreach net {VDDA_V VDDA_I} {
-    lassign [dict get $trunk_top $net] x y
-    label_at $net $x [expr {$y - 60}] metal3
-}
-label_at VSS [expr {-$vco_outer / 2 - $vco_inner / 2}] $top metal1
-foreach side {-1 1} {
-    set straps [dict get $control $side straps]
-    set net [expr {$side < 0 ? "VCTRL_V" : "VCTRL_I"}]
-    lassign [dict get $straps $net] y
-    label_at $net [lindex [dict get $control $side points $net] 0] $y metal2
-}
-label_at PD 0 [lindex [dict get $control 1 straps PD] 0] metal2
-foreach net {P0 N0 IL_P IL_N} {
-    lassign [dict get $verticals $net] x
-    set side [expr {$x < 0 ? -1 : 1}]
-    foreach k {0 1 2} {
-        set entry [dict get $stages [expr {$side < 0 ? "vco" : "ilfd"}]$k]
-        if {[dict exists $entry drain $net]} {lassign [dict get $entry drain $net] x_end y}
-    }
-    label_at $net [expr {[dict get $line_start $net] + $side * [u 0.5]}] $y metal3
+# MIM unit centred at (d, y), its bottom plate's via strip facing outwards (1) or inwards (-1)
+proc mim {cell d y facing} {
+    return [place $cell [xd $d] [expr {$y - [height_of $cell] / 2}] [expr {$facing * $::side < 0}]]
 }
 
-select top cell
-set area [box values]
-puts "ring_core: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
+# bottom plate down to first metal, between the MIM and its via strip
+proc ground_mim {dev} {
+    lassign [at $dev capm] c0 c1 c2 c3
+    lassign [at $dev strip] s0 s1 s2 s3
+    set x [expr {$s0 > $c2 ? ($c2 + $s0) / 2 : ($s2 + $c0) / 2}]
+    stack $x [mid_y [at $dev capm]] 3
+    return $x
+}
+
+# dummy unit, both plates joined and grounded
+proc dummy_mim {cell d y facing} {
+    set dev [mim $cell $d $y $facing]
+    lassign [at $dev top] t0 t1 t2 t3
+    lassign [at $dev strip] s0 s1 s2 s3
+    paint_rect metal4 [expr {min($t2, $s2) - 10}] [expr {max($t1, $s1)}] [expr {max($t0, $s0) + 10}] [expr {min($t3, $s3)}]
+    return [ground_mim $dev]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Floor plan. Across the core from the centre line: the tracks of the ILFD's tail gates, then on
+# each side a column of MIM units, the stages, a second column of units and the trunks. The
+# control rows lie above the stages, and the ILFD's bias and dummy inputs below them.
+
+load ring_core -silent
+box 0 0 0 0
+set top_cell ring_core
+
+set control {{nfet pass.n VCTRL PD_B VGL} {pfet pass.p VCTRL PD VGL} {pfet clamp VGL PD_B VDDA}
+             {pfet replica.XP1A NA VGL VDDA} {pfet replica.XP1B NT VGL NA} {nfet replica.XM1 NT NT VSS}
+             {nfet replica.XM2 NT PD VSS}}
+set rows [dict create vco [list {nfet XM0 PD_B PD VSS} {pfet XP0 PD_B PD VDDA} {*}$control] ilfd $control]
+set names [dict create vco {VDDA VDDA_V VGL VGL_V NT VCO_NT VCTRL VCTRL_V NA VCO_NA} \
+                       ilfd {VDDA VDDA_I VGL VGL_I NT IL_NT VCTRL VCTRL_I NA IL_NA}]
+proc renamed {ring nets} {
+    return [lmap net $nets {expr {[dict exists $::names $ring $net] ? [dict get $::names $ring $net] : $net}}]
+}
+# The NT strap is the lowest, so that the ILFD's NT leaves it downwards without a crossing.
+set strap_order {NT PD PD_B VGL VCTRL NA}
+
+set top [u -10.0]
+set channel [u 3.3]
+set spacing [u 0.8]
+set track [u 0.9]
+set frame_in [expr {$channel + [u 0.35]}]
+
+# The tail gates' tracks lie between quiet lines: VSS shields, and the ILFD's replica node.
+set x_track [dict create]
+set shields {}
+foreach net {IL_NT TG0 VSS TG1 VSS TG2 VSS} index {0 1 2 3 4 5 6} {
+    set x [expr {($index - 3) * $track}]
+    if {$net eq "VSS"} {lappend shields $x} else {dict set x_track $net $x}
+}
+set unit_width [width_of [device_cell cap $size(ilfd.XCI)]]
+set units_edge [expr {$channel + $spacing + $unit_width}]
+set half [expr {[width_of [device_cell nfet $size(ring_stage.XM3)]] / 2 + 2 * $gap \
+    + [width_of [device_cell nfet $size(ring_stage.XM1)]] + [width_of [device_cell nfet $size(ring_preset)]]}]
+set block_in [expr {$units_edge + [u 1.2]}]
+set centre [expr {$block_in + $half}]
+set block_out [expr {$centre + $half}]
+
+foreach side {-1 1} name {vco ilfd} {
+    set stages [list [stage $name 0 $centre $top]]
+    set pitch [expr {$top - [dict get [lindex $stages 0] bottom]}]
+    foreach k {1 2} {lappend stages [stage $name $k $centre [expr {$top - $k * $pitch}]]}
+
+    # Nodes run down their columns to the next stage. The wire from stage 2 back to stage 0 runs
+    # up a column of its own in fourth metal, which keeps it off the wiring below.
+    foreach c {B A} toward {-1 1} {
+        set nodes [lmap st $stages {dict get $st $c}]
+        foreach here $nodes next [concat [lrange $nodes 1 end] [lrange $nodes 0 0]] {
+            dict with here {}
+            set y [dict get $next y_head]
+            vwire metal3 $x $y_drain $y_jumper
+            if {$y < $y_drain} {
+                vwire metal3 $x $y_drain $y
+                stack $x $y 3
+            } else {
+                set xw [expr {$x + [xd [expr {$toward * [u 1.8]}]]}]
+                via 3 $x $y_drain
+                hwire metal4 $x $xw $y_drain
+                vwire metal4 $xw $y_drain $y
+                hwire metal4 $xw $x $y
+                stack $x $y 4
+            }
+        }
+    }
+
+    # Unit columns: units at a third of the stage pitch, each node's unit level with its stage and
+    # dummies between, so that every unit has the same neighbours. A stub crosses the stage 2 wire
+    # on third metal. The VCO's bottom plates go to the tail-gate tracks, the ILFD's to VSS.
+    set unit_cell [device_cell cap $size([expr {$name eq "vco" ? "ilfd.XCI" : "ilfd.XC"}])]
+    set step [expr {$pitch / 3}]
+    set outer [expr {$block_out + [u 1.2] + $unit_width}]
+    foreach c {B A} facing {-1 1} d [list [expr {$units_edge - [width_of $unit_cell] / 2}] \
+            [expr {$outer - $unit_width + [width_of $unit_cell] / 2}]] edge [list [expr {$block_in + [u 0.3]}] [expr {$block_out - [u 0.3]}]] {
+        foreach st $stages {
+            set y [dict get $st y_vgl]
+            set x [dict get $st $c x]
+            foreach dy [list $step -$step] {set ground [dummy_mim $unit_cell $d [expr {$y + $dy}] $facing]}
+            set dev [mim $unit_cell $d $y $facing]
+            hwire metal3 $x [xd $edge] $y
+            via 3 [xd $edge] $y
+            hwire metal4 [xd $edge] [mid_x [at $dev top]] $y
+            if {$name eq "ilfd"} {ground_mim $dev} else {dict set plates [dict get $st $c net] [list [at $dev strip] $y]}
+        }
+        vwire metal1 $ground [expr {[dict get [lindex $stages 0] y_vgl] + $step}] [expr {$y - $step}] 23
+    }
+
+    # trunks: the VCO's dummy tail-gate tracks between shields, then PD_B, PD and VDDA
+    if {$name eq "vco"} {
+        foreach net {VSS TD0 VSS TD1 VSS TD2 VSS} {
+            set outer [expr {$outer + $track}]
+            if {$net eq "VSS"} {lappend shields [xd $outer]} else {dict set x_track $net [xd $outer]}
+        }
+    }
+    foreach net {PD_B PD VDDA} {
+        set outer [expr {$outer + $track}]
+        dict set trunk $name $net [xd $outer]
+    }
+    set frame_out [expr {$outer + [u 1.2]}]
+
+    # Rails, gate feeds and VGL. A VCO tail's gate joins the replica's trunk; an ILFD tail's
+    # leaves along the stage's upper edge, over the cluster on second metal, to its track.
+    set x_tail [xd [expr {$centre - [u 0.4]}]]
+    set x_vgl [xd [expr {$centre + [u 0.4]}]]
+    set vdda [dict get $trunk $name VDDA]
+    set bottom [expr {$top + [u 1.4]}]
+    foreach y_vss [list [expr {$bottom - [u 0.4]}] {*}[lmap st $stages {dict get $st y_vss}]] \
+            y_vdd [list [expr {$bottom - [u 0.9]}] {*}[lmap st $stages {dict get $st y_vdd}]] {
+        hwire metal1 [xd $frame_in] [xd $frame_out] $y_vss 20
+        hwire metal2 [xd [expr {$channel + $spacing}]] $vdda $y_vdd 20
+        stack $vdda $y_vdd 4 2
+    }
+    vwire metal4 $vdda [expr {$bottom - [u 0.9]}] [dict get [lindex $stages 2] y_vdd]
+    foreach st $stages k {0 1 2} {
+        foreach c {B A} {
+            dict for {net at} [dict get $st $c gates] {
+                lassign $at x y
+                hwire metal2 $x [dict get $trunk $name $net] $y 20
+                stack [dict get $trunk $name $net] $y 4 2
+                dict lappend feeds $name $net $y
+            }
+        }
+        set y_gate [expr {[lindex [dict get $st tail] 3] - 4}]
+        if {$name eq "vco"} {
+            stack $x_tail $y_gate 4
+        } else {
+            set y_line [expr {$top - $k * $pitch}]
+            stack $x_tail $y_gate 3
+            vwire metal3 $x_tail $y_gate $y_line
+            via 2 $x_tail $y_line
+            hwire metal2 $x_tail [dict get $x_track TG0] $y_line 20
+            via 2 [dict get $x_track TG$k] $y_line
+            dict lappend track_ys TG$k $y_line
+        }
+        stack $x_vgl [dict get $st y_vgl] 4 2
+    }
+
+    # control row, its straps and the trunks from them
+    set straps [dict create]
+    foreach net [renamed $name $strap_order] index {0 1 2 3 4 5} {
+        dict set straps $net [expr {$bottom + [u 4.4] + $index * [u 0.8]}]
+    }
+    lassign [strap_row [expr {$channel + $spacing}] $bottom [lmap item [dict get $rows $name] {renamed $name $item}] \
+        $straps VSS [renamed $name VDDA]] devices points
+    rails $devices [expr {$bottom - [u 0.4]}] [expr {$bottom - [u 0.9]}]
+    set nt [renamed $name NT]
+    dict lappend points PD 0 [dict get $trunk $name PD]
+    dict lappend points PD_B 0 [dict get $trunk $name PD_B]
+    dict lappend points [renamed $name VGL] $x_vgl
+    dict lappend points $nt [expr {$name eq "vco" ? $x_tail : [dict get $x_track IL_NT]}]
+    dict for {net y} $straps {if {[llength [dict get $points $net]] > 1} {hwire metal3 {*}[span [dict get $points $net]] $y 50}}
+    set vctrl [renamed $name VCTRL]
+    label_at $vctrl [lindex [dict get $points $vctrl] 0] [dict get $straps $vctrl] metal3
+    set trunks [list PD [dict get $trunk $name PD] [lindex [span [dict get $feeds $name PD]] 0] \
+        PD_B [dict get $trunk $name PD_B] [lindex [span [dict get $feeds $name PD_B]] 0] \
+        [renamed $name VGL] $x_vgl [dict get [lindex $stages 2] y_vgl]]
+    if {$name eq "vco"} {lappend trunks $nt $x_tail $y_gate}
+    foreach {net x y_end} $trunks {
+        via 3 $x [dict get $straps $net]
+        vwire metal4 $x [dict get $straps $net] $y_end
+    }
+    set y0 [expr {[tcl::mathfunc::max {*}[dict values $straps]] + [u 0.8]}]
+    set y1 [expr {[dict get [lindex $stages 2] bottom] - [u 0.4]}]
+    frame [list [xd $frame_in] $y0 [xd $frame_out] $y0 [xd $frame_out] $y1 [xd $frame_in] $y1]
+    dict set ring $name [dict create stages $stages straps $straps frame_out $frame_out]
+}
+
+# Every injection unit's bottom plate on its track. A group's stubs all reach its farthest
+# track, so that matched inputs carry equal wire.
+set side 1
+foreach {node input} $injection {
+    lassign [dict get $plates $node] strip y
+    set group [lmap net [expr {[string match TG* $input] ? {TG0 TG1 TG2} : {TD0 TD1 TD2}}] {dict get $x_track $net}]
+    hwire metal4 [mid_x $strip] [lindex [span $group] [string match TG* $input]] $y
+    via 3 [dict get $x_track $input] $y
+    dict lappend track_ys $input $y
+}
+set track_top [tcl::mathfunc::max {*}[concat {*}[dict values $track_ys]]]
+
+# ---------------------------------------------------------------------------------------------
+# Below the rings: the tail-gate resistors with the dummy tails over them under the VCO, the
+# dummy clock inputs' units and gates under the ILFD, and their resistors along the bottom. The
+# tracks end above the turns to the resistors, and the turn farthest from its resistor lies
+# lowest, so that no turn crosses another track's drop.
+
+set band [expr {[dict get [lindex [dict get $ring vco stages] 2] bottom] - [u 0.8]}]
+set resistor [device_cell res $size(ilfd.XR)]
+set dummy_tail [device_cell nfet $size(ilfd.XMD)]
+set y_res [expr {$band - 3 * $track - [u 1.3] - [height_of $dummy_tail] - [height_of $resistor]}]
+set x [expr {-$channel - [u 0.6]}]
+foreach net {TG0 TG1 TG2 TD0 TD1 TD2} index {0 1 2 3 4 5} {
+    set x [expr {$x - [width_of $resistor] / 2}]
+    set r [place $resistor $x $y_res]
+    lappend tail_bias $r
+    lassign [ends_of $r] low high
+    set y_turn [expr {$band - ($index % 3) * $track}]
+    set xt [dict get $x_track $net]
+    stack [mid_x $high] [mid_y $high] 3
+    vwire metal3 [mid_x $high] [mid_y $high] $y_turn
+    via 3 [mid_x $high] $y_turn
+    vwire metal3 $xt $track_top [expr {$band + $track}]
+    via 3 $xt [expr {$band + $track}]
+    vwire metal4 $xt [expr {$band + $track}] $y_turn
+    set xs [list $xt [mid_x $high]]
+    lappend il_nt [mid_x $low]
+    if {$index >= 3} {
+        set m [place $dummy_tail $x [expr {$y_res + [height_of $resistor] + [u 1.0]}]]
+        lappend dummy_tails $m
+        foreach i {0 1 2 3} {tie_down $m [strip $m $i]}
+        lassign [at $m gate] g0 g1 g2 g3
+        lappend xs [expr {$g0 + [u 0.3]}]
+        stack [lindex $xs end] $g3 4
+        vwire metal4 [lindex $xs end] $g3 $y_turn
+    }
+    hwire metal4 {*}[span $xs] $y_turn 38
+    set x [expr {$x - [width_of $resistor] / 2 - $spacing}]
+}
+set left [expr {min(-[dict get $ring vco frame_out], $x)}]
+set y [mid_y $low]
+hwire metal1 [lindex [span $il_nt] 0] [dict get $x_track IL_NT] $y 23
+stack [dict get $x_track IL_NT] $y 3
+vwire metal3 [dict get $x_track IL_NT] [dict get $ring ilfd straps IL_NT] $y
+
+# Dummy clock inputs: a unit on each of the ILFD's nodes P1, N1, P2 and N2, in one row with its
+# two gates under it. N1 and P1 come down beside their columns from stage 2's inputs, P2 and N2
+# down their own columns, and each turns outwards to its unit.
+set coupling [device_cell cap $size(cml_input_dummy.XCP)]
+set clock_pair [device_cell nfet $size(cml_input_dummy.XMP1)]
+set snake [device_cell res $size(cml_input_dummy.XRP)]
+set last [lindex [dict get $ring ilfd stages] 2]
+set y_unit [expr {$band - [u 2.0] - [height_of $coupling] / 2}]
+set y_gates [expr {$y_unit - [height_of $coupling] / 2 - [u 1.6] - [height_of $clock_pair]}]
+set y_gp [expr {$y_gates + [height_of $clock_pair] + [u 0.6]}]
+set y_snake [expr {min($y_gates - 4 * $track, $y_res) - [u 2.0] - [height_of $snake]}]
+set step [expr {[width_of $coupling] + [u 1.2]}]
+foreach net {IL_P2 IL_N1 IL_P1 IL_N2} c {B B A A} facing {-1 -1 1 1} index {0 1 2 3} {
+    set xc [expr {$channel + [width_of $coupling] / 2 + $index * $step}]
+    set x [dict get $last $c x]
+    if {$net in {IL_N1 IL_P1}} {
+        set xn [expr {$x + ($c eq "B" ? 1 : -1) * [u 1.2]}]
+        hwire metal3 $x $xn [dict get $last $c y_head]
+        vwire metal3 $xn [dict get $last $c y_head] $band
+    } else {
+        set xn $x
+        vwire metal3 $x [dict get $last $c y_jumper] $band
+    }
+    set dev [mim $coupling $xc $y_unit $facing]
+    lassign [at $dev top] t0 t1 t2 t3
+    set xt [expr {min(max($xn, $t0 + [u 0.3]), $t2 - [u 0.3])}]
+    via 3 $xn $band
+    hwire metal4 $xn $xt $band 38
+    vwire metal4 $xt $band [mid_y [at $dev top]]
+
+    # gate line, the two clock-pair gates, and the resistor to VDDA_I along the bottom
+    set xs [list [mid_x [at $dev strip]]]
+    foreach dx {-1 1} {
+        set m [place $clock_pair [expr {$xc + $dx * ([width_of $clock_pair] + $spacing) / 2}] $y_gates]
+        lappend pairs $m
+        foreach i {0 1 2} {tie_down $m [strip $m $i]}
+        lappend xs [gate_riser $m $y_gp]
+    }
+    hwire metal2 {*}[span $xs] $y_gp
+    set r [place $snake [expr {($index - 1.5) * ([width_of $snake] + $spacing) - [u 4.0]}] $y_snake]
+    lappend snakes $r
+    lassign [ends_of $r] low high
+    set x [lindex $xs 0]
+    set y_lane [expr {$y_gates - [u 0.9] - $index * $track}]
+    vwire metal4 $x [lindex [at $dev strip] 1] $y_lane
+    stack $x $y_gp 4 2
+    hwire metal4 $x [mid_x $high] $y_lane
+    via 3 [mid_x $high] $y_lane
+    vwire metal3 [mid_x $high] $y_lane [mid_y $high]
+    stack [mid_x $high] [mid_y $high] 3
+    via 1 [mid_x $low] [mid_y $low]
+    lappend vdd_ends [mid_x $low]
+}
+
+# VDDA_I comes down outside the units from stage 2's supply rail.
+set x_vdd [expr {max([dict get $trunk ilfd VDDA], $xc + $step / 2)}]
+hwire metal2 [dict get $trunk ilfd VDDA] $x_vdd [dict get $last y_vdd] 20
+hwire metal2 [lindex [span $vdd_ends] 0] $x_vdd [mid_y $low]
+foreach y [list [mid_y $low] [dict get $last y_vdd]] {stack $x_vdd $y 4 2}
+vwire metal4 $x_vdd [dict get $last y_vdd] [mid_y $low]
+
+# rails of the lower rows, the guard ring round them, and the shields down to it
+set right [expr {max($x_vdd, [lindex [at $r box] 2]) + [u 0.6]}]
+set bottom [expr {$y_snake - [u 1.3]}]
+foreach {devices y x0 x1} [list $snakes [expr {$y_snake - [u 0.6]}] $left $right \
+        $tail_bias [expr {$y_res - [u 0.6]}] $left [dict get [lindex $tail_bias 0] x] \
+        $pairs [expr {$y_gates - [u 0.4]}] $channel $right \
+        $dummy_tails [expr {$y_res + [height_of $resistor] + [u 0.6]}] $left [dict get [lindex $dummy_tails 0] x]] {
+    rails $devices $y
+    hwire metal1 $x0 $x1 $y 20
+}
+set y_top [expr {$band + [u 0.3]}]
+frame [list $left $y_top $right $y_top $right $bottom $left $bottom]
+foreach x $shields {
+    vwire metal3 $x [expr {$track_top + [u 0.6]}] $y_top
+    stack $x $y_top 3
+}
+
+# Port labels, and the VCO's P0 and N0 for the testbench
+foreach name {vco ilfd} supply {VDDA_V VDDA_I} {
+    set st [lindex [dict get $ring $name stages] 0]
+    label_at $supply [dict get $trunk $name VDDA] [dict get $st y_vdd] metal4
+    foreach c {B A} {label_at [dict get $st $c net] [dict get $st $c x] [dict get $st $c y_drain] metal3}
+}
+label_at VSS $left $bottom metal1
+label_at PD 0 [dict get $ring vco straps PD] metal3
+
 save ring_core
 gds write ring_core.gds
 quit -noprompt

@@ -308,8 +308,37 @@ test divide-11 {NaN in the table fails} -setup {
 # 320 and 210 ns. The VCO runs at 8 times clk_out after 2100 ns. pd rises while ready is high at
 # 600, 1100 and 1950 ns, where each burst has stopped and its last pulse lasts 8 ns. Extra toggles
 # (in ns) add pulses around these entries.
+# vctrl sits at 0.5 V and is lifted by bumps that rise for 2 ns and fall back over 20 ns, with
+# ictl as their current through 10 kOhm. The default bump lifts 120 mV just after the settled
+# release (132 fC). Larger ones at the pd rise at 600 ns and at the next release must be ignored.
 
-proc wake_columns {times ready_toggles {extra {}}} {
+set settled_bump {100.2 120}
+set kick_bumps [list $settled_bump {600.2 300} {640.2 200}]
+
+# Start (ns) and height (mV) of each bump
+proc kick_wave {times bumps} {
+    set values {}
+    foreach time $times {
+        set value 0.5
+        foreach {start height} [concat {*}$bumps] {
+            set since [expr {$time * 1e9 - $start}]
+            if {$since > 0 && $since < 2} {
+                set value [expr {$value + $height * 1e-3 * $since / 2.0}]
+            } elseif {$since >= 2 && $since < 22} {
+                set value [expr {$value + $height * 1e-3 * (22 - $since) / 20.0}]
+            }
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc wake_columns {times ready_toggles {extra {}} {bumps {}}} {
+    global kick_bumps
+    if {![llength $bumps]} {
+        set bumps $kick_bumps
+    }
+    set vctrl [kick_wave $times $bumps]
     set pd_toggles [list 0 [ns 100] [ns 600] [ns 640] [ns 1100] [ns 1200] [ns 1350] [ns 1400] [ns 1950] [ns 2000]]
     set clock [lsort -real [concat \
         [clock_toggles [ns 405] [ns 16] {50 50 30 50 50 50 60 50 50 50}] \
@@ -322,7 +351,9 @@ proc wake_columns {times ready_toggles {extra {}}} {
         pd [wave $times [lrange $pd_toggles 1 end] 1] \
         ready [wave $times $ready_toggles] \
         clk_out [wave $times $clock] \
-        vco [vco $times [list 0 [ns 1] [ns 2100] [ns 2]]]]
+        vco [vco $times [list 0 [ns 1] [ns 2100] [ns 2]]] \
+        vctrl $vctrl \
+        ictl [lmap value $vctrl {expr {($value - 0.5) / 10e3}}]]
 }
 
 set times [grid [ns 2800]]
@@ -338,7 +369,7 @@ test wake-1 {wake time, duty extremes in both orders and fast ratio} -body {
     t_ready_ns 250 duty_min_pct 43.75 duty_max_pct 56.25
     t_ready_ns 320 duty_min_pct 45 duty_max_pct 55
     t_ready_ns 210 duty_min_pct 40 duty_max_pct 60
-    ratio_096 8 last_pulse_min_ns 8
+    ratio_096 8 last_pulse_min_ns 8 vctrl_kick_mv 120 vctrl_kick_fc 132
 }
 
 test wake-2 {ready rising in the cut release fails} -setup {
@@ -406,6 +437,61 @@ test wake-12 {non-numeric field fails} -setup {
 } -body {
     measure::run wake $dir
 } -returnCodes error -match glob -result {*line * is garbled*}
+
+# Vctrl kick at the settled release
+
+proc kick_figures {name bumps} {
+    global times wake_ready wake_marks
+    set dir [bench_dir $name wake [wake_columns $times $wake_ready {} $bumps] $wake_marks]
+    return [lrange [measure::run wake $dir] end-3 end]
+}
+
+test kick-1 {a 120 mV bump, with larger ones at the pd rise and the next release} -body {
+    kick_figures wake_kick $kick_bumps
+} -match figures -result {vctrl_kick_mv 120 vctrl_kick_fc 132}
+
+test kick-2 {120 then 80 mV in the window gives 120, with both charges} -body {
+    kick_figures wake_kick_first [list $settled_bump {150 80}]
+} -match figures -result {vctrl_kick_mv 120 vctrl_kick_fc 220}
+
+test kick-3 {80 then 120 mV in the window gives 120, with both charges} -body {
+    kick_figures wake_kick_second {{100.2 80} {150 120}}
+} -match figures -result {vctrl_kick_mv 120 vctrl_kick_fc 220}
+
+test kick-4 {no lift after the release fails} -body {
+    kick_figures wake_kick_flat {{600.2 300}}
+} -returnCodes error -match glob -result {wake settled: vctrl does not rise*}
+
+test kick-5 {vctrl still lifted when ready rises fails} -body {
+    kick_figures wake_kick_late [list $settled_bump {395 50}]
+} -returnCodes error -match glob -result {wake settled: vctrl is still * mV off*}
+
+test kick-6 {missing vctrl column fails} -setup {
+    set dir [bench_dir wake_novctrl wake [dict remove [wake_columns $times $wake_ready] vctrl] $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {*no column vctrl}
+
+test kick-7 {missing ictl column fails} -setup {
+    set dir [bench_dir wake_noictl wake [dict remove [wake_columns $times $wake_ready] ictl] $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {*no column ictl}
+
+test kick-8 {a garbled vctrl value fails} -setup {
+    set dir [copy_dir $wake_dir wake_kick_text]
+    edit_file [file join $dir wake.data] {" 5.00000000e-01 " " 5.0000garbled "}
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {*line * is garbled*}
+
+test kick-9 {current flowing back into the pin fails} -setup {
+    set columns [wake_columns $times $wake_ready]
+    dict set columns ictl [lmap value [dict get $columns ictl] {expr {-$value}}]
+    set dir [bench_dir wake_kick_back wake $columns $wake_marks]
+} -body {
+    measure::run wake $dir
+} -returnCodes error -match glob -result {wake settled: vctrl returns * C*not a kick}
 
 test entry-1 {clk_out high from an entry to the data end fails} -body {
     measure::entry_pulse_min {{1e-6} {}} {{0.5e-6} {}} {{0.2e-6 0.99e-6} {0.21e-6}} entry

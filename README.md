@@ -116,6 +116,7 @@ conditions and characteristics at every corner, with its plots.
 | `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (1.4 minutes at tt in the clean-clone CI run of 1a39c52, with eight runs sharing 8 cores, extracted ring_core, sequencer co-simulated from its RTL). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run took 28 minutes with 8, on the extracted core). |
+| `make compare` | Outside CI: runs power_split and the compare testbench (signoff/compare.toml) at tt, ss_cold and ff_hot on the schematic, and prints each block's supply current at 0.96 GHz for the macro and for the same chain with a plain cml_div2 on the VCO in the ILFD's place, into build/compare/compare.md as well (scripts/compare.tcl, COMPARE_JOBS cores, 2 unless set; 1.7 minutes with 2). |
 | `make model` | Builds the real-number model (model/outpace_clock.sv around rtl/wake_seq.sv) with Verilator into build/model/. |
 | `make test-model` | The model's known-answer tests (tests/model.test on tests/cases/model_known.params). |
 | `make frame-power` | Outside CI: the model over frames of readout at 0.96 GHz and power-down, against a clock left running (MODEL_PARAMS, FRAME_US, FRAME_SHARES). |
@@ -190,25 +191,45 @@ ring_core is the only listed cell of signoff/ring_core.toml, so its testbench (b
 includes circuit/bias.sp and circuit/cml_div2.sp itself, as the core's real neighbours.
 signoff/crossings.toml adds the four crossings of the specification's ranges to the macro's
 configuration. It is run by `make crossings`, outside CI, and its results are in doc/crossings.rst.
+signoff/compare.toml adds the compare testbench (benches/compare.sp) to the macro's configuration
+and is run by `make compare`, also outside CI. Its chain is power_split's with the ILFD taken out of
+ring_core and a cml_div2 driven from the VCO's P0 and N0, with a dummy of that divider's clock input
+on each other pair of VCO nodes. Its divider lines are copies of those in
+circuit/outpace_clock_blocks.inc, and the VCO half of ring_core and the divider's clock input are
+copied from their circuit files too. scripts/compare.tcl stops before any run when a copy no longer
+reads as its source, so that a resized block is copied again.
 
 ## Core layout
 
 layout/ring_core.tcl draws ring_core in Magic from the kit's device generators, and `make layout`
-builds it into build/layout/. One array of MIM units, ringed by dummies, sits in the centre with
-row k level with stage k of both rings. The VCO is on its left and the ILFD mirrored on its right,
-stage k facing stage k, each ring inside its own guard ring, with the ILFD's bias resistors and
-input dummies below. Each stage is one row of devices, its wide devices drawn as nf=1 pieces in
-parallel, and its two nodes run on metal3 straight into the array. The core measures
-160.76 x 138.45 um (22,296 um2 as signoff reports it), is DRC clean in both decks and matches LVS
-(`signoff run signoff/ring_core.toml` in the clean-clone CI run of 1a39c52, SIGNOFF PASS).
+builds it into build/layout/. The VCO is on the left and the ILFD mirrored on the right, stage k
+facing stage k, each ring inside its own guard ring. A stage is two rows of devices: the input pair
+either side of the tail with a preset nfet at each end, and the two load stacks back to back with a
+preset pfet at each end. Multi-finger devices are drawn as one generator device with their nf
+fingers. Each node runs down a column beside its own input device to the next stage's input, and
+its MIM unit sits beside it in a column of units and dummies. The input devices change sides from
+stage to stage, so no node crosses a stage, and the wire from stage 2 back to stage 0 runs up a
+column of its own in metal4. The ILFD's tail gates run between the rings on tracks shielded by VSS
+down to their resistors under the VCO, and the ILFD's dummy clock inputs sit under the ILFD.
 
-In the extraction of the same drawing (a `signoff run signoff/ring_core.toml` on this machine)
-each VCO node carries 19.5 to 20.4 fF of wiring, and the extracted core
-meets core_divide at tt, ss_cold and ff_hot. Every row of signoff/outpace_clock.toml simulates the
-extracted core. The ring stage drives twice the current of the first design, with no MIM load on
-the VCO's nodes, because the drawn wiring of a ring with the first design's drive missed 0.96 GHz at
-ss_cold (doc/design_notes.rst). doc/ring_core_layout.png was rendered from the GDS of `make layout`
-by scripts/layout_png.py.
+The core measures 74.92 x 82.52 um (6,182 um2 as signoff reports it), is DRC clean in both decks,
+matches LVS, and its extraction meets core_divide at tt, ss_cold and ff_hot (`signoff run
+signoff/ring_core.toml` on this machine, SIGNOFF PASS). Each ring node carries this extracted
+wiring, every capacitor on the net summed (`signoff extract signoff/ring_core.toml ring_core`):
+
+| Node | VCO (fF) | ILFD (fF) |
+|---|---|---|
+| P0 | 4.94 | 4.71 (IL_P) |
+| N0 | 4.98 | 4.74 (IL_N) |
+| P1 | 4.91 | 8.26 |
+| N1 | 4.93 | 8.14 |
+| P2 | 6.87 | 9.35 |
+| N2 | 6.87 | 9.20 |
+
+P2 and N2 carry the wire back to stage 0. The ILFD's P1 to N2 also drive a dummy clock input,
+whose 3.5 um coupling unit adds about 1.5 fF of fringe. Every row of signoff/outpace_clock.toml simulates the
+extracted core. doc/ring_core_layout.png was rendered from the GDS of `make layout` by
+scripts/layout_png.py.
 
 ![ring_core layout](doc/ring_core_layout.png)
 
@@ -221,7 +242,7 @@ by scripts/layout_png.py.
 | model/ | The real-number model of the macro, its run for the model bench and its frame-power run |
 | flow/ | The sequencer's stock OpenROAD flow on sky130_fd_sc_hd: run.tcl, config.mk and the SDC |
 | layout/ | The Magic script that draws ring_core |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd (writes build/wake_seq.spice), the model's Verilator build, the crossings run and the datasheet's plots |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd (writes build/wake_seq.spice), the model's Verilator build, the crossings run, the chain comparison and the datasheet's plots |
 | benches/ | ngspice testbenches, the measurement script (measure.tcl), the Vctrl map they share, and the co-simulated parts of wake, divide and power_split (SystemVerilog) |
 | tests/ | tcltest cases of the measurement and of the model, the model's known-answer table under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
