@@ -118,11 +118,12 @@ set spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehav
 write_text [file join $dir .spiceinit] $spiceinit
 cd $dir
 
-# Coarse grid over the window, 0.1 V apart
+# Coarse grid over the window, 0.05 V apart. At 0.1 V the grid once found 0.648 GHz at the last live
+# point below the dead edge and nothing under 0.64 GHz (ff_cold).
 set coarse {}
-set count [expr {int(floor(($vdd - 0.4) / 0.1 + 1e-6)) + 1}]
+set count [expr {int(floor(($vdd - 0.4) / 0.05 + 1e-6)) + 1}]
 for {set k 0} {$k < $count} {incr k} {
-    lappend coarse [fmt [expr {0.2 + 0.1 * $k}]]
+    lappend coarse [fmt [expr {0.2 + 0.05 * $k}]]
 }
 set output [spice model_grid [dict create grid.inc "[vector grid_v $coarse]let vddv = $vdd\n"]]
 if {![regexp -line {^grid_done} $output]} {

@@ -40,6 +40,7 @@ set map_step = 50p
 set vco_p = xcore.p0
 set vco_n = xcore.n0
 set map_supply = vcore
+let seen = 0
 while (k < n) & (dead = 0)
   let point_v = grid_v[k]
   alterparam vcv = $&point_v
@@ -48,8 +49,10 @@ while (k < n) & (dead = 0)
   .include map_point.inc
   let i_ma = point_i*1e3
   echo "vco_point $&point_v $&point_f $&i_ma"
-  if point_f = 0
-    let dead = 1
+  if point_f > 0
+    let seen = 1
+  else
+    let dead = seen
   end
   let k = k + 1
 end

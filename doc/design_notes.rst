@@ -869,3 +869,47 @@ place. Its first runs met these:
   Vctrl once more from them.
 - scripts/compare.tcl first took any "Error:" in a run log for a failed run, but the map's
   expected measure failures print exactly that. Each run is judged by signoff's own line.
+
+One ss_cold sample in 40 lost its swing
+---------------------------------------
+
+The first whole run of the leaner core (clean-clone ``.ci/run`` of b00e972) lost divide sample 8 at
+ss_cold: every map point swung 0.28 to 0.30 V where the nominal ring swings 0.42 V, so no point was
+live and nothing was measured. The other 39 samples and every corner read 16. tune at ss_cold with
+eight samples read f_high from 0.98 to 1.15 GHz against 1.12 GHz nominal, and sample 8 was live
+only at 0.2 V. At a fixed current the spread of a mirror's ratio goes as 1/L, whatever the width,
+and the tails and the replica diode are 0.5 um long at a low overdrive. Each variant below was
+drawn, extracted and run (tune at ss_cold with eight samples, then the benches named):
+
+1. Tails and diode widened at 0.5 um (three and four 1 um fingers): sample 8 still dead, and the
+   nominal fell to 1.075 GHz. A 2.07 um injection unit for the wider tail gate took the VCO to
+   0.92 GHz.
+2. Tails and diode at 1 um long with twice the width: sample 8 at 1.05 GHz and the eight samples
+   0.98 to 1.12 GHz, but four times the gate behind each injection unit slowed the VCO to 1.05 GHz
+   nominal and weakened the injection.
+3. Tails and diode at 1 um long with their widths kept: the eight samples read 1.07 to 1.18 GHz,
+   and divide with six samples at ss_cold and six at ss_hot read 16 everywhere. But the longer
+   diode raised the replica's gate voltage, so the replica PMOS carried less and the ILFD's
+   free-running swing fell to 0.36 V at ss_hot. ilfd_track moved up by 5% (load units of 1.25 um
+   put it back at -13.2% to +3.3%), the locking range at tt fell from 47% to 26%, and the model
+   bench found no locked point beside the centre at ff_hot.
+4. As 3 with 0.42 um fingers: samples 1.13 to 1.17 GHz, but the ILFD's swing fell to 0.32 V at
+   ss_hot, next to ilfd_swing's 0.3 V.
+5. As 3 with the tails carrying the whole replica current (three fingers each): the swing doubled
+   to 1 V at tt, the loads left triode, and the VCO reached only 0.82 GHz at ss_cold.
+
+A tail ratio between 0.75 and 1 needs an even finger count on one side, which the drawing does not
+take yet. The stage stays as it is, and the three divide mismatch rows stand in signoff/pending
+with sample 8 as their best figure. The next step is a longer tail with an injection unit scaled
+to its gate, sized together against the locking range.
+
+Model grid missed 0.64 GHz at ff_cold
+-------------------------------------
+
+In the same run the model bench stopped at ff_cold, because its coarse grid, 0.1 V apart, found
+0.648 GHz at 0.8 V and the ring dead at 0.9 V, so no live pair bracketed 0.64 GHz. The grid is now
+0.05 V apart. Its VCO loop also stopped at the first dead point even below the live span, as at
+ss_hot in variant 3 above, where 0.2 V read dead. It now stops only at a dead point above a live
+one, as its comment says. As the model bench had no value at ff_cold, the model's load fault could
+not be judged there, and signoff reported that model_track_max failed without the fault. With both
+changes the model bench runs at all five corners (freq_err_pct 0.03 to 0.10%).

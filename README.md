@@ -184,7 +184,7 @@ prints that list. CI runs two configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/outpace_clock.toml | models | The whole macro at five corners and in 2 x 20 mismatch samples, the real-number model against it at every corner, and the sequencer's bench, reset test and flow, with the locked limits of signoff/outpace_clock.limits.toml, the project's own rows (wake_lock_096, ilfd_track_min, ilfd_track_max, ilfd_swing, ilfd_cost, model_track_min, model_track_max) and four faults: the ILFD load left at a quarter (aimed at ilfd_track_max, and again at model_track_max through the model's parameters), the buffer's output PMOS at minimum length (pd_current) and READY set on a rising edge (logic_bench) |
+| signoff/outpace_clock.toml | models | The whole macro at five corners and in 2 x 20 mismatch samples, the real-number model against it at every corner, and the sequencer's bench, reset test and flow, with the locked limits of signoff/outpace_clock.limits.toml, the project's own rows (wake_lock_096, ilfd_track_min, ilfd_track_max, ilfd_swing, ilfd_cost, power_goal, model_track_min, model_track_max) and four faults: the ILFD's six load units left out (aimed at ilfd_track_max, and again at model_track_max through the model's parameters), the buffer's output PMOS at minimum length (pd_current) and READY set on a rising edge (logic_bench) |
 | signoff/ring_core.toml | analog | The drawn core alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction, the row core_divide at tt, ss_cold and ff_hot, and two faults in both views of the core: an ILFD unit capacitor left open (LVS) and the injection phases reversed (core_divide) |
 
 ring_core is the only listed cell of signoff/ring_core.toml, so its testbench (benches/core.sp)
