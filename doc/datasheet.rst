@@ -111,7 +111,7 @@ outside CI (doc/crossings.rst).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the clean-clone ``.ci/run`` of commit 1a39c52 (``signoff
+Every figure in this section comes from the clean-clone ``.ci/run`` of commit f0b7400 (``signoff
 run signoff/outpace_clock.toml``, whose table is spec/table.md and spec/values.csv, and the run
 logs of its benches), unless it names another run. ring_core is simulated from its extracted
 layout (capacitance only) in every testbench that holds it. bias, cml_div2, cml2cmos and the
@@ -139,62 +139,62 @@ blocks. Model figures are marked as such.
      -
    * - Divide ratio, 20 mismatch samples each
      -
-     - 16
+     - 16 in 19 of 20
      - 16
      -
      -
      - 16
      -
    * - Lowest f_VCO in the VCTRL window
-     - 0.354
-     - 0.396
-     - 0.380
-     - 0.393
-     - 0.355
+     - 0.397
+     - 0.388
+     - 0.367
+     - 0.377
+     - 0.350
      - at most 0.64
      - GHz
    * - Highest f_VCO in the VCTRL window
-     - 2.517
-     - 1.413
-     - 1.833
-     - 3.880
-     - 3.334
+     - 2.052
+     - 1.118
+     - 1.452
+     - 2.688
+     - 2.801
      - at least 0.96
      - GHz
    * - PD release to CLK_READY, worst of four releases
-     - 402.4
-     - 479.4
-     - 438.9
-     - 345.6
-     - 333.9
+     - 383.4
+     - 461.6
+     - 415.6
+     - 348.6
+     - 322.1
      - at most 1000
      - ns
    * - CLK_OUT duty into 2 pF, least
-     - 49.26
-     - 47.20
-     - 50.15
-     - 48.63
-     - 50.25
+     - 49.19
+     - 46.93
+     - 50.00
+     - 48.50
+     - 50.23
      - at least 45
      - %
    * - CLK_OUT duty into 2 pF, greatest
-     - 49.55
-     - 48.44
-     - 50.27
-     - 49.11
-     - 50.40
+     - 49.51
+     - 48.35
+     - 50.23
+     - 49.05
+     - 50.42
      - at most 55
      - %
    * - Bias start-up to within 10%, worst
-     - 102.0
-     - 99.3
-     - 59.5
-     - 132.3
-     - 84.3
+     - 65.2
+     - 67.3
+     - 44.1
+     - 77.8
+     - 44.3
      - at most 500
      - ns
    * - Total power at 0.96 GHz, 2 pF
-     - 4.83
+     - 2.08
      -
      -
      -
@@ -206,14 +206,14 @@ blocks. Model figures are marked as such.
      -
      -
      -
-     - 1.28
+     - 1.03
      - at most 5
      - uA
    * - Model CLK_OUT against the transistors, mid-range VCTRL
+     - 0.03
+     - 0.03
      - 0.10
-     - 0.14
-     - 0.25
-     - 0.06
+     - 0.03
      - 0.07
      - at most 3
      - %
@@ -243,34 +243,34 @@ The live span and Kvco come from the tune bench (transistors).
      - f_VCO at the dead edge
      - Kvco at 0.80 GHz
    * - tt
-     - 0.2 to 0.788 V
-     - 2.517 GHz
-     - 0.354 GHz
-     - -3.85 GHz/V
+     - 0.2 to 0.763 V
+     - 2.052 GHz
+     - 0.397 GHz
+     - -3.10 GHz/V
    * - ss_cold
-     - 0.2 to 0.441 V
-     - 1.413 GHz
-     - 0.396 GHz
-     - -4.43 GHz/V
+     - 0.2 to 0.429 V
+     - 1.118 GHz
+     - 0.388 GHz
+     - -3.35 GHz/V
    * - ss_hot
      - 0.2 to 0.708 V
-     - 1.833 GHz
-     - 0.380 GHz
-     - -2.92 GHz/V
+     - 1.452 GHz
+     - 0.367 GHz
+     - -2.20 GHz/V
    * - ff_cold
-     - 0.2 to 0.916 V
-     - 3.880 GHz
-     - 0.393 GHz
-     - -4.07 GHz/V
+     - 0.2 to 0.904 V
+     - 2.688 GHz
+     - 0.377 GHz
+     - -3.35 GHz/V
    * - ff_hot
-     - 0.2 to 1.225 V
-     - 3.334 GHz
-     - 0.355 GHz
-     - -2.97 GHz/V
+     - 0.2 to 1.2 V
+     - 2.801 GHz
+     - 0.350 GHz
+     - -2.62 GHz/V
 
 The VCTRL for each target, from the divide bench's map at each corner, shows how narrow the range
-is: at tt 0.691 V gives 0.64 GHz and 0.606 V gives 0.96 GHz, at ss_cold 0.377 and 0.304 V, and
-at ff_hot 1.092 and 0.983 V.
+is: at tt 0.669 V gives 0.64 GHz and 0.565 V gives 0.96 GHz, at ss_cold 0.344 and 0.248 V, and
+at ff_hot 1.056 and 0.933 V.
 
 .. figure:: tuning.png
 
@@ -278,16 +278,46 @@ at ff_hot 1.092 and 0.983 V.
    schematic, made by ``make datasheet``). The dashed lines mark 0.64 and 0.96 GHz.
 
 When PD is released, the load gate lines of both rings, clamped to VDDA in power-down, connect to
-VCTRL, and their gate charge lifts the pin. Through the characterised 10 kOhm and 2 pF the lift
-reached 0.165 V at a VCTRL of 0.5 V at tt and decayed with about 24 ns (design notes, "Vctrl
-lifted by power-down release", extracted core). A loop filter on VCTRL must take this charge.
+VCTRL, and their gate charge lifts the pin. The wake bench drives VCTRL through the characterised
+10 kOhm with 2 pF at the pin and prints the lift at the first release from a settled PD, and the
+charge that the pin then returns through the 10 kOhm. A loop filter on VCTRL must take this charge
+at every wake-up. The leaner stage carries about a fifth of the former load gate, whose lift was
+0.165 V at tt (design notes, "Vctrl lifted by power-down release").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - VCTRL at release (V)
+     - 0.669
+     - 0.344
+     - 0.574
+     - 0.803
+     - 1.056
+   * - Lift of VCTRL, vctrl_kick_mv (mV)
+     - 52.2
+     - 53.8
+     - 48.0
+     - 55.4
+     - 48.6
+   * - Charge returned, vctrl_kick_fc (fC)
+     - 121
+     - 125
+     - 113
+     - 126
+     - 115
 
 Injection-locked divider
 ------------------------
 
 The ILFD's free-running frequency follows half the VCO's over the corners, and it locks to the VCO
-over a wide range. It stands in for the first CML divide-by-2 stage, and costs more current than
-that stage in this design.
+over a wide range. It stands in for the first CML divide-by-2 stage, and draws less current than
+that stage at every corner.
 
 All at 0.96 GHz for the currents.
 
@@ -302,70 +332,75 @@ All at 0.96 GHz for the currents.
      - ff_hot
      - Source
    * - Free-running ILFD over f_VCO / 2, less 1, at 0.64 / 0.80 / 0.96 GHz (%)
-     - -8.5 / -6.7 / -4.7
-     - -8.9 / -5.7 / -2.7
-     - -3.5 / +0.0 / +3.1
-     - -12.4 / -11.1 / -10.2
-     - -5.3 / -3.7 / -2.0
+     - -9.2 / -7.2 / -5.0
+     - -7.8 / -5.3 / -3.0
+     - -1.9 / +0.8 / +3.1
+     - -11.9 / -11.6 / -11.0
+     - -8.2 / -6.9 / -5.1
      - ilfd_track, transistors
    * - Free-running ILFD swing at IL_P, least (V)
-     - 0.71
-     - 0.49
-     - 0.55
-     - 0.93
-     - 0.90
+     - 0.59
+     - 0.43
+     - 0.44
+     - 0.81
+     - 0.74
      - ilfd_track, transistors
    * - Locking range, half the locked span over its centre (%)
-     - 60.8
+     - 46.8
      -
      -
      -
      -
      - ilfd_lock, transistors (sweep of +-0.3 V ends locked, so a lower bound)
    * - Lock edges, f_VCO / (2 f_free) - 1, at mid-range VCTRL (%)
-     - -17 to +103
-     - -25 to +96
-     - -49 to +83
-     - -37 to +120
-     - -37 to +96
+     - -42 to +76
+     - -37 to +50
+     - -34 to +40
+     - -27 to +88
+     - -35 to +43
      - model bench, transistor block runs (an edge at the end of the VCO's live span is a bound)
    * - ILFD current (uA)
-     - 835
-     - 638
-     - 761
-     - 949
-     - 995
+     - 174
+     - 142
+     - 165
+     - 199
+     - 204
      - power_split, transistors
    * - First CML divider's current (uA)
-     - 218
-     - 163
-     - 219
-     - 217
-     - 324
+     - 211
+     - 144
+     - 179
+     - 213
+     - 315
      - power_split, transistors
    * - ILFD over first divider
-     - 3.84
-     - 3.91
-     - 3.48
-     - 4.38
-     - 3.08
+     - 0.83
+     - 0.99
+     - 0.92
+     - 0.94
+     - 0.65
      - power_split, transistors
 
 The free-running ILFD runs up to 12% below half the VCO at ff_cold, against the project's own
 target of 5% (the row ilfd_track_min is not met, see signoff/pending and the design notes). The
-locking range covers that: at tt the ILFD stays locked with the VCO from 17% below to 103% above twice its
-free-running frequency (model bench lock edges, transistor block runs), and every divide row, in 40 mismatch samples too, reads exactly 16.
+locking range covers that: at tt the ILFD stays locked with the VCO from 42% below to 76% above
+twice its free-running frequency, and at ff_cold from 27% below (model bench lock edges, transistor
+block runs). Every divide row reads exactly 16 at every corner, and in 39 of the 40 mismatch
+samples. The 40th (ss_cold sample 8) swings under 0.3 V at every map point, so its ring has no
+live point to divide at (signoff/pending).
 
 The ILFD draws about what the VCO draws, because it is the same ring at the same swing with twice
-the capacitance at half the frequency, and the faster stage that the drawn core needed doubled both
-rings' current. ilfd_cost, the ILFD's current over the first CML divider's, is not met (signoff/pending).
+the capacitance at half the frequency. Drawn compactly, the rings need a fifth of the former
+stage, so the ILFD draws less than the first CML divider at every corner (ilfd_cost, at most 1.0,
+with 0.99 at ss_cold).
 
 Divide ratio
 ------------
 
 CLK_OUT is exactly f_VCO / 16 once CLK_READY is high. The divide bench counts VCO cycles over 32
 CLK_OUT cycles at the VCTRL for 0.64, 0.80 and 0.96 GHz after a wake-up, and reads 16 at every
-corner and in 20 mismatch samples at each of ss_cold and ss_hot. The wake bench reads 16 over the
+corner, in 20 mismatch samples at ss_hot and in 19 of 20 at ss_cold, where sample 8 finds no live
+map point. The wake bench reads 16 over the
 first 32 CLK_OUT cycles after a wake at 0.96 GHz, where the count before CLK_READY is shortest.
 
 Wake-up and power-down
@@ -391,38 +426,38 @@ Transistors, wake bench (four releases, each power-down entered ten CLK_OUT peri
      - ff_hot
      - Unit
    * - PD release to CLK_READY, settled PD, 0.64 GHz
-     - 402.4
-     - 479.4
-     - 438.9
-     - 345.6
-     - 333.9
+     - 383.4
+     - 461.6
+     - 415.6
+     - 348.6
+     - 322.1
      - ns
    * - After a 40 ns PD, 0.64 GHz
-     - 323.8
-     - 338.0
-     - 328.0
-     - 318.1
-     - 312.1
+     - 309.6
+     - 322.2
+     - 314.0
+     - 302.8
+     - 303.4
      - ns
    * - After a PD that cut a count, 0.64 GHz
-     - 322.3
-     - 338.0
-     - 328.0
-     - 318.1
-     - 312.2
+     - 309.7
+     - 309.7
+     - 317.1
+     - 302.8
+     - 301.8
      - ns
    * - After a 150 ns PD, 0.96 GHz
-     - 240.0
-     - 264.8
-     - 258.8
-     - 230.3
-     - 231.5
+     - 230.9
+     - 286.3
+     - 233.6
+     - 238.3
+     - 207.9
      - ns
    * - Shortest CLK_OUT pulse at PD entry
-     - 2.31
-     - 2.71
-     - 2.84
-     - 1.95
+     - 2.28
+     - 2.67
+     - 2.81
+     - 1.94
      - 2.13
      - ns
 
@@ -434,7 +469,7 @@ Transistors, wake bench (four releases, each power-down entered ten CLK_OUT peri
 PD entry clears CLK_READY and stops the analog blocks at once, so a CLK_OUT pulse in flight is cut
 short. The wake bench enters power-down three times with CLK_READY high, 1, 8 and 17 ns after a
 CLK_OUT rise, and prints the shortest CLK_OUT high pulse that ends after a PD rise (table above).
-The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.95 ns at
+The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.94 ns at
 ff_cold. An entry closer to the rise cuts the pulse to a fraction of a nanosecond. A sensor that
 needs whole pulses to the end must stop using CLK_OUT before it raises PD.
 
@@ -442,9 +477,10 @@ Power
 -----
 
 Supply current of each block in uA at 0.96 GHz after CLK_READY, transistors (power_split, each
-block on its own 0 V source). The power bench reads 4.83 mW in all at tt, against the
-specification's 6 mW. With PD high the analog blocks draw 1.28 uA at ff_hot (pd_current), where
-leakage is greatest; the model bench reads 0.0013 uA at tt and 0.00017 uA at ss_cold.
+block on its own 0 V source). The power bench reads 2.08 mW in all at tt, against the
+specification's 6 mW and the macro's own budget of 3 mW (power_goal). With PD high the analog
+blocks draw 1.03 uA at ff_hot (pd_current), where leakage is greatest; the model bench reads
+0.0013 uA at tt and 0.00017 uA at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -462,41 +498,41 @@ leakage is greatest; the model bench reads 0.0013 uA at tt and 0.00017 uA at ss_
      - 70
      - 88
    * - VCO with its replica
-     - 820
-     - 625
-     - 753
-     - 921
-     - 983
+     - 173
+     - 141
+     - 165
+     - 197
+     - 203
    * - ILFD with its replica
-     - 835
-     - 638
-     - 761
-     - 949
-     - 995
+     - 174
+     - 142
+     - 165
+     - 199
+     - 204
    * - first CML divider
-     - 218
-     - 163
-     - 219
-     - 217
-     - 324
+     - 211
+     - 144
+     - 179
+     - 213
+     - 315
    * - second CML divider
-     - 216
-     - 160
-     - 216
-     - 215
-     - 323
-   * - third CML divider
-     - 216
+     - 107
+     - 78
+     - 105
+     - 107
      - 161
-     - 218
-     - 215
-     - 324
+   * - third CML divider
+     - 107
+     - 78
+     - 106
+     - 107
+     - 161
    * - buffer with its 2 pF load
-     - 310
-     - 257
-     - 272
-     - 345
-     - 380
+     - 316
+     - 260
+     - 275
+     - 346
+     - 382
    * - sequencer (VDDD), kit cells, clean-clone CI run of 43a7ecb
      - 2.8
      - 2.3
@@ -504,11 +540,80 @@ leakage is greatest; the model bench reads 0.0013 uA at tt and 0.00017 uA at ss_
      - 3.2
      - 3.7
 
-power_split now runs the sequencer from its RTL, so its VDDD source carries only the kit cells at
-the sequencer's pins: 3.4 uA at tt and 2.8 to 5.1 uA over the corners, more than the whole
-sequencer, because the five buf_2 on CLK_INT switch their own output stages. The sequencer row
-above therefore comes from the last run that simulated its kit cells in power_split. The power
-bench, which keeps them, prints the sequencer's own current at tt: 2.80 uA in the run of 1a39c52.
+The second and third dividers run at half the first's tail, with loads of twice the resistance
+for the same swing. Before the core was drawn again and the dividers scaled, the rings drew 820
+and 835 uA at tt and each divider 216 to 218 uA, and the macro 4.83 mW (clean-clone CI run of
+1a39c52).
+
+power_split runs the sequencer from its RTL, so its VDDD source carries only the kit cells at the
+sequencer's pins: 3.3 uA at tt and 2.8 to 5.0 uA over the corners, more than the whole sequencer,
+because the five buf_2 on CLK_INT switch their own output stages. The sequencer row above
+therefore comes from the last run that simulated its kit cells in power_split. The power bench,
+which keeps them, prints the sequencer's own current at tt: 2.83 uA.
+
+Against a plain CML divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ILFD is there to save the current that a CML divide-by-2 at the VCO's rate would cost.
+``make compare`` runs the macro and the same chain with a cml_div2 (the first divider as built) on
+the VCO in the ILFD's place, its clock input on P0 and N0 and a dummy of that input on each other
+pair of VCO nodes, both on the schematic. Supply current in uA at 0.96 GHz after CLK_READY:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, ILFD
+     - tt, cml_div2
+     - ss_cold, ILFD
+     - ss_cold, cml_div2
+     - ff_hot, cml_div2
+   * - bias
+     - 62.7
+     - 62.9
+     - 47.6
+     - 47.9
+     - 88.0
+   * - VCO with its replica
+     - 93.4
+     - 178.6
+     - 76.7
+     - 150.4
+     - 205.7
+   * - ILFD, or the cml_div2 in its place
+     - 98.7
+     - 209.5
+     - 81.3
+     - 139.6
+     - 314.5
+   * - first, second and third dividers
+     - 422.9
+     - 423.5
+     - 295.4
+     - 289.8
+     - 637.7
+   * - buffer with its 2 pF load
+     - 313.9
+     - 315.2
+     - 260.5
+     - 259.8
+     - 382.0
+   * - Total
+     - 991.6
+     - 1189.8
+     - 761.5
+     - 887.6
+     - 1627.9
+
+At tt the ILFD chain draws 17% less than the chain with a CML stage in its place, and 14% less at
+ss_cold. The VCO draws about twice as much in the CML chain, because the divider's clock input
+loads each of its nodes far more than an injection unit does. The comparison was not run on the
+former core. At ff_hot the macro's column is missing: on the schematic, with none of the drawn
+wiring, the ring runs near 4.4 GHz at the bottom of the window, and at 0.4 V the map's timing of
+five periods at its 50 ps step read a negative period, so the map took the ring for dead from
+there and never reached the 0.96 GHz VCTRL. The power table above gives ff_hot on the extracted
+core.
+
 
 Over a frame
 ~~~~~~~~~~~~
@@ -524,20 +629,21 @@ included, with the parameters the model bench wrote at tt. With 100 us frames:
      - Average power
      - Of a clock left running
    * - 10%
-     - 0.497 mW
-     - 10.3%
+     - 0.212 mW
+     - 10.2%
    * - 25%
-     - 1.22 mW
-     - 25.3%
+     - 0.524 mW
+     - 25.2%
    * - 50%
-     - 2.43 mW
-     - 50.3%
+     - 1.04 mW
+     - 50.2%
    * - 75%
-     - 3.64 mW
-     - 75.3%
+     - 1.56 mW
+     - 75.2%
 
-These are model figures (``make frame-power`` on the model bench's tt parameters from the same CI
-run). A clock left running draws 4.83 mW at 0.96 GHz.
+These are model figures (``make frame-power`` on the tt parameters that ``make datasheet`` wrote
+from the model bench on the commit of this datasheet's CI run). A clock left running draws
+2.08 mW at 0.96 GHz in the model.
 
 A wake-up costs less than 0.3% of a 100 us frame, because the macro draws its running current for
 about 0.3 us before CLK_READY and nothing measurable in power-down.
@@ -612,72 +718,72 @@ between the VCTRL for 0.64 and for 0.96 GHz) at every corner in the same CI run:
      - ff_hot
      - Source
    * - Mid-range VCTRL (V)
-     - 0.649
-     - 0.341
-     - 0.556
-     - 0.794
-     - 1.038
+     - 0.617
+     - 0.297
+     - 0.501
+     - 0.755
+     - 0.995
      - model bench
    * - CLK_OUT, model (MHz)
-     - 49.55
-     - 49.78
-     - 49.80
-     - 49.31
-     - 49.43
+     - 49.74
+     - 49.88
+     - 49.93
+     - 49.49
+     - 49.61
      - model
    * - CLK_OUT, transistors (MHz)
-     - 49.50
-     - 49.71
-     - 49.67
-     - 49.28
-     - 49.39
+     - 49.72
+     - 49.87
+     - 49.88
+     - 49.48
+     - 49.57
      - macro on transistors
    * - Error (%)
+     - 0.03
+     - 0.03
      - 0.10
-     - 0.14
-     - 0.25
-     - 0.06
+     - 0.03
      - 0.07
      - row model_agreement
    * - PD release to CLK_READY, model (ns)
-     - 344.6
-     - 438.1
-     - 393.8
-     - 311.5
-     - 294.9
+     - 329.4
+     - 405.2
+     - 367.1
+     - 297.5
+     - 289.7
      - model
    * - PD release to CLK_READY, transistors (ns)
-     - 330.4
-     - 414.4
-     - 369.3
-     - 299.0
-     - 298.6
+     - 327.0
+     - 410.5
+     - 363.1
+     - 290.7
+     - 288.5
      - macro on transistors
    * - Running VDDA power, model (mW)
-     - 4.31
-     - 2.95
-     - 3.60
-     - 5.12
-     - 6.09
+     - 1.91
+     - 1.33
+     - 1.59
+     - 2.25
+     - 2.79
      - model
    * - Running VDDA power, transistors (mW)
-     - 4.30
-     - 2.94
-     - 3.59
-     - 5.13
-     - 6.09
+     - 1.90
+     - 1.33
+     - 1.58
+     - 2.24
+     - 2.80
      - macro on transistors
    * - track_pct, model (%)
-     - -6.9
-     - -7.6
-     - +0.7
-     - -11.3
-     - -2.7
+     - -7.7
+     - -6.2
+     - +0.9
+     - -11.6
+     - -6.4
      - model
 
-The model's wake-up time runs 4 to 7% long against the transistors, and 1% short at ff_hot. Its delay to the first CLK_INT
+The model's wake-up time lies within 2.4% of the transistors' at every corner. Its delay to the first CLK_INT
 edge is taken from the chain without the sequencer, and the count then runs on the settled
 frequency. The specification judges only the output frequency. The model's tracking figure
-follows the circuit's, so a slip in the ILFD's load reaches it: with the ILFD's load units planted
-at a quarter of their area, the model's track_pct rose to +8.2% at tt and +17.5% at ss_hot, and
-model_track_max failed, as it must.
+follows the circuit's, so a slip in the ILFD's load reaches it: with the ILFD's six load units
+left out (the planted fault), the model's track_pct rose to +19.2% at ss_hot, and model_track_max
+failed, as it must.

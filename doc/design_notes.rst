@@ -913,3 +913,14 @@ ss_hot in variant 3 above, where 0.2 V read dead. It now stops only at a dead po
 one, as its comment says. As the model bench had no value at ff_cold, the model's load fault could
 not be judged there, and signoff reported that model_track_max failed without the fault. With both
 changes the model bench runs at all five corners (freq_err_pct 0.03 to 0.10%).
+
+Comparison chain missed ff_hot on the schematic
+-----------------------------------------------
+
+``make compare`` on the final design gave no figure for the macro at ff_hot. On the schematic the
+leaner ring, with none of its drawn wiring, runs near 4.4 GHz at Vctrl 0.2 V there, and at 0.4 V
+the map's timing of five periods at its 50 ps step read a negative period, so the map took the
+ring for dead from 0.4 V up and found no point near 0.96 GHz, which lies near 1.1 V. The extracted
+core runs at 2.8 GHz at 0.2 V and is timed correctly in every CI testbench. The comparison stays
+on the schematic, as it is meant to compare the circuits alone, and its ff_hot column for the
+macro is left empty in the datasheet.

@@ -358,6 +358,8 @@ measured the blocks one by one.
      - A smaller stage under mismatch: 4 of 40 ss_cold samples once lost their live map point with a
        small replica.
      - minor
-     - Each current ratio is equal fingers of one width, and divide was run with mismatch samples
-       at ss_cold on the extraction before the whole run.
-     - divide mismatch rows
+     - Each current ratio is equal fingers of one width, and divide was run with six mismatch
+       samples at ss_cold on the extraction before the whole run, all reading 16. The whole run
+       then lost sample 8 at ss_cold, which swings 0.28 to 0.30 V. Five variants of the tail and
+       replica diode are in the design notes, and the three rows stand in signoff/pending.
+     - divide mismatch rows (pending)

@@ -23,7 +23,7 @@ VCTRL ─┬──────────────────────�
 ## Results
 
 The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
-made on a clean clone of commit 1a39c52 (signoff 1.6c, 8 cores), with its Status column shortened
+made on a clean clone of commit f0b7400 (signoff 1.6c, 8 cores), with its Status column shortened
 and a Netlist column added. signoff's own table says "on the schematic" for every analog row of a
 configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos,
 wake_seq and the kit cells around the co-simulated sequencer were simulated from their SPICE
@@ -34,8 +34,11 @@ between the blocks. The divide and power_split testbenches run the sequencer fro
 synthesised netlist does; every other testbench simulates the sequencer's kit cells. divide and
 wake are timed by co-simulated stimuli that read CLK_READY and CLK_OUT: each Vctrl step and each
 PD entry comes a set number of CLK_OUT periods after CLK_READY, so that a run ends once its
-windows are measured. ilfd_track_min, model_track_min and
-ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The datasheet,
+windows are measured. ilfd_track_min and model_track_min are missed, and the three divide
+mismatch rows are not measured because one of their 40 samples (ss_cold sample 8) swings under
+0.3 V and finds no live map point. All five stand in signoff/pending (doc/design_notes.rst). The
+macro draws 2.08 mW at tt, against 4.83 mW before the core was drawn again and the dividers were
+scaled (power_goal, at most 3 mW). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the figures at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
@@ -44,18 +47,18 @@ ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The da
 | Divide ratio over 32 output cycles at 0.64 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Divide ratio over 32 output cycles at 0.80 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Divide ratio over 32 output cycles at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 | 16 |  | ss_cold sample 1 | 16 | 16 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.39581 | GHz | ss_cold | 0.35421 | 0.39581 | met | extracted ring_core, other blocks schematic |
-| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.4129 | GHz | ss_cold | 1.4129 | 3.8801 | met | extracted ring_core, other blocks schematic |
-| Power-down release to CLK_READY | at most 1000 | 479.36 | ns | ss_cold | 230.29 | 479.36 | met | extracted ring_core, other blocks schematic |
-| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 47.199 | % | ss_cold | 47.199 | 50.391 | met | extracted ring_core, other blocks schematic |
-| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.404 | % | ff_hot | 47.405 | 50.404 | met | extracted ring_core, other blocks schematic |
-| Power-down supply current of the analog blocks | at most 5 | 1.2818 | uA | ff_hot | 1.2818 | 1.2818 | met | extracted ring_core, other blocks schematic |
-| Total power at 0.96 GHz, 2 pF load | at most 6 | 4.8292 | mW | tt | 4.8292 | 4.8292 | met | extracted ring_core, other blocks schematic |
-| Bias start-up from power-down to within 10% | at most 500 | 132.27 | ns | ff_cold | 16.771 | 132.27 | met | schematic (no ring_core in the testbench) |
-| Model output frequency against transistors, mid-range Vctrl | at most 3 | 0.24686 | % | ss_hot | 0.058504 | 0.24686 | met | model against extracted ring_core, other blocks schematic |
+| Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 |  |  |  |  |  | 39 of 40 samples read 16, ss_cold sample 8 found no live map point, pending | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 |  |  |  |  |  | 39 of 40 samples read 16, ss_cold sample 8 found no live map point, pending | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 |  |  |  |  |  | 39 of 40 samples read 16, ss_cold sample 8 found no live map point, pending | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.3972 | GHz | tt | 0.35005 | 0.3972 | met | extracted ring_core, other blocks schematic |
+| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.1175 | GHz | ss_cold | 1.1175 | 2.801 | met | extracted ring_core, other blocks schematic |
+| Power-down release to CLK_READY | at most 1000 | 461.65 | ns | ss_cold | 207.91 | 461.65 | met | extracted ring_core, other blocks schematic |
+| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 46.931 | % | ss_cold | 46.931 | 50.367 | met | extracted ring_core, other blocks schematic |
+| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.425 | % | ff_hot | 47.279 | 50.425 | met | extracted ring_core, other blocks schematic |
+| Power-down supply current of the analog blocks | at most 5 | 1.0287 | uA | ff_hot | 1.0287 | 1.0287 | met | extracted ring_core, other blocks schematic |
+| Total power at 0.96 GHz, 2 pF load | at most 6 | 2.0766 | mW | tt | 2.0766 | 2.0766 | met | extracted ring_core, other blocks schematic |
+| Bias start-up from power-down to within 10% | at most 500 | 77.771 | ns | ff_cold | 20.171 | 77.771 | met | schematic (no ring_core in the testbench) |
+| Model output frequency against transistors, mid-range Vctrl | at most 3 | 0.10058 | % | ss_hot | 0.02615 | 0.10058 | met | model against extracted ring_core, other blocks schematic |
 | Sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL around the model (Verilator) |
 | Sequencer bench checks made | at least 10 | 204 |  | tt | 204 | 204 | met | RTL around the model (Verilator) |
 | Unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
@@ -63,14 +66,15 @@ ilfd_cost are missed and stand in signoff/pending (doc/design_notes.rst). The da
 | Sequencer setup slack, worst of slow and fast | at least 0 | 0.9883 | ns | tt | 0.9883 | 0.9883 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | Sequencer hold slack, worst of slow and fast | at least 0 | 0.1956 | ns | tt | 0.1956 | 0.1956 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | Sequencer routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
-| ILFD locking range about its centre, typical, extracted | at least 15 | 60.83 | % | tt | 60.83 | 60.83 | met (stretch) | extracted ring_core, other blocks schematic |
+| ILFD locking range about its centre, typical, extracted | at least 15 | 46.777 | % | tt | 46.777 | 46.777 | met (stretch) | extracted ring_core, other blocks schematic |
 | Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -12.429 | % | ff_cold | -12.429 | 3.1304 | missed | extracted ring_core, other blocks schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.1304 | % | ss_hot | -12.429 | 3.1304 | met | extracted ring_core, other blocks schematic |
-| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.49038 | V | ss_cold | 0.49038 | 0.98351 | met | extracted ring_core, other blocks schematic |
-| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 4.3815 |  | ff_cold | 3.0752 | 4.3815 | missed | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.264 | % | ff_cold | -11.264 | 0.6582 | missed | model, from block runs on extracted ring_core |
-| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 0.6582 | % | ss_hot | -11.264 | 0.6582 | met | model, from block runs on extracted ring_core |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -11.917 | % | ff_cold | -11.917 | 3.057 | missed, pending | extracted ring_core, other blocks schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.057 | % | ss_hot | -11.917 | 3.057 | met | extracted ring_core, other blocks schematic |
+| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.42538 | V | ss_cold | 0.42538 | 0.87225 | met | extracted ring_core, other blocks schematic |
+| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 0.99018 |  | ss_cold | 0.64577 | 0.99018 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Total power at 0.96 GHz, 2 pF load, the macro's own budget | at most 3 | 2.0766 | mW | tt | 2.0766 | 2.0766 | met | extracted ring_core, other blocks schematic |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.582 | % | ff_cold | -11.582 | 0.91897 | missed, pending | model, from block runs on extracted ring_core |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 0.91897 | % | ss_hot | -11.582 | 0.91897 | met | model, from block runs on extracted ring_core |
 
 The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`, SIGNOFF PASS),
 on its extracted netlist. DRC and LVS passed, both faults of the core were caught (an ILFD unit
@@ -79,17 +83,30 @@ core_divide), and core_divide read:
 
 | Corner | Vctrl for 0.64 GHz | Vctrl for 0.96 GHz | ratio_il | Status |
 |---|---|---|---|---|
-| tt | 0.691 V | 0.606 V | 2 and 2 | met, extracted |
-| ss_cold | 0.377 V | 0.304 V | 2 and 2 | met, extracted |
-| ff_hot | 1.092 V | 0.983 V | 2 and 2 | met, extracted |
+| tt | 0.669 V | 0.565 V | 2 and 2 | met, extracted |
+| ss_cold | 0.345 V | 0.249 V | 2 and 2 | met, extracted |
+| ff_hot | 1.057 V | 0.934 V | 2 and 2 | met, extracted |
 
-Supply current of each block at 0.96 GHz after CLK_READY, from power_split at tt in the same run
-(extracted ring_core, other blocks schematic): VCO 820 uA, ILFD 835 uA, first, second and third
-dividers 218, 216 and 216 uA, buffer with its 2 pF 310 uA and bias 63 uA. The sequencer draws
-2.80 uA, from the power bench at tt in the same run, which simulates its kit cells and prints
-their current alone. power_split co-simulates the sequencer, so its sequencer source carries only
-the kit cells at the sequencer's pins (3.4 uA). The rings draw about twice what they drew in the
-first design, whose stage missed 0.96 GHz once drawn (doc/design_notes.rst).
+Supply current of each block in uA at 0.96 GHz after CLK_READY, from power_split in the same run
+(extracted ring_core, other blocks schematic). The second and third dividers run at half the
+first's tail and draw about half its current. The ILFD draws what the VCO draws, and less than the
+first divider at every corner (ilfd_cost, at most 1.0).
+
+| Block | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias | 62.6 | 47.6 | 58.7 | 69.6 | 87.7 |
+| VCO with its replica | 172.8 | 141.2 | 164.7 | 197.0 | 202.7 |
+| ILFD with its replica | 174.0 | 142.3 | 165.4 | 199.3 | 203.7 |
+| first divider | 210.7 | 143.7 | 179.2 | 212.9 | 315.4 |
+| second divider | 107.4 | 78.3 | 105.1 | 107.2 | 161.2 |
+| third divider | 107.0 | 78.0 | 106.1 | 107.0 | 161.0 |
+| buffer with its 2 pF | 315.6 | 260.1 | 275.4 | 345.7 | 382.1 |
+| ILFD over first divider | 0.83 | 0.99 | 0.92 | 0.94 | 0.65 |
+
+The sequencer draws 2.83 uA, from the power bench at tt in the same run, which simulates its kit
+cells and prints their current alone. power_split co-simulates the sequencer, so its sequencer
+source carries only the kit cells at the sequencer's pins (3.3 uA at tt). Before this core, the
+rings drew 820 and 835 uA at tt and each divider 216 to 218 uA (clean-clone CI run of 1a39c52).
 
 ## Views
 
@@ -113,10 +130,10 @@ conditions and characteristics at every corner, with its plots.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (1.4 minutes at tt in the clean-clone CI run of 1a39c52, with eight runs sharing 8 cores, extracted ring_core, sequencer co-simulated from its RTL). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (1.8 minutes at tt in the clean-clone CI run of f0b7400, with eight runs sharing 8 cores, extracted ring_core, sequencer co-simulated from its RTL). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
-| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run took 28 minutes with 8, on the extracted core). |
-| `make compare` | Outside CI: runs power_split and the compare testbench (signoff/compare.toml) at tt, ss_cold and ff_hot on the schematic, and prints each block's supply current at 0.96 GHz for the macro and for the same chain with a plain cml_div2 on the VCO in the ILFD's place, into build/compare/compare.md as well (scripts/compare.tcl, COMPARE_JOBS cores, 2 unless set; 1.7 minutes with 2). |
+| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run, on the leaner extracted core, took 4.5 minutes with 6). |
+| `make compare` | Outside CI: runs power_split and the compare testbench (signoff/compare.toml) at tt, ss_cold and ff_hot on the schematic, and prints each block's supply current at 0.96 GHz for the macro and for the same chain with a plain cml_div2 on the VCO in the ILFD's place, into build/compare/compare.md as well (scripts/compare.tcl, COMPARE_JOBS cores, 2 unless set; 2.5 minutes with 2 beside other runs). Its last run gave no figure for the macro at ff_hot, where the schematic ring runs too fast for the map's step (doc/datasheet.rst), and so ended with exit status 1. |
 | `make model` | Builds the real-number model (model/outpace_clock.sv around rtl/wake_seq.sv) with Verilator into build/model/. |
 | `make test-model` | The model's known-answer tests (tests/model.test on tests/cases/model_known.params). |
 | `make frame-power` | Outside CI: the model over frames of readout at 0.96 GHz and power-down, against a clock left running (MODEL_PARAMS, FRAME_US, FRAME_SHARES). |
@@ -129,25 +146,32 @@ test`. It needs ngspice with d_cosim, Yosys, Magic, netgen, Icarus Verilog, Veri
 with its flow scripts under `$FLOW_HOME`, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`
 on the machine, and stops when one is missing.
 
-The clean-clone `.ci/run` of 1a39c52 took 18.1 minutes on 8 cores and 104 core-minutes in all:
-12.0 minutes for the macro's testbenches, 4.6 for its four faults, and the rest for the builds, the
-tcltest cases and signoff/ring_core.toml with its two faults. The macro's testbenches took 92.4
+The clean-clone `.ci/run` of f0b7400 took 24.9 minutes on 8 cores: 15.7 minutes for the macro's
+testbenches, 7.0 for its four faults, and the rest for the builds, the tcltest cases and
+signoff/ring_core.toml with its two faults (1.1 minutes). The macro's testbenches took 121.9
 core-minutes, from the run folders' file times (minutes from a testbench's first start to its last
 end, core-minutes summed over its runs):
 
 | Testbench | Runs | Minutes | Core-minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| divide | 45 | 8.1 | 60.6 | 1.6 |
-| wake | 5 | 3.4 | 12.7 | 2.8 |
-| model | 5 | 3.1 | 7.3 | 1.7 |
-| power_split | 5 | 1.0 | 3.0 | 0.7 |
-| tune | 5 | 1.3 | 2.9 | 0.7 |
-| ilfd_track | 5 | 1.1 | 2.0 | 0.4 |
-| power | 1 | 1.4 | 1.4 | 1.4 |
-| ilfd_lock | 1 | 1.0 | 1.0 | 1.0 |
-| flow | 1 | 0.9 | 0.9 | 0.9 |
-| bias_start | 5 | 0.3 | 0.5 | 0.1 |
-| logic_bench, pd_current, logic_reset | 1 each | 0.2 | 0.2 | 0.2 |
+| divide | 45 | 10.3 | 76.1 | 1.9 |
+| wake | 5 | 4.6 | 16.8 | 3.9 |
+| model | 5 | 5.0 | 12.2 | 2.9 |
+| tune | 5 | 1.8 | 4.4 | 1.1 |
+| power_split | 5 | 1.5 | 4.1 | 0.9 |
+| ilfd_track | 5 | 1.6 | 2.9 | 0.6 |
+| power | 1 | 2.0 | 2.0 | 2.0 |
+| ilfd_lock | 1 | 1.5 | 1.5 | 1.5 |
+| flow | 1 | 1.0 | 1.0 | 1.0 |
+| bias_start | 5 | 0.4 | 0.7 | 0.1 |
+| logic_bench, pd_current, logic_reset | 1 each | 0.2 | 0.3 | 0.2 |
+
+The clean-clone run of 1a39c52, on the former core, took 18.1 minutes, with 92.4 core-minutes in
+the macro's testbenches (divide 60.6, wake 12.7, model 7.3), and that of 002dd6c, on the same
+core, 24.8 minutes, so the whole run's wall time varies by a third on this machine. The model
+bench's grid is now 0.05 V apart instead of 0.1 V (doc/design_notes.rst), which adds its part of
+the rise. The leaner and the former core were not timed side by side. No testbench or fault joined
+CI.
 
 The clean-clone run of 43a7ecb had taken 35.5 minutes, with 193 core-minutes in the macro's
 testbenches (divide 108.6, wake 42.7, power_split 13.7), and that of 6317a15 99.6 minutes with
