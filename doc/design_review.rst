@@ -262,7 +262,8 @@ measured the blocks one by one.
      - serious
      - ring_core drawn again in two rows of multi-finger devices a stage, each node running only to
        the next stage's input with its unit beside it: 4.9 to 6.9 fF a VCO node, 6,182 um2. The
-       stage is sized again on the extraction (R34).
+       stage is sized again on the extraction (R34), and the macro draws 2.08 mW at tt (clean-clone
+       CI run of f0b7400).
      - power_goal, tune_high at ss_cold, core_divide, the node table in the README
    * - R31
      - The second and third dividers drew 216 uA each at a half and a quarter of the first's clock.
@@ -287,7 +288,8 @@ measured the blocks one by one.
      - moderate
      - The leaner stage carries a fifth of that gate. wake prints the lift at the first release
        from a settled PD (vctrl_kick_mv) and the charge returned through the 10 kOhm
-       (vctrl_kick_fc), and the datasheet gives both.
+       (vctrl_kick_fc), and the datasheet gives both: 52 mV and 121 fC at tt, 48 to 55 mV over the
+       corners (clean-clone CI run of f0b7400).
      - wake's vctrl_kick_mv
    * - R34
      - The VCO reached 1.54 to 1.58 GHz at the window floor at ss_cold, 60% over 0.96 GHz.
