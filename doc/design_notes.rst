@@ -898,8 +898,9 @@ drawn, extracted and run (tune at ss_cold with eight samples, then the benches n
 5. As 3 with the tails carrying the whole replica current (three fingers each): the swing doubled
    to 1 V at tt, the loads left triode, and the VCO reached only 0.82 GHz at ss_cold.
 
-A tail ratio between 0.75 and 1 needs an even finger count on one side, which the drawing does not
-take yet. The stage stays as it is, and the three divide mismatch rows stand in signoff/pending
+A tail ratio between 0.75 and 1 needs other finger counts, and the drawing takes only the tails'
+three fingers and the diode's four: with four tail fingers on five, and with five 0.42 um tail
+fingers on six, ``make layout`` drew the core but LVS did not match. The stage stays as it is, and the three divide mismatch rows stand in signoff/pending
 with sample 8 as their best figure. The next step is a longer tail with an injection unit scaled
 to its gate, sized together against the locking range.
 
