@@ -26,8 +26,8 @@ XCORE s_vco 0 pd vctrl p0 n0 p1 n1 p2 n2 vco_core
 
 * divider in the ILFD's place, with a dummy of its clock input on each other pair of VCO nodes
 XDIV0 s_div0 0 pd p0 n0 il_p il_n nb_cml vcm_ck cml_div2 scale=1 load=16 couple=3.5
-XDUM1 s_div0 0 p1 n1 clock_input_dummy
-XDUM2 s_div0 0 p2 n2 clock_input_dummy
+XDUM1 s_div0 0 p1 n1 cml_input_dummy
+XDUM2 s_div0 0 p2 n2 cml_input_dummy
 
 XCHAIN1 s_div1 0 pd il_p il_n q1p q1n q2p q2n q3p q3n nb_cml vcm_ck chain_div1
 XCHAIN2 s_div2 0 pd il_p il_n q1p q1n q2p q2n q3p q3n nb_cml vcm_ck chain_div2
@@ -43,6 +43,8 @@ XSEQ clk_int pd ready s_seq 0 wake_seq_rtl
 .include ../circuit/ring_stage.sp
 .include ../circuit/replica.sp
 .include ../circuit/ring_preset.sp
+* the ILFD's dummy of the first divider's clock input (cml_input_dummy)
+.include ../circuit/ilfd.sp
 .subckt vco_core VDDA_V VSS PD VCTRL_V P0 N0 P1 N1 P2 N2
 XP0 PD_B PD VDDA_V VDDA_V sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM0 PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,18 +54,6 @@ XPV2 VGL_V PD_B VDDA_V VDDA_V sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 XVCO VDDA_V VSS VGL_V PD PD_B P0 N0 P1 N1 P2 N2 vco
 .ends vco_core
 
-* cml_div2's clock input with no divider behind it: its coupling caps and clock-pair devices, the
-* gates held in inversion from VDDA as circuit/ilfd.sp's cml_input_dummy holds them
-.subckt clock_input_dummy VDDA VSS CKP CKN couple=3.5
-XCCP CKP GP sky130_fd_pr__cap_mim_m3_1 w={couple} l={couple}
-XCCN CKN GN sky130_fd_pr__cap_mim_m3_1 w={couple} l={couple}
-XRP VDDA GP VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XRN VDDA GN VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XMC1 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-XSC2 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-XMC2 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-XSC1 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-.ends clock_input_dummy
 
 * the macro's dividers, each line as circuit/outpace_clock_blocks.inc has it, in a subcircuit of its
 * own so that each divider has its own supply

@@ -40,30 +40,18 @@ proc instance_lines {path} {
     return $lines
 }
 
-# The model and parameters of an instance line: everything from the word before the first name=value
-proc device_part {line} {
-    set words [split $line " "]
-    set first [lsearch -regexp $words =]
-    if {$first < 1} {
-        return $line
-    }
-    return [join [lrange $words $first-1 end] " "]
-}
-
-# The deck copies the macro's divider lines, ring_core's VCO half and cml_div2's clock input. Each
-# copy must still read as its source does, or the two chains no longer differ in the ILFD alone.
-# The dummy's clock-pair devices sit on other nodes, so only their model and sizes are compared.
+# The deck copies the macro's divider lines and ring_core's VCO half. Each copy must still read as
+# its source does, or the two chains no longer differ in the ILFD alone. The dummies of the clock
+# input are the ILFD's own cml_input_dummy, included from circuit/ilfd.sp.
 set copies {
-    circuit/outpace_clock_blocks.inc XDIV* line
-    circuit/ring_core.sp {XP0 XM0 XMV1 XPV1 XPV2 XVCO} line
-    circuit/cml_div2.sp {XCCP XCCN} line
-    circuit/cml_div2.sp {XMC1 XMC2 XSC1 XSC2} device
+    circuit/outpace_clock_blocks.inc XDIV*
+    circuit/ring_core.sp {XP0 XM0 XMV1 XPV1 XPV2 XVCO}
 }
 if {[catch {instance_lines $deck} copied]} {
     fail $copied
 }
 set stale {}
-foreach {source names part} $copies {
+foreach {source names} $copies {
     if {[catch {instance_lines $source} originals]} {
         fail $originals
     }
@@ -82,10 +70,6 @@ foreach {source names part} $copies {
             continue
         }
         set copy [lindex [dict get $copied $name] 0]
-        if {$part eq "device"} {
-            set original [device_part $original]
-            set copy [device_part $copy]
-        }
         if {$copy ne $original} {
             lappend stale "$name in $deck reads '$copy', and in $source '$original'"
         }

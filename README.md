@@ -218,10 +218,10 @@ configuration. It is run by `make crossings`, outside CI, and its results are in
 signoff/compare.toml adds the compare testbench (benches/compare.sp) to the macro's configuration
 and is run by `make compare`, also outside CI. Its chain is power_split's with the ILFD taken out of
 ring_core and a cml_div2 driven from the VCO's P0 and N0, with a dummy of that divider's clock input
-on each other pair of VCO nodes. Its divider lines are copies of those in
-circuit/outpace_clock_blocks.inc, and the VCO half of ring_core and the divider's clock input are
-copied from their circuit files too. scripts/compare.tcl stops before any run when a copy no longer
-reads as its source, so that a resized block is copied again.
+on each other pair of VCO nodes (the ILFD's own cml_input_dummy). Its divider lines are copies of
+those in circuit/outpace_clock_blocks.inc, and the VCO half of ring_core is copied from
+circuit/ring_core.sp. scripts/compare.tcl stops before any run when a copy no longer reads as its
+source, so that a resized block is copied again.
 
 ## Core layout
 
