@@ -557,7 +557,8 @@ Against a plain CML divider
 The ILFD is there to save the current that a CML divide-by-2 at the VCO's rate would cost.
 ``make compare`` runs the macro and the same chain with a cml_div2 (the first divider as built) on
 the VCO in the ILFD's place, its clock input on P0 and N0 and a dummy of that input on each other
-pair of VCO nodes, both on the schematic. Supply current in uA at 0.96 GHz after CLK_READY:
+pair of VCO nodes, both on the schematic (``make compare`` on commit 0fdc58d, which read the same
+figures as a run on f0b7400). Supply current in uA at 0.96 GHz after CLK_READY:
 
 .. list-table::
    :header-rows: 1
