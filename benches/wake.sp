@@ -36,6 +36,8 @@ Astim_out [fast_bit done_bit] [fast done] stim_out
 .model stim_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
 .save v(vdda) v(xdut.xcore.p0) v(xdut.xcore.n0) v(clk_out) v(ready) v(pd) v(done) v(vctrl) v(vsrc)
+* gates of the ILFD's dummy clock inputs, under the extracted core's names
+.save v(xdut.xcore.xilfd_xdum1_gp) v(xdut.xcore.xilfd_xdum1_gn) v(xdut.xcore.xilfd_xdum2_gp) v(xdut.xcore.xilfd_xdum2_gn)
 
 .control
 * ngspice drops trtol to 1 when a circuit holds XSPICE devices. We keep the default of 7, so that
@@ -86,6 +88,21 @@ let ictl = (v(vctrl) - v(vsrc))/r_ctl
 set wr_singlescale
 set wr_vecnames
 wrdata wake.data pd ready clk_out vco vctrl ictl
+
+* dummy gate extremes over the whole run, against the device's 1.95 V rating
+let dummy_gate_v = -1e3
+let dummy_gate_min_v = 1e3
+foreach gate xdum1_gp xdum1_gn xdum2_gp xdum2_gn
+  meas tran gate_high max v(xdut.xcore.xilfd_$gate)
+  meas tran gate_low min v(xdut.xcore.xilfd_$gate)
+  if gate_high > dummy_gate_v
+    let dummy_gate_v = gate_high
+  end
+  if gate_low < dummy_gate_min_v
+    let dummy_gate_min_v = gate_low
+  end
+end
+print dummy_gate_v dummy_gate_min_v
 
 * each release marked 1 ns before its PD fall
 let half = vddv/2
