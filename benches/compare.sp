@@ -26,8 +26,8 @@ XCORE s_vco 0 pd vctrl p0 n0 p1 n1 p2 n2 vco_core
 
 * divider in the ILFD's place, with a dummy of its clock input on each other pair of VCO nodes
 XDIV0 s_div0 0 pd p0 n0 il_p il_n nb_cml vcm_ck cml_div2 scale=1 load=16 couple=3.5
-XDUM1 s_div0 0 p1 n1 cml_input_dummy
-XDUM2 s_div0 0 p2 n2 cml_input_dummy
+XDUM1 vcm_ck 0 p1 n1 cml_input_dummy
+XDUM2 vcm_ck 0 p2 n2 cml_input_dummy
 
 XCHAIN1 s_div1 0 pd il_p il_n q1p q1n q2p q2n q3p q3n nb_cml vcm_ck chain_div1
 XCHAIN2 s_div2 0 pd il_p il_n q1p q1n q2p q2n q3p q3n nb_cml vcm_ck chain_div2

@@ -12,7 +12,7 @@ Rcti vsrci vctrl_i 10
 Vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 Rpd pdsrc pd 200
 XBIAS vdda 0 pd nb_cml nb_buf vcm_ck bias
-XCORE s_core s_core 0 pd vctrl_v vctrl_i il_p il_n ring_core
+XCORE s_core s_core 0 pd vctrl_v vctrl_i vcm_ck il_p il_n ring_core
 XDIV1 vdda 0 pd il_p il_n q1p q1n nb_cml vcm_ck cml_div2 scale=1 load=16 couple=3.5
 XDIV2 vdda 0 pd q1p q1n q2p q2n nb_cml vcm_ck cml_div2 scale=0.5 load=33 couple=7
 CW1 il_p 0 8f

@@ -20,7 +20,7 @@ Vbuf vdda s_buf 0
 Vseq vdda s_seq 0
 
 XBIAS s_bias 0 pd nb_cml nb_buf vcm_ck bias
-XCORE s_vco s_ilfd 0 pd vctrl vctrl il_p il_n ring_core
+XCORE s_vco s_ilfd 0 pd vctrl vctrl vcm_ck il_p il_n ring_core
 XDIV1 s_div1 0 pd il_p il_n q1p q1n nb_cml vcm_ck cml_div2 scale=1 load=16 couple=3.5
 XDIV2 s_div2 0 pd q1p q1n q2p q2n nb_cml vcm_ck cml_div2 scale=0.5 load=33 couple=7
 XDIV3 s_div3 0 pd q2p q2n q3p q3n nb_cml vcm_ck cml_div2 scale=0.5 load=33 couple=10

@@ -1,6 +1,6 @@
 * ilfd: the VCO's ring again at twice the node load, divided by two through tail injection
 
-.subckt ilfd VDDA VSS VGL PD PD_B INJ0 INJ1 INJ2 DUM0 DUM1 DUM2 P0 N0
+.subckt ilfd VDDA VSS VGL VCM_CK PD PD_B INJ0 INJ1 INJ2 DUM0 DUM1 DUM2 P0 N0
 XREP VDDA VSS VGL NT PD replica
 
 * ring, inverted once at stage 0
@@ -38,19 +38,19 @@ XC1P P1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as XC0P
 XC1N N1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as XC0P
 XC2P P2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as XC0P
 XC2N N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as XC0P
-XDUM1 VDDA VSS P1 N1 cml_input_dummy
-XDUM2 VDDA VSS P2 N2 cml_input_dummy
+XDUM1 VCM_CK VSS P1 N1 cml_input_dummy
+XDUM2 VCM_CK VSS P2 N2 cml_input_dummy
 
 * power-down preset
 XPRE VDDA VSS PD PD_B P0 N0 P1 N1 P2 N2 ring_preset
 .ends ilfd
 
 * dummy clock input: the first divider's coupling cap into its clock-pair gates
-.subckt cml_input_dummy VDDA VSS P N
+.subckt cml_input_dummy VCM_CK VSS P N
 XCP P GP sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                        $ as the first divider's coupling cap
 XCN N GN sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                        $ as the first divider's coupling cap
-XRP VDDA GP VSS sky130_fd_pr__res_high_po w=0.35 l=300                                             $ holds the gates in inversion, as the divider's bias does
-XRN VDDA GN VSS sky130_fd_pr__res_high_po w=0.35 l=300                                             $ as XRP
+XRP VCM_CK GP VSS sky130_fd_pr__res_high_po w=0.35 l=300                                           $ gates at VCM_CK as the divider's clock gates, so the coupled swing stays under the 1.95 V rating
+XRN VCM_CK GN VSS sky130_fd_pr__res_high_po w=0.35 l=300                                           $ as XRP
 XMP1 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88    $ as a first-divider clock-pair device
 XMP2 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88    $ as the other latch's clock-pair device
 XMN1 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88    $ as XMP1

@@ -1,6 +1,6 @@
 * outpace_clock: the blocks and wiring estimates of the top level, less the sequencer
 XBIAS VDDA VSS PD NB_CML NB_BUF VCM_CK bias
-XCORE VDDA VDDA VSS PD VCTRL VCTRL IL_P IL_N ring_core
+XCORE VDDA VDDA VSS PD VCTRL VCTRL VCM_CK IL_P IL_N ring_core
 XDIV1 VDDA VSS PD IL_P IL_N Q1P Q1N NB_CML VCM_CK cml_div2 scale=1 load=16 couple=3.5 $ coupling unit as the ILFD's dummy, shrunk with the ring, corner at most 23 MHz against 0.32 GHz
 XDIV2 VDDA VSS PD Q1P Q1N Q2P Q2N NB_CML VCM_CK cml_div2 scale=0.5 load=33 couple=7 $ half the tail, corner at most 7 MHz against 0.16 GHz
 XDIV3 VDDA VSS PD Q2P Q2N Q3P Q3N NB_CML VCM_CK cml_div2 scale=0.5 load=33 couple=10 $ half the tail, which costs CLK_OUT 0.3% of duty at ss_cold, corner at most 3.4 MHz against 0.08 GHz

@@ -657,7 +657,8 @@ generators (layout/ring_core.tcl, ``make layout``). It measures 74.92 x 82.52 um
 signoff reports it), is DRC clean in KLayout's and Magic's decks and matches its schematic
 (``signoff run signoff/ring_core.toml``, SIGNOFF PASS). The VCO is on the left and the ILFD
 mirrored on its right, stage k facing stage k, with the ILFD's tail-gate resistors and dummy clock
-inputs below them. Each VCO node carries 4.9 to 6.9 fF of extracted wiring (the README gives each
+inputs below them. The dummies' gates take VCM_CK through their resistors, as the first divider's
+clock gates do. Each VCO node carries 4.9 to 6.9 fF of extracted wiring (the README gives each
 node). The other blocks are not drawn.
 
 .. figure:: ring_core_layout.png

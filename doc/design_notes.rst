@@ -925,3 +925,26 @@ ring for dead from 0.4 V up and found no point near 0.96 GHz, which lies near 1.
 core runs at 2.8 GHz at 0.2 V and is timed correctly in every CI testbench. The comparison stays
 on the schematic, as it is meant to compare the circuits alone, and its ff_hot column for the
 macro is left empty in the datasheet.
+
+ILFD dummy clock inputs held their gates above the kit's rating
+---------------------------------------------------------------
+
+The dummies of the first divider's clock input on the ILFD's nodes P1 to N2 returned their nfet
+gates to VDDA through their bias resistors. The divider biases its own clock gates from VCM_CK, at
+about two thirds of VDDA, so the comment that the dummy was biased "as the divider's bias does" was
+wrong. The ring swing coupled through the 3.5 um MIMs rode above VDDA, and at each PD release the
+ring nodes' step from their preset levels added more, which decayed through the bias resistors
+over tens of nanoseconds. wake, which now reads these four gates over its whole run, gave 2.69 V
+at tt and 2.89 V at ff_cold against the 1.95 V that the kit gives nfet_01v8 (``signoff sim
+signoff/outpace_clock.toml wake`` at each corner, extracted ring_core). No testbench had read a
+device terminal before.
+
+The dummy's resistors now return to VCM_CK, which ring_core takes as a new pin, so its gates sit
+where the divider's sit and fall to VSS with VCM_CK in power-down. The drawing joins the resistors'
+far ends by the metal2 line that went to VDDA_I, and labels it VCM_CK. The core's outline and
+its ring-node wiring are unchanged. wake then read 1.61 V at tt and 1.66 V at ff_cold, the lowest
+gate -0.05 V. The gates remain in inversion, and the free-running ILFD ran 0.2 to 0.9% faster
+(ilfd_track at the five corners: lowest -11.7% at ff_cold, highest +3.7% at ss_hot). The locking
+range at tt read 49.5% (ilfd_lock), ilfd_cost 0.99 at ss_cold (power_split), and pd_current
+1.03 uA at ff_hot. ``signoff run signoff/ring_core.toml`` passed, with core_divide met at its
+three corners and both core faults caught.

@@ -365,3 +365,9 @@ measured the blocks one by one.
        then lost sample 8 at ss_cold, which swings 0.28 to 0.30 V. Five variants of the tail and
        replica diode are in the design notes, and the three rows stand in signoff/pending.
      - divide mismatch rows (pending)
+   * - R44
+     - The ILFD's dummy clock inputs held nfet gates at VDDA plus the coupled ring swing, 2.89 V at
+       ff_cold.
+     - serious
+     - Their gates return to VCM_CK, a ring_core pin, as the divider's clock gates do.
+     - dummy_gate_max, from wake

@@ -734,7 +734,7 @@ foreach net {IL_P2 IL_N1 IL_P1 IL_N2} c {B B A A} facing {-1 -1 1 1} index {0 1 
     hwire metal4 $xn $xt $band 38
     vwire metal4 $xt $band [mid_y [at $dev top]]
 
-    # gate line, the two clock-pair gates, and the resistor to VDDA_I along the bottom
+    # gate line, the two clock-pair gates, and the resistor to VCM_CK along the bottom
     set xs [list [mid_x [at $dev strip]]]
     foreach dx {-1 1} {
         set m [place $clock_pair [expr {$xc + $dx * ([width_of $clock_pair] + $spacing) / 2}] $y_gates]
@@ -755,18 +755,15 @@ foreach net {IL_P2 IL_N1 IL_P1 IL_N2} c {B B A A} facing {-1 -1 1 1} index {0 1 
     vwire metal3 [mid_x $high] $y_lane [mid_y $high]
     stack [mid_x $high] [mid_y $high] 3
     via 1 [mid_x $low] [mid_y $low]
-    lappend vdd_ends [mid_x $low]
+    lappend vcm_ends [mid_x $low]
 }
 
-# VDDA_I comes down outside the units from stage 2's supply rail.
-set x_vdd [expr {max([dict get $trunk ilfd VDDA], $xc + $step / 2)}]
-hwire metal2 [dict get $trunk ilfd VDDA] $x_vdd [dict get $last y_vdd] 20
-hwire metal2 [lindex [span $vdd_ends] 0] $x_vdd [mid_y $low]
-foreach y [list [mid_y $low] [dict get $last y_vdd]] {stack $x_vdd $y 4 2}
-vwire metal4 $x_vdd [dict get $last y_vdd] [mid_y $low]
+# VCM_CK runs along the resistors' far ends to the port, under the ILFD's supply trunk.
+set x_vcm [expr {max([dict get $trunk ilfd VDDA], $xc + $step / 2)}]
+hwire metal2 [lindex [span $vcm_ends] 0] $x_vcm [mid_y $low]
 
 # rails of the lower rows, the guard ring round them, and the shields down to it
-set right [expr {max($x_vdd, [lindex [at $r box] 2]) + [u 0.6]}]
+set right [expr {max($x_vcm, [lindex [at $r box] 2]) + [u 0.6]}]
 set bottom [expr {$y_snake - [u 1.3]}]
 foreach {devices y x0 x1} [list $snakes [expr {$y_snake - [u 0.6]}] $left $right \
         $tail_bias [expr {$y_res - [u 0.6]}] $left [dict get [lindex $tail_bias 0] x] \
@@ -790,6 +787,7 @@ foreach name {vco ilfd} supply {VDDA_V VDDA_I} {
 }
 label_at VSS $left $bottom metal1
 label_at PD 0 [dict get $ring vco straps PD] metal3
+label_at VCM_CK $x_vcm [mid_y $low] metal2
 
 save ring_core
 gds write ring_core.gds

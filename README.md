@@ -234,7 +234,9 @@ fingers. Each node runs down a column beside its own input device to the next st
 its MIM unit sits beside it in a column of units and dummies. The input devices change sides from
 stage to stage, so no node crosses a stage, and the wire from stage 2 back to stage 0 runs up a
 column of its own in metal4. The ILFD's tail gates run between the rings on tracks shielded by VSS
-down to their resistors under the VCO, and the ILFD's dummy clock inputs sit under the ILFD.
+down to their resistors under the VCO. The ILFD's dummy clock inputs sit under the ILFD, and their
+bias resistors end on a metal2 line along the bottom, labelled VCM_CK, the core's pin for the bias
+that the first divider's clock gates share.
 
 The core measures 74.92 x 82.52 um (6,182 um2 as signoff reports it), is DRC clean in both decks,
 matches LVS, and its extraction meets core_divide at tt, ss_cold and ff_hot (`signoff run
