@@ -56,8 +56,9 @@ Pins
        VCTRL driven through 10 kOhm with 2 pF at the pin.
    * - PD
      - input
-     - Power-down, vdd-level CMOS, high for power-down, asynchronous. It must be high while the
-       supply ramps.
+     - Power-down, CMOS at VDDA's level, high for power-down, asynchronous. It must be high while
+       the supply ramps. Driven high from a lower supply, PD leaves PMOS switches on VDDA partly
+       on, and the power-down current misses the specification's limit.
    * - CLK_OUT
      - output
      - f_VCO / 16 into 2 pF. Low in power-down and until CLK_READY.
@@ -145,7 +146,7 @@ blocks. Model figures are marked as such.
      -
      - 16
      -
-   * - Lowest f_VCO in the VCTRL window
+   * - Lowest f_VCO timed in the VCTRL window (the ring runs lower still)
      - 0.397
      - 0.388
      - 0.367
@@ -226,21 +227,23 @@ with a 5% derate at a 100 MHz CLK_INT.
 Tuning
 ------
 
-The VCO slows as VCTRL rises. At every corner it runs from the bottom of the VCTRL window up to a
-dead edge, above which the ring does not swing and CLK_OUT stops, so CLK_READY never rises. The
-dead edge lies well inside the window, so a PLL closed around the macro must start from, or pull
-toward, a low VCTRL. The tuning gain is steep: the whole 0.64 to 0.96 GHz range lies within about
-0.1 V of VCTRL. Kvco is taken from two points 10 mV either side of the VCTRL for 0.80 GHz.
+The VCO slows as VCTRL rises. At every corner the tune bench times it from the bottom of the VCTRL
+window up to a VCTRL well inside the window. Above the last VCTRL at which the tune bench can time
+it, the VCO runs more slowly still, and CLK_READY still rises with CLK_OUT below 40 MHz. CLK_READY
+does not show that the clock is in range. A PLL closed around the macro must therefore start from,
+or pull toward, a low VCTRL. The tuning gain is steep: the whole 0.64 to 0.96 GHz range lies
+within about 0.1 V of VCTRL. Kvco is taken from two points 10 mV either side of the VCTRL for
+0.80 GHz.
 
-The live span and Kvco come from the tune bench (transistors).
+The timed span and Kvco come from the tune bench (transistors).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Live VCTRL span
+     - VCTRL span timed by the tune bench
      - f_VCO at 0.2 V
-     - f_VCO at the dead edge
+     - Lowest f_VCO the tune bench times
      - Kvco at 0.80 GHz
    * - tt
      - 0.2 to 0.763 V
@@ -680,7 +683,8 @@ the locking range, and the VDDA current and power.
    * - Quantity
      - Equation in the model
    * - f_VCO(VCTRL)
-     - Piecewise linear between live grid points. No clock above the dead edge.
+     - Piecewise linear between live grid points. No clock above the last timed grid point,
+       where the transistors still run more slowly.
    * - ILFD
      - Locked when f_VCO / (2 f_free) - 1 lies between lock_low_pct and lock_high_pct, then
        f_VCO / 2, else the free-running f_free(VCTRL).

@@ -547,7 +547,7 @@ Held grid found no pair around 0.64 GHz at a crossing
 
 The first ``make crossings`` with the held grid ended wake at ss, 1.98 V, -40 C with no figure:
 the grid read 0.66 GHz at Vctrl 0.7 V and a dead ring at 0.8 V, so no pair of live points
-bracketed 0.64 GHz, although the ring reaches it before it stops. Near the dead edge f_VCO falls
+bracketed 0.64 GHz, although the ring reaches it below the map's last timed point. There f_VCO falls
 steeply, and the grid taken before Vctrl had settled had read every point slow, which had hidden
 this. The map now bisects between the last live and the first dead grid point, up to three points
 held and timed as the grid's, for a live point at or below 0.64 GHz, and interpolates with it.

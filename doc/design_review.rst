@@ -205,13 +205,13 @@ measured the blocks one by one.
      - Both made to do what they say.
      - ilfd_lock, and every bench that includes the map
    * - R23
-     - The VCO is dead at the slow end of the Vctrl window: live only from 0.2 to 0.79 V at tt,
-       0.2 to 0.44 V at ss_cold and 0.2 to 1.27 V at ff_hot. A Vctrl driven higher stops CLK_OUT,
-       and CLK_READY never rises.
+     - At the slow end of the Vctrl window the tune bench times the VCO only from 0.2 to 0.79 V at
+       tt, 0.2 to 0.44 V at ss_cold and 0.2 to 1.27 V at ff_hot. It cannot time the ring above that
+       point, where the ring runs more slowly and CLK_READY still rises with CLK_OUT below 40 MHz.
      - minor
-     - No change to the circuit. A PLL closed around the macro only has to pull a dead VCO toward
-       lower Vctrl. tune prints the live span (live_from_v, live_to_v) and the datasheet gives it at
-       every corner.
+     - No change to the circuit. A PLL closed around the macro has to pull the VCO toward lower
+       Vctrl. tune prints the span it times (live_from_v, live_to_v), and the datasheet gives it at
+       every corner and says that CLK_READY does not show the clock in range.
      - tune
    * - R24
      - The tuning gain is steep: 0.64 to 0.96 GHz lies within about 110 mV of Vctrl at tt.
@@ -371,3 +371,9 @@ measured the blocks one by one.
      - serious
      - Their gates return to VCM_CK, a ring_core pin, as the divider's clock gates do.
      - dummy_gate_max, from wake
+   * - R45
+     - PD from a supply below VDDA leaves PMOS switches partly on, past the power-down limit. The
+       VCO does not stop above the tune bench's last timed Vctrl.
+     - minor
+     - The datasheet's Pins and Tuning sections say so.
+     - reading
