@@ -40,7 +40,9 @@ reset
 tran 50p $&t_end
 let half = vddv/2
 meas tran t_first when v(clk_int)=$&half rise=1 td=5.25n
-let t_back = t_end - 5*16/f_mid
+* Six nominal periods, so that five rises fit wherever the first falls and f_VCO lies a little
+* under f_mid.
+let t_back = t_end - 6*16/f_mid
 meas tran per trig v(clk_int) val=$&half rise=1 td=$&t_back targ v(clk_int) val=$&half rise=5 td=$&t_back
 let t_avg = t_end - per
 meas tran irun avg i(VDDA) from=$&t_avg to=$&t_end

@@ -58,7 +58,9 @@ while (k < n) & (dead = 0)
 end
 
 * free-running ILFD at every point where the VCO was live, by the same rule on its output pair,
-* timed from 30 ns
+* timed from 100 ns as ilfd_track times it. The dummy clock inputs' gates come up from VSS with
+* VCM_CK after the release, and from 30 ns the ILFD still ran 1.4% faster than from 300 ns at tt
+* and 3.6% at ss_hot.
 let last = k - 1
 if dead = 1
   let last = k - 2
@@ -66,8 +68,8 @@ end
 set vco_p = il_p
 set vco_n = il_n
 unset map_supply
-let map_from = 30n
-let map_to = 60n
+let map_from = 100n
+let map_to = 130n
 let k = 0
 while k <= last
   let point_v = grid_v[k]

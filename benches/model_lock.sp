@@ -31,10 +31,10 @@ let per_il = 0
 let f_test = 0
 let locked = 0
 
-* free-running ILFD at the centre, timed and judged live as model_grid's points are
+* free-running ILFD at the centre, timed from 100 ns and judged live as model_grid's points are
 let point_f = 0
-let map_from = 30n
-let map_to = 60n
+let map_from = 100n
+let map_to = 130n
 set map_step = 50p
 set vco_p = il_p
 set vco_n = il_n

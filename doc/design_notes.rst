@@ -948,3 +948,27 @@ gate -0.05 V. The gates remain in inversion, and the free-running ILFD ran 0.2 t
 range at tt read 49.5% (ilfd_lock), ilfd_cost 0.99 at ss_cold (power_split), and pd_current
 1.03 uA at ff_hot. ``signoff run signoff/ring_core.toml`` passed, with core_divide met at its
 three corners and both core faults caught.
+
+Model bench read the free-running ILFD before its dummy inputs had settled
+--------------------------------------------------------------------------
+
+With the dummy clock inputs on VCM_CK, the clean-clone ``.ci/run`` of 2cfd933 read the model's
+tracking error 3% higher than before at tt and ss_hot (model_track_max +4.5% at ss_hot), while
+ilfd_track had moved by under 1%. The model bench timed the free-running ILFD from 30 ns after the
+release. The dummies' gates now start from VSS and rise with VCM_CK, which itself takes some
+200 ns to settle at ss_hot, and until then they carry less gate capacitance. A short deck of the
+bias, core and first two dividers with the VCO stopped read the ILFD 1.4% faster from 30 ns than
+from 300 ns at tt, and 3.6% at ss_hot, against 0.5% from 100 ns. model_grid and model_lock now time
+the free-running ILFD from 100 ns, as ilfd_track does, and the model reads -6.9% at tt, +1.3% at
+ss_hot and -11.4% at ff_cold (``signoff sim signoff/outpace_clock.toml model`` at each corner),
+within 0.3% of its figures before the change.
+
+Chain window missed the fifth CLK_INT rise under the load fault
+---------------------------------------------------------------
+
+The same CI run did not catch ilfd_load_equal_model: at ss_hot the model bench stopped on a failed
+measure in model_chain, so model_track_max had no value there and no item went from pass to fail.
+The chain times four CLK_INT periods between the first and fifth rises after t_end less five
+nominal periods. The first rise fell 0.05 ns before that window opened and the VCO ran 0.2% under
+f_mid, so the fifth rise came 0.2 ns after the run's end. The window is now six nominal periods. The
+faulted copy then read model_track_max +19.7% at ss_hot, which fails as it should.
