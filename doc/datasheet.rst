@@ -112,7 +112,7 @@ outside CI (doc/crossings.rst).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the clean-clone ``.ci/run`` of commit f0b7400 (``signoff
+Every figure in this section comes from the clean-clone ``.ci/run`` of commit 6261599 (``signoff
 run signoff/outpace_clock.toml``, whose table is spec/table.md and spec/values.csv, and the run
 logs of its benches), unless it names another run. ring_core is simulated from its extracted
 layout (capacitance only) in every testbench that holds it. bias, cml_div2, cml2cmos and the
@@ -155,35 +155,35 @@ blocks. Model figures are marked as such.
      - at most 0.64
      - GHz
    * - Highest f_VCO in the VCTRL window
-     - 2.052
+     - 2.051
      - 1.118
      - 1.452
      - 2.688
-     - 2.801
+     - 2.800
      - at least 0.96
      - GHz
    * - PD release to CLK_READY, worst of four releases
-     - 383.4
-     - 461.6
-     - 415.6
-     - 348.6
-     - 322.1
+     - 381.8
+     - 464.9
+     - 422.0
+     - 348.7
+     - 325.3
      - at most 1000
      - ns
    * - CLK_OUT duty into 2 pF, least
-     - 49.19
+     - 49.18
      - 46.93
-     - 50.00
+     - 49.99
      - 48.50
      - 50.23
      - at least 45
      - %
    * - CLK_OUT duty into 2 pF, greatest
-     - 49.51
-     - 48.35
-     - 50.23
+     - 49.50
+     - 48.36
+     - 50.22
      - 49.05
-     - 50.42
+     - 50.44
      - at most 55
      - %
    * - Bias start-up to within 10%, worst
@@ -211,13 +211,21 @@ blocks. Model figures are marked as such.
      - at most 5
      - uA
    * - Model CLK_OUT against the transistors, mid-range VCTRL
-     - 0.03
-     - 0.03
-     - 0.10
-     - 0.03
-     - 0.07
+     - 0.09
+     - 0.09
+     - 0.15
+     - 0.05
+     - 0.12
      - at most 3
      - %
+   * - Highest gate voltage of the ILFD's dummy clock inputs, over the wake testbench
+     - 1.61
+     - 1.49
+     - 1.52
+     - 1.66
+     - 1.72
+     - at most 1.95
+     - V
 
 The sequencer's own rows are met as well: logic_bench made 204 checks with no failure,
 logic_reset saw no unknown output over 52 cycles, and the stock OpenROAD flow routed it with no
@@ -247,14 +255,14 @@ The timed span and Kvco come from the tune bench (transistors).
      - Kvco at 0.80 GHz
    * - tt
      - 0.2 to 0.763 V
-     - 2.052 GHz
+     - 2.051 GHz
      - 0.397 GHz
      - -3.10 GHz/V
    * - ss_cold
      - 0.2 to 0.429 V
      - 1.118 GHz
      - 0.388 GHz
-     - -3.35 GHz/V
+     - -3.34 GHz/V
    * - ss_hot
      - 0.2 to 0.708 V
      - 1.452 GHz
@@ -267,7 +275,7 @@ The timed span and Kvco come from the tune bench (transistors).
      - -3.35 GHz/V
    * - ff_hot
      - 0.2 to 1.2 V
-     - 2.801 GHz
+     - 2.800 GHz
      - 0.350 GHz
      - -2.62 GHz/V
 
@@ -277,8 +285,9 @@ at ff_hot 1.056 and 0.933 V.
 
 .. figure:: tuning.png
 
-   f_VCO against VCTRL at the five corners (tune bench, extracted ring_core, other blocks
-   schematic, made by ``make datasheet``). The dashed lines mark 0.64 and 0.96 GHz.
+   f_VCO against VCTRL at the five corners (tune bench in this datasheet's CI run, extracted
+   ring_core, other blocks schematic, drawn by scripts/datasheet.tcl with ``--tune`` on that run's
+   folder). The dashed lines mark 0.64 and 0.96 GHz.
 
 When PD is released, the load gate lines of both rings, clamped to VDDA in power-down, connect to
 VCTRL, and their gate charge lifts the pin. The wake bench drives VCTRL through the characterised
@@ -303,10 +312,10 @@ at every wake-up. The leaner stage carries about a fifth of the former load gate
      - 0.803
      - 1.056
    * - Lift of VCTRL, vctrl_kick_mv (mV)
-     - 52.2
+     - 52.3
      - 53.8
      - 48.0
-     - 55.4
+     - 55.5
      - 48.6
    * - Charge returned, vctrl_kick_fc (fC)
      - 121
@@ -335,32 +344,32 @@ All at 0.96 GHz for the currents.
      - ff_hot
      - Source
    * - Free-running ILFD over f_VCO / 2, less 1, at 0.64 / 0.80 / 0.96 GHz (%)
-     - -9.2 / -7.2 / -5.0
-     - -7.8 / -5.3 / -3.0
-     - -1.9 / +0.8 / +3.1
-     - -11.9 / -11.6 / -11.0
-     - -8.2 / -6.9 / -5.1
+     - -8.8 / -6.8 / -4.6
+     - -7.1 / -4.7 / -2.4
+     - -1.0 / +1.5 / +3.7
+     - -11.7 / -11.4 / -10.8
+     - -7.9 / -6.6 / -4.8
      - ilfd_track, transistors
    * - Free-running ILFD swing at IL_P, least (V)
-     - 0.59
-     - 0.43
+     - 0.58
+     - 0.42
      - 0.44
      - 0.81
      - 0.74
      - ilfd_track, transistors
    * - Locking range, half the locked span over its centre (%)
-     - 46.8
+     - 49.5
      -
      -
      -
      -
      - ilfd_lock, transistors (sweep of +-0.3 V ends locked, so a lower bound)
    * - Lock edges, f_VCO / (2 f_free) - 1, at mid-range VCTRL (%)
-     - -42 to +76
-     - -37 to +50
+     - -42 to +75
+     - -38 to +47
      - -34 to +40
-     - -27 to +88
-     - -35 to +43
+     - -27 to +128
+     - -35 to +44
      - model bench, transistor block runs (an edge at the end of the VCO's live span is a bound)
    * - ILFD current (uA)
      - 174
@@ -372,21 +381,21 @@ All at 0.96 GHz for the currents.
    * - First CML divider's current (uA)
      - 211
      - 144
-     - 179
+     - 178
      - 213
-     - 315
+     - 316
      - power_split, transistors
    * - ILFD over first divider
      - 0.83
      - 0.99
-     - 0.92
+     - 0.93
      - 0.94
      - 0.65
      - power_split, transistors
 
 The free-running ILFD runs up to 12% below half the VCO at ff_cold, against the project's own
 target of 5% (the row ilfd_track_min is not met, see signoff/pending and the design notes). The
-locking range covers that: at tt the ILFD stays locked with the VCO from 42% below to 76% above
+locking range covers that: at tt the ILFD stays locked with the VCO from 42% below to 75% above
 twice its free-running frequency, and at ff_cold from 27% below (model bench lock edges, transistor
 block runs). Every divide row reads exactly 16 at every corner, and in 39 of the 40 mismatch
 samples. The 40th (ss_cold sample 8) swings under 0.3 V at every map point, so its ring has no
@@ -396,6 +405,11 @@ The ILFD draws about what the VCO draws, because it is the same ring at the same
 the capacitance at half the frequency. Drawn compactly, the rings need a fifth of the former
 stage, so the ILFD draws less than the first CML divider at every corner (ilfd_cost, at most 1.0,
 with 0.99 at ss_cold).
+
+The ILFD's nodes P1 to N2 each drive a dummy of the first divider's clock input, so that all six
+nodes carry the same load. The dummies' gates are biased at VCM_CK through res_high_po, as the
+divider's clock gates are, so the ring swing coupled onto them stays inside the 1.95 V that the kit
+allows an nfet_01v8 gate (Electrical characteristics).
 
 Divide ratio
 ------------
@@ -429,50 +443,51 @@ Transistors, wake bench (four releases, each power-down entered ten CLK_OUT peri
      - ff_hot
      - Unit
    * - PD release to CLK_READY, settled PD, 0.64 GHz
-     - 383.4
-     - 461.6
-     - 415.6
-     - 348.6
-     - 322.1
+     - 381.8
+     - 464.9
+     - 422.0
+     - 348.7
+     - 325.3
      - ns
    * - After a 40 ns PD, 0.64 GHz
-     - 309.6
-     - 322.2
-     - 314.0
-     - 302.8
+     - 309.7
+     - 322.3
+     - 314.1
+     - 302.9
      - 303.4
      - ns
    * - After a PD that cut a count, 0.64 GHz
      - 309.7
-     - 309.7
-     - 317.1
-     - 302.8
-     - 301.8
+     - 309.8
+     - 317.2
+     - 304.4
+     - 303.4
      - ns
    * - After a 150 ns PD, 0.96 GHz
-     - 230.9
-     - 286.3
+     - 214.3
+     - 286.4
      - 233.6
-     - 238.3
+     - 220.5
      - 207.9
      - ns
    * - Shortest CLK_OUT pulse at PD entry
      - 2.28
-     - 2.67
-     - 2.81
-     - 1.94
+     - 2.70
+     - 2.82
+     - 1.92
      - 2.13
      - ns
 
 .. figure:: wake.png
 
-   A wake-up at tt at mid-range VCTRL (the transistor run of the model bench, extracted ring_core,
-   other blocks schematic, made by ``make datasheet``).
+   A wake-up at tt at mid-range VCTRL (the transistor run of the model bench in this datasheet's
+   CI run, extracted ring_core, other blocks schematic, drawn by scripts/datasheet.tcl with
+   ``--model`` on that run's folder).
 
 PD entry clears CLK_READY and stops the analog blocks at once, so a CLK_OUT pulse in flight is cut
 short. The wake bench enters power-down three times with CLK_READY high, 1, 8 and 17 ns after a
 CLK_OUT rise, and prints the shortest CLK_OUT high pulse that ends after a PD rise (table above).
-The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.94 ns at
+The entry 1 ns after a rise, as from a register clocked by CLK_OUT, leaves a pulse of 1.92 ns at
 ff_cold. An entry closer to the rise cuts the pulse to a fraction of a nanosecond. A sensor that
 needs whole pulses to the end must stop using CLK_OUT before it raises PD.
 
@@ -515,9 +530,9 @@ blocks draw 1.03 uA at ff_hot (pd_current), where leakage is greatest; the model
    * - first CML divider
      - 211
      - 144
-     - 179
+     - 178
      - 213
-     - 315
+     - 316
    * - second CML divider
      - 107
      - 78
@@ -527,15 +542,15 @@ blocks draw 1.03 uA at ff_hot (pd_current), where leakage is greatest; the model
    * - third CML divider
      - 107
      - 78
-     - 106
+     - 105
      - 107
      - 161
    * - buffer with its 2 pF load
      - 316
-     - 260
+     - 261
      - 275
      - 346
-     - 382
+     - 383
    * - sequencer (VDDD), kit cells, clean-clone CI run of 43a7ecb
      - 2.8
      - 2.3
@@ -549,10 +564,10 @@ and 835 uA at tt and each divider 216 to 218 uA, and the macro 4.83 mW (clean-cl
 1a39c52).
 
 power_split runs the sequencer from its RTL, so its VDDD source carries only the kit cells at the
-sequencer's pins: 3.3 uA at tt and 2.8 to 5.0 uA over the corners, more than the whole sequencer,
+sequencer's pins: 3.2 uA at tt and 2.7 to 5.1 uA over the corners, more than the whole sequencer,
 because the five buf_2 on CLK_INT switch their own output stages. The sequencer row above
 therefore comes from the last run that simulated its kit cells in power_split. The power bench,
-which keeps them, prints the sequencer's own current at tt: 2.83 uA.
+which keeps them, prints the sequencer's own current at tt: 2.84 uA.
 
 Against a plain CML divider
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -560,8 +575,8 @@ Against a plain CML divider
 The ILFD is there to save the current that a CML divide-by-2 at the VCO's rate would cost.
 ``make compare`` runs the macro and the same chain with a cml_div2 (the first divider as built) on
 the VCO in the ILFD's place, its clock input on P0 and N0 and a dummy of that input on each other
-pair of VCO nodes, both on the schematic (``make compare`` on commit 0fdc58d, which read the same
-figures as a run on f0b7400). Supply current in uA at 0.96 GHz after CLK_READY:
+pair of VCO nodes, both on the schematic (``make compare`` on commit 6261599). Supply current in
+uA at 0.96 GHz after CLK_READY:
 
 .. list-table::
    :header-rows: 1
@@ -571,52 +586,58 @@ figures as a run on f0b7400). Supply current in uA at 0.96 GHz after CLK_READY:
      - tt, cml_div2
      - ss_cold, ILFD
      - ss_cold, cml_div2
+     - ff_hot, ILFD
      - ff_hot, cml_div2
    * - bias
      - 62.7
-     - 62.9
+     - 63.0
      - 47.6
      - 47.9
+     - 87.6
      - 88.0
    * - VCO with its replica
      - 93.4
-     - 178.6
+     - 177.5
      - 76.7
-     - 150.4
-     - 205.7
+     - 148.8
+     - 110.1
+     - 204.6
    * - ILFD, or the cml_div2 in its place
      - 98.7
-     - 209.5
-     - 81.3
-     - 139.6
+     - 209.4
+     - 81.2
+     - 139.4
+     - 115.2
      - 314.5
    * - first, second and third dividers
-     - 422.9
+     - 422.8
      - 423.5
-     - 295.4
+     - 295.0
      - 289.8
+     - 636.4
      - 637.7
    * - buffer with its 2 pF load
-     - 313.9
-     - 315.2
-     - 260.5
-     - 259.8
+     - 313.5
+     - 313.3
+     - 260.3
+     - 258.9
+     - 383.1
      - 382.0
    * - Total
-     - 991.6
-     - 1189.8
-     - 761.5
-     - 887.6
-     - 1627.9
+     - 991.0
+     - 1186.5
+     - 760.7
+     - 884.9
+     - 1332.3
+     - 1626.7
 
-At tt the ILFD chain draws 17% less than the chain with a CML stage in its place, and 14% less at
-ss_cold. The VCO draws about twice as much in the CML chain, because the divider's clock input
-loads each of its nodes far more than an injection unit does. The comparison was not run on the
-former core. At ff_hot the macro's column is missing: on the schematic, with none of the drawn
-wiring, the ring runs near 4.4 GHz at the bottom of the window, and at 0.4 V the map's timing of
-five periods at its 50 ps step read a negative period, so the map took the ring for dead from
-there and never reached the 0.96 GHz VCTRL. The power table above gives ff_hot on the extracted
-core.
+The ILFD chain draws 16% less than the chain with a CML stage in its place at tt, 14% less at
+ss_cold and 18% less at ff_hot. The VCO draws about twice as much in the CML chain, because the
+divider's clock input loads each of its nodes far more than an injection unit does. The comparison
+was not run on the former core. On the schematic, with none of the drawn wiring, the ring runs
+near 4.4 GHz at the bottom of the window at ff_hot, where the map times five periods of about
+0.23 ns at its 50 ps step. An earlier run read a negative period there and gave no figure for the
+macro (design notes). The power table above gives every corner on the extracted core.
 
 
 Over a frame
@@ -645,8 +666,8 @@ included, with the parameters the model bench wrote at tt. With 100 us frames:
      - 1.56 mW
      - 75.2%
 
-These are model figures (``make frame-power`` on the tt parameters that ``make datasheet`` wrote
-from the model bench on the commit of this datasheet's CI run). A clock left running draws
+These are model figures (``make frame-power`` on the tt parameters that the model bench wrote in
+this datasheet's CI run). A clock left running draws
 2.08 mW at 0.96 GHz in the model.
 
 A wake-up costs less than 0.3% of a 100 us frame, because the macro draws its running current for
@@ -698,12 +719,12 @@ the locking range, and the VDDA current and power.
 
 The parameters come from a file (``+params=FILE``) that the model bench writes at each corner from
 block simulations on the same netlists as the rest of sign-off: the VCO, its ring current and the
-free-running ILFD over a VCTRL grid (0.1 V apart, and 20 mV apart between the VCTRL for 0.96 and
-0.64 GHz), the ILFD's lock edges at mid-range VCTRL, the power-down current, the delay to the
-first CLK_INT edge and the running current of the chain without the sequencer. The running
-current at other VCTRL adds the ring core's change and the output load's C V f to the mid-range
-figure, since the CML stages draw their tail current whatever the clock. The model is
-characterised inside the live span only.
+free-running ILFD over a VCTRL grid (0.05 V apart, and 20 mV apart between the VCTRL for 0.96 and
+0.64 GHz, the ILFD timed from 100 ns after the release, as ilfd_track times it), the ILFD's lock
+edges at mid-range VCTRL, the power-down current, the delay to the first CLK_INT edge and the
+running current of the chain without the sequencer. The running current at other VCTRL adds the ring
+core's change and the output load's C V f to the mid-range figure, since the CML stages draw their
+tail current whatever the clock. The model is characterised inside the live span only.
 
 .. code-block:: text
 
@@ -726,70 +747,70 @@ between the VCTRL for 0.64 and for 0.96 GHz) at every corner in the same CI run:
    * - Mid-range VCTRL (V)
      - 0.617
      - 0.297
-     - 0.501
+     - 0.502
      - 0.755
      - 0.995
      - model bench
    * - CLK_OUT, model (MHz)
      - 49.74
      - 49.88
-     - 49.93
+     - 49.94
      - 49.49
      - 49.61
      - model
    * - CLK_OUT, transistors (MHz)
-     - 49.72
-     - 49.87
-     - 49.88
-     - 49.48
-     - 49.57
+     - 49.70
+     - 49.83
+     - 49.86
+     - 49.47
+     - 49.55
      - macro on transistors
    * - Error (%)
-     - 0.03
-     - 0.03
-     - 0.10
-     - 0.03
-     - 0.07
+     - 0.09
+     - 0.09
+     - 0.15
+     - 0.05
+     - 0.12
      - row model_agreement
    * - PD release to CLK_READY, model (ns)
-     - 329.4
-     - 405.2
-     - 367.1
-     - 297.5
-     - 289.7
+     - 330.9
+     - 408.8
+     - 372.1
+     - 299.4
+     - 288.3
      - model
    * - PD release to CLK_READY, transistors (ns)
-     - 327.0
-     - 410.5
-     - 363.1
-     - 290.7
-     - 288.5
+     - 328.4
+     - 414.5
+     - 368.3
+     - 292.1
+     - 296.2
      - macro on transistors
    * - Running VDDA power, model (mW)
      - 1.91
      - 1.33
      - 1.59
      - 2.25
-     - 2.79
+     - 2.80
      - model
    * - Running VDDA power, transistors (mW)
      - 1.90
      - 1.33
      - 1.58
      - 2.24
-     - 2.80
+     - 2.78
      - macro on transistors
    * - track_pct, model (%)
-     - -7.7
-     - -6.2
-     - +0.9
-     - -11.6
-     - -6.4
+     - -6.9
+     - -4.8
+     - +1.3
+     - -11.4
+     - -6.7
      - model
 
-The model's wake-up time lies within 2.4% of the transistors' at every corner. Its delay to the first CLK_INT
-edge is taken from the chain without the sequencer, and the count then runs on the settled
-frequency. The specification judges only the output frequency. The model's tracking figure
-follows the circuit's, so a slip in the ILFD's load reaches it: with the ILFD's six load units
-left out (the planted fault), the model's track_pct rose to +19.2% at ss_hot, and model_track_max
-failed, as it must.
+The model's wake-up time lies within 2.7% of the transistors' at every corner. Its delay to the
+first CLK_INT edge is taken from the chain without the sequencer, and the count then runs on the
+settled frequency. The specification judges only the output frequency. The model's tracking figure
+follows the circuit's, so a slip in the ILFD's load reaches it: with the ILFD's six load units left
+out (the planted fault), the model's track_pct rose to +19.7% at ss_hot, and model_track_max failed,
+as it must.

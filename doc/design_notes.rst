@@ -923,8 +923,10 @@ leaner ring, with none of its drawn wiring, runs near 4.4 GHz at Vctrl 0.2 V the
 the map's timing of five periods at its 50 ps step read a negative period, so the map took the
 ring for dead from 0.4 V up and found no point near 0.96 GHz, which lies near 1.1 V. The extracted
 core runs at 2.8 GHz at 0.2 V and is timed correctly in every CI testbench. The comparison stays
-on the schematic, as it is meant to compare the circuits alone, and its ff_hot column for the
-macro is left empty in the datasheet.
+on the schematic, as it is meant to compare the circuits alone. The run on 6261599, after the
+dummy clock inputs moved to VCM_CK, timed every map point at ff_hot and gave the macro's column:
+the map's five periods of about 0.23 ns still lie close to its 50 ps step there, so the ff_hot
+column of the comparison can be lost again.
 
 ILFD dummy clock inputs held their gates above the kit's rating
 ---------------------------------------------------------------

@@ -23,7 +23,7 @@ VCTRL ─┬──────────────────────�
 ## Results
 
 The table below is spec/table.md of the `signoff run signoff/outpace_clock.toml` that `.ci/run`
-made on a clean clone of commit f0b7400 (signoff 1.6c, 8 cores), with its Status column shortened
+made on a clean clone of commit 6261599 (signoff 1.6c, 8 cores), with its Status column shortened
 and a Netlist column added. signoff's own table says "on the schematic" for every analog row of a
 configuration of kind models; its notes in the same run say that bias, cml_div2, cml2cmos,
 wake_seq and the kit cells around the co-simulated sequencer were simulated from their SPICE
@@ -50,15 +50,15 @@ scaled (power_goal, at most 3 mW). The datasheet,
 | Divide ratio at 0.64 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 |  |  |  |  |  | 39 of 40 samples read 16, ss_cold sample 8 found no live map point, pending | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Divide ratio at 0.80 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 |  |  |  |  |  | 39 of 40 samples read 16, ss_cold sample 8 found no live map point, pending | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
 | Divide ratio at 0.96 GHz, 20 mismatch samples, slow 1.62 V at -40 C and 125 C | at least 16, at most 16 |  |  |  |  |  | 39 of 40 samples read 16, ss_cold sample 8 found no live map point, pending | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.3972 | GHz | tt | 0.35005 | 0.3972 | met | extracted ring_core, other blocks schematic |
-| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.1175 | GHz | ss_cold | 1.1175 | 2.801 | met | extracted ring_core, other blocks schematic |
-| Power-down release to CLK_READY | at most 1000 | 461.65 | ns | ss_cold | 207.91 | 461.65 | met | extracted ring_core, other blocks schematic |
-| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 46.931 | % | ss_cold | 46.931 | 50.367 | met | extracted ring_core, other blocks schematic |
-| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.425 | % | ff_hot | 47.279 | 50.425 | met | extracted ring_core, other blocks schematic |
+| Lowest VCO frequency inside the Vctrl window | at most 0.64 | 0.39723 | GHz | tt | 0.35006 | 0.39723 | met | extracted ring_core, other blocks schematic |
+| Highest VCO frequency inside the Vctrl window | at least 0.96 | 1.1176 | GHz | ss_cold | 1.1176 | 2.7997 | met | extracted ring_core, other blocks schematic |
+| Power-down release to CLK_READY | at most 1000 | 464.88 | ns | ss_cold | 207.9 | 464.88 | met | extracted ring_core, other blocks schematic |
+| Least CLK_OUT duty cycle after CLK_READY, 2 pF | at least 45 | 46.929 | % | ss_cold | 46.929 | 50.366 | met | extracted ring_core, other blocks schematic |
+| Greatest CLK_OUT duty cycle after CLK_READY, 2 pF | at most 55 | 50.443 | % | ff_hot | 47.275 | 50.443 | met | extracted ring_core, other blocks schematic |
 | Power-down supply current of the analog blocks | at most 5 | 1.0287 | uA | ff_hot | 1.0287 | 1.0287 | met | extracted ring_core, other blocks schematic |
-| Total power at 0.96 GHz, 2 pF load | at most 6 | 2.0766 | mW | tt | 2.0766 | 2.0766 | met | extracted ring_core, other blocks schematic |
+| Total power at 0.96 GHz, 2 pF load | at most 6 | 2.0758 | mW | tt | 2.0758 | 2.0758 | met | extracted ring_core, other blocks schematic |
 | Bias start-up from power-down to within 10% | at most 500 | 77.771 | ns | ff_cold | 20.171 | 77.771 | met | schematic (no ring_core in the testbench) |
-| Model output frequency against transistors, mid-range Vctrl | at most 3 | 0.10058 | % | ss_hot | 0.02615 | 0.10058 | met | model against extracted ring_core, other blocks schematic |
+| Model output frequency against transistors, mid-range Vctrl | at most 3 | 0.15407 | % | ss_hot | 0.051945 | 0.15407 | met | model against extracted ring_core, other blocks schematic |
 | Sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL around the model (Verilator) |
 | Sequencer bench checks made | at least 10 | 204 |  | tt | 204 | 204 | met | RTL around the model (Verilator) |
 | Unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
@@ -66,15 +66,16 @@ scaled (power_goal, at most 3 mW). The datasheet,
 | Sequencer setup slack, worst of slow and fast | at least 0 | 0.9883 | ns | tt | 0.9883 | 0.9883 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | Sequencer hold slack, worst of slow and fast | at least 0 | 0.1956 | ns | tt | 0.1956 | 0.1956 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
 | Sequencer routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sky130_fd_sc_hd gates (OpenROAD) |
-| ILFD locking range about its centre, typical, extracted | at least 15 | 46.777 | % | tt | 46.777 | 46.777 | met (stretch) | extracted ring_core, other blocks schematic |
+| ILFD locking range about its centre, typical, extracted | at least 15 | 49.54 | % | tt | 49.54 | 49.54 | met (stretch) | extracted ring_core, other blocks schematic |
 | Divide ratio over the first 32 CLK_OUT cycles after a wake at 0.96 GHz | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | extracted ring_core, other blocks schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -11.917 | % | ff_cold | -11.917 | 3.057 | missed, pending | extracted ring_core, other blocks schematic |
-| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.057 | % | ss_hot | -11.917 | 3.057 | met | extracted ring_core, other blocks schematic |
-| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.42538 | V | ss_cold | 0.42538 | 0.87225 | met | extracted ring_core, other blocks schematic |
-| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 0.99018 |  | ss_cold | 0.64577 | 0.99018 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
-| Total power at 0.96 GHz, 2 pF load, the macro's own budget | at most 3 | 2.0766 | mW | tt | 2.0766 | 2.0766 | met | extracted ring_core, other blocks schematic |
-| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.582 | % | ff_cold | -11.582 | 0.91897 | missed, pending | model, from block runs on extracted ring_core |
-| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 0.91897 | % | ss_hot | -11.582 | 0.91897 | met | model, from block runs on extracted ring_core |
+| Highest voltage of the ILFD's dummy clock-input gates against VSS, over wakes, running output and PD entries | at most 1.95 | 1.7225 | V | ff_hot | 1.486 | 1.7225 | met | extracted ring_core, other blocks schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, lowest | at least -5 | -11.723 | % | ff_cold | -11.723 | 3.6581 | missed, pending | extracted ring_core, other blocks schematic |
+| Free-running ILFD over half the VCO frequency, less 1, at the 0.64, 0.80 and 0.96 GHz Vctrl, highest | at most 5 | 3.6581 | % | ss_hot | -11.723 | 3.6581 | met | extracted ring_core, other blocks schematic |
+| Free-running ILFD swing at IL_P, peak to peak | at least 0.3 | 0.42365 | V | ss_cold | 0.42365 | 0.87106 | met | extracted ring_core, other blocks schematic |
+| ILFD supply current over the first CML divider's at 0.96 GHz, after CLK_READY | at most 1 | 0.9895 |  | ss_cold | 0.64542 | 0.9895 | met | extracted ring_core, other blocks schematic, sequencer co-simulated from its RTL |
+| Total power at 0.96 GHz, 2 pF load, the macro's own budget | at most 3 | 2.0758 | mW | tt | 2.0758 | 2.0758 | met | extracted ring_core, other blocks schematic |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, lowest | at least -5 | -11.431 | % | ff_cold | -11.431 | 1.3038 | missed, pending | model, from block runs on extracted ring_core |
+| Model's free-running ILFD over half its VCO frequency, less 1, at mid-range Vctrl, highest | at most 5 | 1.3038 | % | ss_hot | -11.431 | 1.3038 | met | model, from block runs on extracted ring_core |
 
 The same CI run judged the drawn core alone (`signoff run signoff/ring_core.toml`, SIGNOFF PASS),
 on its extracted netlist. DRC and LVS passed, both faults of the core were caught (an ILFD unit
@@ -94,18 +95,18 @@ first divider at every corner (ilfd_cost, at most 1.0).
 
 | Block | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bias | 62.6 | 47.6 | 58.7 | 69.6 | 87.7 |
-| VCO with its replica | 172.8 | 141.2 | 164.7 | 197.0 | 202.7 |
-| ILFD with its replica | 174.0 | 142.3 | 165.4 | 199.3 | 203.7 |
-| first divider | 210.7 | 143.7 | 179.2 | 212.9 | 315.4 |
-| second divider | 107.4 | 78.3 | 105.1 | 107.2 | 161.2 |
-| third divider | 107.0 | 78.0 | 106.1 | 107.0 | 161.0 |
-| buffer with its 2 pF | 315.6 | 260.1 | 275.4 | 345.7 | 382.1 |
-| ILFD over first divider | 0.83 | 0.99 | 0.92 | 0.94 | 0.65 |
+| bias | 62.6 | 47.6 | 58.8 | 69.6 | 87.6 |
+| VCO with its replica | 172.8 | 141.1 | 164.7 | 196.9 | 202.7 |
+| ILFD with its replica | 174.0 | 142.2 | 165.3 | 199.3 | 203.7 |
+| first divider | 210.6 | 143.8 | 177.6 | 212.9 | 315.6 |
+| second divider | 107.4 | 78.3 | 104.5 | 107.2 | 161.2 |
+| third divider | 107.0 | 78.1 | 105.4 | 107.0 | 161.2 |
+| buffer with its 2 pF | 315.8 | 260.7 | 274.7 | 345.7 | 382.8 |
+| ILFD over first divider | 0.83 | 0.99 | 0.93 | 0.94 | 0.65 |
 
-The sequencer draws 2.83 uA, from the power bench at tt in the same run, which simulates its kit
+The sequencer draws 2.84 uA, from the power bench at tt in the same run, which simulates its kit
 cells and prints their current alone. power_split co-simulates the sequencer, so its sequencer
-source carries only the kit cells at the sequencer's pins (3.3 uA at tt). Before this core, the
+source carries only the kit cells at the sequencer's pins (3.2 uA at tt). Before this core, the
 rings drew 820 and 835 uA at tt and each divider 216 to 218 uA (clean-clone CI run of 1a39c52).
 
 ## Views
@@ -130,10 +131,10 @@ conditions and characteristics at every corner, with its plots.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (1.8 minutes at tt in the clean-clone CI run of f0b7400, with eight runs sharing 8 cores, extracted ring_core, sequencer co-simulated from its RTL). |
+| `make sim` | Synthesises the sequencer and runs the divide testbench at the typical corner, printing its figures (1.9 minutes at tt in the clean-clone CI run of 6261599, with eight runs sharing 8 cores, extracted ring_core, sequencer co-simulated from its RTL). |
 | `make layout` | Draws ring_core with Magic into build/layout/ (a few seconds). |
-| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run, on the leaner extracted core, took 4.5 minutes with 6). |
-| `make compare` | Outside CI: runs power_split and the compare testbench (signoff/compare.toml) at tt, ss_cold and ff_hot on the schematic, and prints each block's supply current at 0.96 GHz for the macro and for the same chain with a plain cml_div2 on the VCO in the ILFD's place, into build/compare/compare.md as well (scripts/compare.tcl, COMPARE_JOBS cores, 2 unless set; 2.5 minutes with 2 beside other runs). Its last run gave no figure for the macro at ff_hot, where the schematic ring runs too fast for the map's step (doc/datasheet.rst), and so ended with exit status 1. |
+| `make crossings` | Outside CI: each block's shortest testbench at the four crossings of signoff/crossings.toml, written to doc/crossings.rst, with CROSSINGS_WORKERS runs at once (3 unless set; its last run, on commit 6261599, took 5.5 minutes with 6). |
+| `make compare` | Outside CI: runs power_split and the compare testbench (signoff/compare.toml) at tt, ss_cold and ff_hot on the schematic, and prints each block's supply current at 0.96 GHz for the macro and for the same chain with a plain cml_div2 on the VCO in the ILFD's place, into build/compare/compare.md as well (scripts/compare.tcl, COMPARE_JOBS cores, 2 unless set; 3.3 minutes with 2 beside `make crossings` on commit 6261599, which gave every figure and ended with exit status 0). An earlier run gave no figure for the macro at ff_hot, where the map's step is coarse for the schematic ring (doc/design_notes.rst). |
 | `make model` | Builds the real-number model (model/outpace_clock.sv around rtl/wake_seq.sv) with Verilator into build/model/. |
 | `make test-model` | The model's known-answer tests (tests/model.test on tests/cases/model_known.params). |
 | `make frame-power` | Outside CI: the model over frames of readout at 0.96 GHz and power-down, against a clock left running (MODEL_PARAMS, FRAME_US, FRAME_SHARES). |
@@ -146,32 +147,39 @@ test`. It needs ngspice with d_cosim, Yosys, Magic, netgen, Icarus Verilog, Veri
 with its flow scripts under `$FLOW_HOME`, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`
 on the machine, and stops when one is missing.
 
-The clean-clone `.ci/run` of f0b7400 took 24.9 minutes on 8 cores: 15.7 minutes for the macro's
-testbenches, 7.0 for its four faults, and the rest for the builds, the tcltest cases and
-signoff/ring_core.toml with its two faults (1.1 minutes). The macro's testbenches took 121.9
+The clean-clone `.ci/run` of 6261599 took 30.6 minutes on 8 cores: 18.0 minutes for the macro's
+testbenches, 10.0 for its four faults, and the rest for the builds, the tcltest cases and
+signoff/ring_core.toml with its two faults (1.4 minutes). The macro's testbenches took 135.0
 core-minutes, from the run folders' file times (minutes from a testbench's first start to its last
 end, core-minutes summed over its runs):
 
 | Testbench | Runs | Minutes | Core-minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| divide | 45 | 10.3 | 76.1 | 1.9 |
-| wake | 5 | 4.6 | 16.8 | 3.9 |
-| model | 5 | 5.0 | 12.2 | 2.9 |
-| tune | 5 | 1.8 | 4.4 | 1.1 |
-| power_split | 5 | 1.5 | 4.1 | 0.9 |
-| ilfd_track | 5 | 1.6 | 2.9 | 0.6 |
-| power | 1 | 2.0 | 2.0 | 2.0 |
-| ilfd_lock | 1 | 1.5 | 1.5 | 1.5 |
-| flow | 1 | 1.0 | 1.0 | 1.0 |
-| bias_start | 5 | 0.4 | 0.7 | 0.1 |
+| divide | 45 | 11.0 | 80.6 | 2.1 |
+| wake | 5 | 4.8 | 17.9 | 4.1 |
+| model | 5 | 6.5 | 17.3 | 4.3 |
+| tune | 5 | 2.1 | 5.0 | 1.2 |
+| power_split | 5 | 1.4 | 4.6 | 1.0 |
+| ilfd_track | 5 | 1.5 | 3.6 | 0.8 |
+| ilfd_lock | 1 | 2.0 | 2.0 | 2.0 |
+| power | 1 | 1.9 | 1.9 | 1.9 |
+| flow | 1 | 1.2 | 1.2 | 1.2 |
+| bias_start | 5 | 0.5 | 0.7 | 0.2 |
 | logic_bench, pd_current, logic_reset | 1 each | 0.2 | 0.3 | 0.2 |
+
+The model bench times the free-running ILFD from 100 ns after the release instead of 30 ns, so
+that the dummy clock inputs' bias has settled (doc/design_notes.rst). The clean-clone run of
+2cfd933, before that change, took 26.6 minutes, with 10.2 core-minutes in the model bench and 7.4
+minutes of faults. The load fault on the model runs the model bench again at every corner, so the
+faults now take 10.0 minutes. The row dummy_gate_max reads the wake testbench, which CI already
+ran.
 
 The clean-clone run of 1a39c52, on the former core, took 18.1 minutes, with 92.4 core-minutes in
 the macro's testbenches (divide 60.6, wake 12.7, model 7.3), and that of 002dd6c, on the same
 core, 24.8 minutes, so the whole run's wall time varies by a third on this machine. The model
 bench's grid is now 0.05 V apart instead of 0.1 V (doc/design_notes.rst), which adds its part of
-the rise. The leaner and the former core were not timed side by side. No testbench or fault joined
-CI.
+the rise. The leaner and the former core were not timed side by side. No testbench or fault has
+joined CI since.
 
 The clean-clone run of 43a7ecb had taken 35.5 minutes, with 193 core-minutes in the macro's
 testbenches (divide 108.6, wake 42.7, power_split 13.7), and that of 6317a15 99.6 minutes with
