@@ -960,10 +960,11 @@ ilfd_track had moved by under 1%. The model bench timed the free-running ILFD fr
 release. The dummies' gates now start from VSS and rise with VCM_CK, which itself takes some
 200 ns to settle at ss_hot, and until then they carry less gate capacitance. A short deck of the
 bias, core and first two dividers with the VCO stopped read the ILFD 1.4% faster from 30 ns than
-from 300 ns at tt, and 3.6% at ss_hot, against 0.5% from 100 ns. model_grid and model_lock now time
-the free-running ILFD from 100 ns, as ilfd_track does, and the model reads -6.9% at tt, +1.3% at
-ss_hot and -11.4% at ff_cold (``signoff sim signoff/outpace_clock.toml model`` at each corner),
-within 0.3% of its figures before the change.
+from 300 ns at tt, and 3.6% at ss_hot, against at most 0.5% from 100 ns. model_grid and model_lock
+now time the free-running ILFD from 100 ns, as ilfd_track does. In the clean-clone CI run of 6261599
+the model read -6.9% at tt, +1.3% at ss_hot and -11.4% at ff_cold, within 0.2 points of ilfd_track
+at 0.80 GHz at every corner. Both moved from their figures before the dummies' change by 0.2 to 1.4
+points (the model at tt from -7.7%, ilfd_track at 0.80 GHz from -7.2%).
 
 Chain window missed the fifth CLK_INT rise under the load fault
 ---------------------------------------------------------------

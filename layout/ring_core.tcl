@@ -758,7 +758,7 @@ foreach net {IL_P2 IL_N1 IL_P1 IL_N2} c {B B A A} facing {-1 -1 1 1} index {0 1 
     lappend vcm_ends [mid_x $low]
 }
 
-# VCM_CK runs along the resistors' far ends to the port, under the ILFD's supply trunk.
+# VCM_CK runs along the resistors' far ends to its port at the right-hand end.
 set x_vcm [expr {max([dict get $trunk ilfd VDDA], $xc + $step / 2)}]
 hwire metal2 [lindex [span $vcm_ends] 0] $x_vcm [mid_y $low]
 
